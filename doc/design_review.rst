@@ -1,0 +1,180 @@
+Design review
+=============
+
+This table keeps the faults found in the plan, by the first review (R1 to R10),
+by our own runs (P1) and by the second review (S1 and S2), with the fix and the
+test or run that covers each. Where that test is not built yet, the row names
+the part that will carry it, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - An island's met1 rails sit on the row edge, so a kit row above or beside
+       an LLCR island ties VVDD to VDD, and a tap with true met1 rails would
+       short every island from inside.
+     - high
+     - icdr_tap_aon passes the row's rails through and ties only the wells to
+       its met2 VDD and VSS. Drawn islands stop their rails at their edges. In
+       the block each island is whole rows with an empty row above and below,
+       1 um of empty row at each end, no followpins across the halo, and one
+       switch per row.
+     - Not built. The tap part will be carried by drc and lvs of icdr_tap_aon
+       (switch cells), the rest by lvs of the routed block with one net for each
+       island rail and a sleep operating point on the block-extracted LLCR
+       island (release 3).
+   * - R2
+     - ngspice starts the latch at its symmetric DC solution, where crowbar
+       current through the diode-connected footer lifts V_cr to 0.5 to 0.65 V.
+     - high
+     - Every operating point sets .nodeset on both latch nodes from the
+       transient, and a solution with the two nodes within 80% of each other is
+       an error.
+     - Not built. The mode walk's operating point against its transient V_cr,
+       on each extracted island at tt and ss, stored 0 and stored 1.
+   * - R3
+     - A three-site NAND2 with lvt nfets breaks lvtn.9 beside kit cells, and
+       neither the kit's KLayout deck nor Magic checks it at abutment.
+     - high
+     - The template holds the grown lvtn of every lvt gate 0.38 um from a kit
+       neighbour's hvtp, and layout/lvtn9.py measures lvtn to hvtp on the
+       abutment array. Once P1 holds the lvtn off the rail, three sites cannot
+       fit two lvt gates of the 0.42 um minimum width, so icdr_nand2_1 takes
+       four sites.
+     - signoff drc and abutment on icdr_nand2_1 against three kit cells in
+       every flip, and ``make lvtn9`` on that array (0.4787 um in the signoff
+       1.6c run of 2026-12-19). tests/template.test (template-lvtn-1 to 3) and
+       tests/lvtn9.test cover the two checks.
+   * - R4
+     - A one-row island 39 to 50 um long leaves its middle more than 15 um from
+       a tap, and in two flipped rows one switch leaves a rail floating.
+     - high
+     - Islands are one row with icdr_tap_aon at most 28 um apart, and every
+       island row in the block has its own switch.
+     - Not built. signoff drc (Magic's full rules) and lvs on each island.
+   * - R5
+     - The old walk had no sleep-to-active change, and its wake threshold could
+       be missed when V_cr sits at its floor.
+     - high
+     - The walk is active, drowsy, active, sleep, active, sleep, drowsy,
+       active. Wake ends when VVSS has fallen 90% of its excursion, VVDD is
+       above 90% of VDD and the latch nodes are within 10% of the rails.
+     - Not built. The walk prints wake_sleep_ns from a real sleep-to-active
+       edge on every island at tt and ss (rows wake_sleep_llcr, _cr, _foot).
+   * - R6
+     - No island produced the rated case of four gates switching together into
+       10 fF, so the rail-bump and delay-penalty rows had no stimulus.
+     - medium
+     - Each island holds a group of four NAND2 with a shared input and outputs
+       on ports, loaded with 10 fF each. The 16-stage enable bump is its own
+       figure.
+     - Not built. drop_pct, delay_penalty_pct and enable_bump_mv on every
+       extracted island at tt and ss.
+   * - R7
+     - The walk's run time was understated, and CI had no two-core budget.
+     - medium
+     - Each hold is its own deck, run side by side. CI on 8 cores stays under
+       40 minutes so that 2 cores stay inside the hard limit.
+     - .ci/run prints the wall time of each stage. One run under two cores is
+       not recorded yet (pending row ci:two_cores).
+   * - R8
+     - Absolute sleep-current limits hang on a leakage figure that the kit's
+       Liberty and the combined models put a factor of 60 apart.
+     - medium
+     - The rows are ratios: sleep current at most 0.1 of the island's active
+       leakage, and the VG driver's off current at most 0.1 of NST's drowsy
+       current (rows sleep_ratio and driver_ratio in
+       signoff/icdrowse.limits.toml).
+     - Not built. The leakage bench against signoff's own leakage figure for
+       icdr_inv_1 at tt and ss (characteriser), and the ratio rows on every
+       island.
+   * - R9
+     - Gated Liberty scaled by cell count adds about 45% to each fall, where a
+       ring stage switching alone sees about 2.5%.
+     - medium, release 2
+     - Gated cells are characterised through the extracted switch with the
+       island's whole rail capacitance, one stage at a time.
+     - Not built. The gated-Liberty sum for the 16-stage chain against the
+       extracted island's chain delay, within 10% at tt and ss (release 2).
+   * - R10
+     - A rail strap in the layout alone gives no extracted netlist, so the
+       leakage goal cannot catch it, and at ss the LLCR and CR leakages are
+       equal.
+     - medium
+     - Each strap is planted twice: in the layout alone, failing lvs, and in
+       layout and schematic, failing the LLCR over CR goal at tt.
+     - Not built. The faults check of ``signoff run`` with all four entries
+       (pending rows fault:vvdd_strap_layout and the three others).
+   * - P1
+     - The plan's lvtn band from y 0 over the lvt gates touches the rail. A
+       flipped row meets it at every site offset, and two of our cells placed
+       diagonally touch at one corner. The signoff abutment run reported
+       lvtn.1a and lvtn.2 for both the inset band and a full-width one.
+     - high
+     - No lvtn band. The template refuses an lvt gate whose grown lvtn comes
+       within 0.19 um of a rail (half of the lvtn spacing), so the nfet
+       diffusion of icdr_inv_1 and icdr_nand2_1 starts at y 0.37.
+     - signoff abutment on icdr_inv_1 and icdr_nand2_1 (34 side-by-side
+       junctions in 7 rows, no violation, signoff 1.6c run of 2026-12-19), and
+       template-lvtn-4 in tests/template.test.
+   * - S1
+     - The sense gate puts the drowsy VVSS straight onto ABUS. About 1 nA of
+       island leakage holds V_cr at 0.3 V, while a 10 MOhm meter draws 30 nA at
+       0.3 V, so the reading collapses and pad leakage moves it further. A
+       bench with an unloaded ABUS would still read 0.3 V. The operating point
+       below gave 0.304 V unloaded and 10.0 mV with the meter.
+     - high
+     - icdr_vsense_1 must place a buffer with a transistor-gate input between
+       the sensed rail and the pad, over the ranges of both rails, and its
+       bench must read V_cr with the meter resistance, pad leakage and bus
+       capacitance attached.
+     - Not built (pending row review:sense_meter_load). icdr_vsense_1 and its
+       bench, release 3.
+   * - S2
+     - The plan judged ground bounce on the sleep-to-drowsy change alone, where
+       the CR footer is a weak diode. On sleep to active the fully-on footer
+       dumps the same floated VVSS, and LLCR adds the header's step, so the
+       worst bounce can pass unjudged. Read in the specification table; not
+       simulated yet.
+     - medium
+     - bounce_mv is the worst deviation of chip-side VDD and VSS over every
+       mode change of the walk, sleep to active included, judged against
+       90 mV. The sleep-to-drowsy figure is recorded beside it
+       (bounce_sleep_drowsy rows).
+     - Not built (pending row review:bounce_every_change). The mode walk with
+       the package model on each island at tt and ss.
+
+Runs
+----
+
+S1 was shown by two operating points in ngspice-45 at tt and 25 C with the
+kit's combined models, on 2026-12-19. The footer is an 8 um nfet_01v8 wired
+as the drowsy diode, and an ideal 1 nA source stands in for the island's
+leakage, which overstates the holding current as VVSS falls::
+
+    sense load on drowsy VVSS
+    .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+    .temp 25
+    .option gmin=1e-18
+    xnst vvss vvss 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15
+    ileak 0 vvss 1n
+    rmeter vvss 0 {rm}
+    .param rm=1e15
+    .control
+    op
+    print v(vvss)
+    alterparam rm=10e6
+    reset
+    op
+    print v(vvss)
+    .endc
+    .end
+
+The .lib path was written out in full for the run. It printed
+v(vvss) = 0.3038 V with no meter and 0.0100 V with the 10 MOhm meter.

@@ -1,0 +1,89 @@
+# icdrowse
+
+icdrowse is a small SKY130 standard-cell library for charge-recycling power
+gating. A gated island is a stretch of ordinary 2.72 um rows whose met1 rails
+are virtual rails (VVDD and VVSS). A switch cell in the same row connects them
+to the true supplies on met2: the low-leakage charge-recycling (LLCR) switch
+has a pfet_01v8_hvt header and an nfet_01v8 footer whose gate VG is tied to
+VVSS through a pass transistor, so that in drowsy mode the footer becomes a
+diode and VVSS settles at a retention voltage V_cr. The plain CR switch has no
+header, and the footer-only switch has no drowsy mode. The island's wells stay
+on the true supplies through an always-on tap, and the gated logic uses
+nfet_01v8_lvt with pfet_01v8.
+
+Every view comes from text. Each cell has a Magic Tcl drawing script
+(cells/NAME/NAME.tcl) built on the row template in layout/template.tcl, a
+hand-written CDL schematic and a Verilog model. Magic in batch mode writes the
+.mag and the LEF from the drawing. The committed .mag and LEF are rebuilt in
+every run and must equal the fresh ones.
+
+## The row template
+
+The template keeps our cells abutting the kit's sky130_fd_sc_hd cells: a
+2.72 um height on 0.46 um unithd sites, met1 rails 0.48 um wide on the top and
+bottom edges with li1 beneath and one mcon a site, the kit's n-well, and
+full-width nsdm, psdm and npc bands written as Magic mask hints (Magic 8.3
+saves a mask-hint property from Tcl with no value, so the template writes those
+lines into the .mag text after the save). It checks every coordinate against
+the 5 nm grid, every width against whole sites and every signal pin against
+the li1 track grid, and it numbers the ports in the order of the .subckt line.
+The .mag is saved from inside its output folder with a fixed timestamp, so two
+drawings of one script give the same bytes.
+
+Magic grows lvtn 0.18 um from each lvt gate. The template holds that lvtn
+0.38 um from the hvtp of a kit neighbour (lvtn.9, which starts at y 1.25 across
+the neighbour's width) and 0.19 um off the rail. The second limit is ours: an
+lvtn that reaches the rail meets the lvtn of a flipped row at every site
+offset, and where two of our cells sit diagonally the two shapes touch at one
+corner, which KLayout's deck reports as lvtn.1a and lvtn.2. A full-width lvtn
+band on the rail, as the plan first had, failed the abutment check exactly so.
+The kit's KLayout deck does not check lvtn.9 at all, so layout/lvtn9.py
+measures it on the abutment array that signoff leaves.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) | Kit area (um2) | Drawn checks |
+| --- | --- | --- | --- | --- | --- |
+| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original and rebuilt pass |
+| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original and rebuilt pass |
+
+Areas are the lvs figures CELL.area_um2, and the check results are those of
+`signoff run signoff/icdrowse.toml` (signoff 1.6c, 2026-12-19), which ends in
+SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn to hvtp
+distance on its abutment array (`make lvtn9`). Neither cell has Liberty yet, so
+logic, liberty and arcs stand in signoff/pending with every cell, row and part
+of the plan that is not built.
+
+icdr_inv_1 (nfet_01v8_lvt W 0.5, pfet_01v8 W 1.0) fits the kit's three sites.
+icdr_nand2_1 (two nfet_01v8_lvt W 0.5 in series, two pfet_01v8 W 1.0 in
+parallel) takes four sites, a third more than the kit's nand2_1. Three sites
+leave each lvt gate at most 0.435 um from a side edge, and then lvtn.9 allows
+an lvtn top no higher than y 0.968, so the gate may reach y 0.788. With the
+lvtn held 0.19 um off the rail the gate starts at y 0.37, which leaves 0.418 um
+of width, under the 0.42 um below which nfet_01v8_lvt has no model. The nfet
+width of both cells (0.5 um) is set by the same floor at the bottom and by the
+nsdm band (top at y 1.015) and the poly contact spacing at the top.
+
+## Set-up and use
+
+    make test    # the tcltest suites
+    make         # every view from source, then signoff run signoff/icdrowse.toml
+
+`make update-views` copies freshly drawn views over the committed ones, and
+`make lvtn9` runs the lvtn.9 check after a sign-off run. CI runs `.ci/run`,
+which installs what it needs and runs both commands.
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off;
+its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
+Netgen, ngspice, KLayout (with its Python module), OpenROAD, and tclsh with
+tcllib. PDK_ROOT must name the folder that holds sky130A.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
+| layout/ | the row template, the batch driver and the lvtn.9 check |
+| signoff/ | the configuration, the specification limits and the pending list |
+| doc/ | the design review table |
+| tests/ | tcltest suites, with their inputs in tests/cases |
