@@ -2,8 +2,8 @@
 #
 # A drawing script calls icdr::start, paints in um through icdr::rect and
 # icdr::cut, labels pins and ends with icdr::finish, which saves the .mag in
-# the folder that ICDR_OUT names, writes the mask hints and a fixed timestamp into
-# the text, and writes the LEF. Every coordinate is checked against the 5 nm
+# the folder that ICDR_OUT names, writes the mask hints and a fixed timestamp
+# into the text, and writes the LEF. Every coordinate is checked against the 5 nm
 # grid and every limit below before anything reaches the disk.
 
 namespace eval ::icdr {
@@ -41,7 +41,6 @@ namespace eval ::icdr {
         locali viali metal1 via1 metal2 nwell pwell
     }
     variable cuts {ndiffc pdiffc polycont nsubdiffcont psubdiffcont viali via1}
-    variable pin_layers {locali metal1 metal2 nwell pwell}
     variable power_use {
         VPWR {power bidirectional} VDD {power bidirectional} VVDD {power bidirectional}
         VPB {power bidirectional}
@@ -76,11 +75,6 @@ proc ::icdr::units {value} {
     return $whole
 }
 
-proc ::icdr::um {internal} {
-    variable grid
-    return [format %.3f [expr {$internal * $grid}]]
-}
-
 proc ::icdr::check_layer {layer} {
     variable layers
     if {$layer ni $layers} {
@@ -97,11 +91,11 @@ proc ::icdr::start {name width {class CORE}} {
     variable lvt_gates
     variable lef_class
 
+    units $width
     set sites [expr {$width / $site}]
     if {$width <= 0 || abs($sites - round($sites)) > 1e-6} {
         fail "width $width um of $name is not a whole number of $site um sites"
     }
-    units $width
 
     set cell $name
     set ::icdr::width $width
@@ -275,7 +269,6 @@ proc ::icdr::power_pin {name layer x1 y1 x2 y2} {
 
 # A signal pin, a cut-sized label centred on a track of its layer.
 proc ::icdr::pin {name layer x y {direction input}} {
-    variable pin_layers
     variable li_tracks
     variable met2_pitch
     variable met2_offset
@@ -344,7 +337,6 @@ proc ::icdr::check_gates {} {
 # The saved text with a fixed timestamp, no DRC checkpaint and the
 # properties that Magic 8.3 writes empty or scaled from Tcl.
 proc ::icdr::rewrite {path} {
-    variable cell
     variable width
     variable height
     variable hints

@@ -45,6 +45,10 @@ test template-width-2 {a zero width fails} -body {
     refused width_zero
 } -result {1 {template: width 0 um of case_width_zero is not a whole number of 0.46 um sites}}
 
+test template-width-3 {a garbled width fails} -body {
+    refused width_garbled
+} -result {1 {template: '1,38' is not a coordinate in um}}
+
 test template-grid-1 {a coordinate between grid points fails} -body {
     refused coordinate_off_grid
 } -result {1 {template: 0.3525 um is off the 0.005 um grid}}
