@@ -50,7 +50,9 @@ measures it on the abutment array that signoff leaves.
 Areas are the lvs figures CELL.area_um2, and the check results are those of
 `signoff run signoff/icdrowse.toml` (signoff 1.6c, 2026-12-19), which ends in
 SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn to hvtp
-distance on its abutment array (`make lvtn9`). Neither cell has Liberty yet, so
+distance on its abutment array (`make lvtn9`), which is the hand figure for
+icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um below a
+neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Neither cell has Liberty yet, so
 logic, liberty and arcs stand in signoff/pending with every cell, row and part
 of the plan that is not built.
 
