@@ -50,8 +50,8 @@ the part that will carry it, and the part stands in signoff/pending.
      - signoff drc and abutment on icdr_nand2_1 against three kit cells in
        every flip, and ``make lvtn9`` on that array (0.4787 um in the signoff
        1.6c run of 2026-12-19, equal to the hand figure hypot(0.435, 0.20)
-       for the lvtn corner of icdr_inv_1). tests/template.test (template-lvtn-1 to 3) and
-       tests/lvtn9.test cover the two checks.
+       for the lvtn corner of icdr_inv_1). tests/template.test
+       (template-lvtn-1 to 3) and tests/lvtn9.test cover the two checks.
    * - R4
      - A one-row island 39 to 50 um long leaves its middle more than 15 um from
        a tap, and in two flipped rows one switch leaves a rail floating.

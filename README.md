@@ -52,9 +52,9 @@ Areas are the lvs figures CELL.area_um2, and the check results are those of
 SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn to hvtp
 distance on its abutment array (`make lvtn9`), which is the hand figure for
 icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um below a
-neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Neither cell has Liberty yet, so
-logic, liberty and arcs stand in signoff/pending with every cell, row and part
-of the plan that is not built.
+neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Neither cell has
+Liberty yet, so logic, liberty and arcs stand in signoff/pending with every
+cell, row and part of the plan that is not built.
 
 icdr_inv_1 (nfet_01v8_lvt W 0.5, pfet_01v8 W 1.0) fits the kit's three sites.
 icdr_nand2_1 (two nfet_01v8_lvt W 0.5 in series, two pfet_01v8 W 1.0 in
