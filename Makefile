@@ -7,10 +7,14 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.tcl)))
 VIEWS := build/views
+# cells with Liberty, whose Verilog delays come from it
+LOGIC := icdr_inv_1 icdr_nand2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+SPECIFY_LIB := lib/icdrowse__tt_025C_1v80.lib
 
-.PHONY: all views update-views signoff lvtn9 test clean
+.PHONY: all views extract lib verilog update-views update-lib signoff lvtn9 bench-char test clean
 
-all: views signoff
+all: views lib verilog signoff
 
 # every .mag and LEF, drawn afresh into build/views
 views: $(foreach cell,$(CELLS),$(VIEWS)/$(cell)/$(cell).mag)
@@ -24,11 +28,31 @@ $(VIEWS)/%.mag: layout/template.tcl layout/draw.tcl
 .SECONDEXPANSION:
 $(VIEWS)/%.mag: cells/$$(notdir $$*)/$$(notdir $$*).tcl
 
+# Verilog models with specify delays from the committed Liberty
+verilog: $(foreach cell,$(LOGIC),$(VIEWS)/$(cell)/$(cell).v)
+
+$(VIEWS)/%.v: $(SPECIFY_LIB) char/specify.tcl cells/$$(notdir $$*)/$$(notdir $$*).v
+	@mkdir -p $(dir $@)
+	tclsh char/specify.tcl $(SPECIFY_LIB) cells/$(notdir $*)/$(notdir $*).v $@
+
+# the netlists that signoff simulates, and that the characteriser runs
+extract:
+	signoff extract signoff/icdrowse.toml $(LOGIC)
+
+# Liberty at every corner, characterised afresh into build/lib
+lib: extract
+	tclsh char/char.tcl -out build/lib
+
 # copy fresh views over the committed ones
-update-views: views
+update-views: views verilog
 	for cell in $(CELLS); do \
 	    cp $(VIEWS)/$$cell/$$cell.mag $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
 	done
+	for cell in $(LOGIC); do cp $(VIEWS)/$$cell/$$cell.v cells/$$cell/; done
+
+update-lib: lib
+	mkdir -p lib
+	for corner in $(CORNERS); do cp build/lib/icdrowse__$$corner.lib lib/; done
 
 signoff:
 	signoff run signoff/icdrowse.toml
@@ -39,6 +63,13 @@ lvtn9:
 
 test:
 	tclsh tests/all.tcl
+
+# wall time of a whole characterisation and the kit comparison run
+bench-char: extract
+	signoff extract signoff/icdrowse.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+	tclsh char/char.tcl -out build/bench/lib -runs build/bench/char
+	tclsh char/char.tcl -runs build/bench/kit -summary build/bench/compare.tsv \
+	    -cells "icdr_inv_1 icdr_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1"
 
 clean:
 	rm -rf build

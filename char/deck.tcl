@@ -1,0 +1,241 @@
+# ngspice decks: one for each cell, arc and corner, and one for leakage
+
+namespace eval char {
+    # A generous pull resistance for drive-1 cells at the slow corner. The
+    # half window is sized from it, and every point checks that the output
+    # really settled, so a weak cell fails rather than reads short.
+    variable settle_ohm 15e3
+    variable settle_taus 8
+    variable start_ns 0.1
+    # what each arc point prints: delay, transition, supply charge and
+    # input charge of each half, and the output level at each half's ends
+    variable measures {d1 d2 t1 t2 e1 e2 q1 q2 v0 v1 v2}
+    # one more point off the grid, at the slew and load where cells are
+    # compared: 50 ps and 20 fF
+    variable probe {0.05 0.02}
+}
+
+# Deck numbers, short and the same on every run
+proc char::num {value} {
+    return [format %.6g $value]
+}
+
+proc char::models {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        error "PDK_ROOT must name the folder that holds sky130A"
+    }
+    set models $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+    if {![file readable $models]} {
+        error "no combined models at $models"
+    }
+    return $models
+}
+
+# The kit's index with a geometric midpoint between each pair, so that
+# points can be added where the delay bends
+proc char::candidates {base} {
+    set grid [list [lindex $base 0]]
+    foreach low [lrange $base 0 end-1] high [lrange $base 1 end] {
+        lappend grid [format %.6g [expr {sqrt($low * $high)}]] $high
+    }
+    return $grid
+}
+
+# Ports of the cell's .subckt line
+proc char::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "$cell: no netlist at $netlist (run signoff extract first)"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$cell: $netlist has no .subckt $cell"
+    }
+    return [string trim $ports]
+}
+
+# Rail of a supply port, or "" for a signal
+proc char::rail {port} {
+    switch -- $port {
+        VPWR - VPB { return vdd }
+        VGND - VNB { return gnd }
+        default { return "" }
+    }
+}
+
+# Input ramp, half window and print step of one point, in ns
+proc char::window {slew load} {
+    variable settle_ohm
+    variable settle_taus
+    set ramp [expr {$slew / 0.6}]
+    set half [expr {$ramp + 0.5 + $settle_taus * $settle_ohm * $load * 1e-3}]
+    set step [expr {max(0.001, 2.0 * $half / 4000.0)}]
+    return [list $ramp $half $step]
+}
+
+proc char::deck_head {title cell corner netlist ports vdd} {
+    set lines [list "* $title" \
+        "* written by char/char.tcl; the run folder is scratch" \
+        ".lib \"[models]\" [dict get $corner process]" \
+        ".include \"$netlist\"" \
+        ".temp [dict get $corner temp]" \
+        ".option gmin=1e-15" \
+        ""]
+    foreach port $ports {
+        switch -- [rail $port] {
+            vdd { lappend lines "V$port $port 0 $vdd" }
+            gnd { lappend lines "V$port $port 0 0" }
+        }
+    }
+    return $lines
+}
+
+# The deck of one arc: every side state, slew and load of the candidate
+# grid in one session. Returns the deck text and the points it measures.
+proc char::arc_deck {cell spec corner_name corner arc netlist} {
+    variable start_ns
+    variable measures
+    variable probe
+    set ports [ports $netlist $cell]
+    set vdd [dict get $corner vdd]
+    set pin [dict get $arc pin]
+    set output [dict get $spec output]
+    set function [dict get $spec function]
+    set sides [dict get $arc side]
+    set slews [candidates [dict get $corner slews]]
+    set loads [candidates [dict get $corner loads]]
+
+    set lines [deck_head "$cell, arc $pin to $output at $corner_name" \
+        $cell $corner $netlist $ports $vdd]
+    foreach port $ports {
+        if {[rail $port] ne ""} {
+            continue
+        }
+        if {$port eq $pin} {
+            lappend lines "V$port $port 0 pulse(0 $vdd 1n 0.1n 0.1n 1n 10n)"
+        } elseif {$port eq $output} {
+            lappend lines "CLOAD $port 0 1f"
+        } elseif {$port in [dict get $spec inputs]} {
+            lappend lines "V$port $port 0 0"
+        } else {
+            error "$cell: port $port is no supply, input or output of the table"
+        }
+    }
+    lappend lines "XCELL [join $ports] $cell" "" ".control" "set numdgt=10"
+    set supplies {}
+    foreach port $ports {
+        if {[rail $port] eq "vdd"} {
+            lappend supplies "i(v[string tolower $port])"
+        }
+    }
+
+    set mid [num [expr {$vdd / 2.0}]]
+    set low [num [expr {0.2 * $vdd}]]
+    set high [num [expr {0.8 * $vdd}]]
+    set cases {}
+    foreach slew $slews i [lsearch -all $slews *] {
+        foreach load $loads j [lsearch -all $loads *] {
+            lappend cases $slew $load $i $j
+        }
+    }
+    lappend cases {*}$probe probe probe
+
+    set points {}
+    set point 0
+    set in [string tolower $pin]
+    set out [string tolower $output]
+    foreach levels $sides side_index [lsearch -all $sides *] {
+        set first [evaluate $function [dict merge $levels [list $pin 1]]]
+        set edge1 [expr {$first ? "rise" : "fall"}]
+        set edge2 [expr {$first ? "fall" : "rise"}]
+        foreach {slew load i j} $cases {
+            lassign [window $slew $load] ramp half step
+            set t0 [num $start_ns]
+            set t1 [num [expr {$t0 + $half}]]
+            set t2 [num [expr {$t1 + $half}]]
+            set p p$point
+            lappend lines "" "* side $side_index slew $slew load $load"
+            dict for {other level} $levels {
+                lappend lines "alter v[string tolower $other] dc = [expr {$level ? $vdd : 0}]"
+            }
+            lappend lines \
+                "alter @v$in\[pulse\] = \[ 0 $vdd ${t0}n [num $ramp]n [num $ramp]n [num [expr {$t1 - $t0 - $ramp}]]n [num [expr {4 * $half}]]n \]" \
+                "alter cload = ${load}p" \
+                "tran [num $step]n [num [expr {$t2 + 0.01 * $half}]]n" \
+                "let isup = [join $supplies +]"
+            lappend lines "meas tran ${p}_v0 find v($out) at=${t0}n"
+            foreach half_index {1 2} edge [list $edge1 $edge2] start [list $t0 $t1] stop [list $t1 $t2] \
+                    in_edge {rise fall} {
+                if {$edge eq "rise"} {
+                    set from $low; set to $high
+                } else {
+                    set from $high; set to $low
+                }
+                lappend lines \
+                    "meas tran ${p}_d$half_index trig v($in) val=$mid td=${start}n $in_edge=1 targ v($out) val=$mid td=${start}n $edge=1" \
+                    "meas tran ${p}_t$half_index trig v($out) val=$from td=${start}n $edge=1 targ v($out) val=$to td=${start}n $edge=1" \
+                    "meas tran ${p}_e$half_index integ isup from=${start}n to=${stop}n" \
+                    "meas tran ${p}_q$half_index integ i(v$in) from=${start}n to=${stop}n" \
+                    "meas tran ${p}_v$half_index find v($out) at=${stop}n"
+            }
+            set names {}
+            foreach name $measures {
+                lappend names ${p}_$name
+            }
+            lappend lines "print [join $names]" "destroy all"
+            dict set points $point [dict create side $side_index levels $levels pin $pin i $i j $j slew $slew load $load \
+                ramp [num $ramp] t0 $t0 t1 $t1 t2 $t2 edge1 $edge1 edge2 $edge2]
+            incr point
+        }
+    }
+    lappend lines "" "echo icdr_deck_done" ".endc" ".end"
+    return [dict create text [join $lines \n]\n points $points slews $slews loads $loads]
+}
+
+# The leakage deck: an operating point for every input vector
+proc char::leakage_deck {cell spec corner_name corner netlist} {
+    set ports [ports $netlist $cell]
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $spec inputs]
+    set output [dict get $spec output]
+    set lines [deck_head "$cell, leakage at $corner_name" $cell $corner $netlist $ports $vdd]
+    foreach port $ports {
+        if {[rail $port] ne ""} {
+            continue
+        }
+        if {$port in $inputs} {
+            lappend lines "V$port $port 0 0"
+        } elseif {$port ne $output} {
+            error "$cell: port $port is no supply, input or output of the table"
+        }
+    }
+    lappend lines "XCELL [join $ports] $cell" "" ".control" "set numdgt=10"
+    set supplies {}
+    foreach port $ports {
+        if {[rail $port] eq "vdd"} {
+            lappend supplies "i(v[string tolower $port])"
+        }
+    }
+    set states {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set levels [lindex $inputs $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend lines "" "* inputs $levels"
+        dict for {pin level} $levels {
+            lappend lines "alter v[string tolower $pin] dc = [expr {$level ? $vdd : 0}]"
+        }
+        lappend lines "op" \
+            "let s${code}_i = [join $supplies +]" \
+            "let s${code}_v = v([string tolower $output])" \
+            "print s${code}_i s${code}_v" \
+            "destroy all"
+        dict set states $code $levels
+    }
+    lappend lines "" "echo icdr_deck_done" ".endc" ".end"
+    return [dict create text [join $lines \n]\n states $states]
+}

@@ -1,0 +1,284 @@
+# Reading ngspice's output: values, limits, the slowest side state and the
+# points added where a table bends
+
+namespace eval char {
+    # Limits the characteriser enforces. A point outside one stops the run.
+    variable limits {
+        settle 0.01
+        capacitance_pf 0.1
+        leakage_nw 1000.0
+        bend_fraction 0.05
+        bend_ns 0.002
+    }
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+proc char::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Values printed as "name = number". NAMES are those the deck must print;
+# DESCRIBE turns a name into the point it belongs to.
+proc char::parse_log {text names describe} {
+    set first_error ""
+    set values {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {$first_error eq "" && [regexp {^Error\M} $line]} {
+            set first_error $line
+        }
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            if {[dict exists $values $name]} {
+                error "[{*}$describe $name]: $name printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    if {[lsearch -exact [split $text \n] icdr_deck_done] < 0} {
+        set reason [expr {$first_error eq "" ? "no error line" : $first_error}]
+        error "ngspice did not finish the deck ($reason)"
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            set reason ""
+            if {[regexp "Error: measure\\s+$name\\M.*" $text line]} {
+                set reason " ([string trim $line])"
+            }
+            error "[{*}$describe $name]: measure $name is missing$reason"
+        }
+        set value [dict get $values $name]
+        if {[regexp -nocase {nan|inf} $value]} {
+            error "[{*}$describe $name]: measure $name is $value"
+        }
+        if {![is_number $value]} {
+            error "[{*}$describe $name]: measure $name reads '$value', not a number"
+        }
+    }
+    if {$first_error ne ""} {
+        error "ngspice reported: $first_error"
+    }
+    return $values
+}
+
+proc char::levels_key {inputs levels} {
+    set terms {}
+    foreach pin $inputs {
+        if {[dict exists $levels $pin]} {
+            lappend terms $pin=[dict get $levels $pin]
+        }
+    }
+    return [join $terms ,]
+}
+
+# Leakage of every input state, in nW, from the leakage deck's values.
+# Returns key -> {levels power current}.
+proc char::leakage_states {cell spec corner deck values} {
+    variable limits
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $spec inputs]
+    set states {}
+    dict for {code levels} [dict get $deck states] {
+        set current [expr {-[dict get $values s${code}_i]}]
+        set power [expr {$vdd * $current * 1e9}]
+        set where "$cell leakage, inputs [when_text $levels]"
+        if {$power <= 0} {
+            error "$where: the supplies deliver [format %.4g $power] nW, not a positive leakage"
+        }
+        if {$power > [dict get $limits leakage_nw]} {
+            error "$where: [format %.4g $power] nW is above [dict get $limits leakage_nw] nW"
+        }
+        set want [expr {[evaluate [dict get $spec function] $levels] ? $vdd : 0.0}]
+        set level [dict get $values s${code}_v]
+        if {abs($level - $want) > [dict get $limits settle] * $vdd} {
+            error "$where: output at [format %.4g $level] V, not at the function's [format %g $want] V"
+        }
+        dict set states [levels_key $inputs $levels] [list $levels $power $current]
+    }
+    return $states
+}
+
+# Table values of one arc point, in ns, pJ and pF, after the limits.
+# LEAKS maps a state key to its leakage current in A.
+proc char::point_values {where spec corner point values prefix leaks} {
+    variable limits
+    set vdd [dict get $corner vdd]
+    set pin [dict get $point pin]
+    set inputs [dict get $spec inputs]
+    set levels [dict get $point levels]
+    set load [expr {[dict get $point load] * 1e-12}]
+    set ramp [dict get $point ramp]
+    set time0 [dict get $point t0]
+    set time1 [dict get $point t1]
+    set time2 [dict get $point t2]
+    set settle [expr {[dict get $limits settle] * $vdd}]
+    foreach name {d1 d2 t1 t2 e1 e2 q1 q2 v0 v1 v2} {
+        set $name [dict get $values ${prefix}_$name]
+    }
+    set half [expr {$time1 - $time0}]
+
+    # every half must end at its rail
+    set low_state [dict merge $levels [list $pin 0]]
+    set high_state [dict merge $levels [list $pin 1]]
+    set rail_low [expr {[evaluate [dict get $spec function] $low_state] ? $vdd : 0.0}]
+    set rail_high [expr {[evaluate [dict get $spec function] $high_state] ? $vdd : 0.0}]
+    foreach level [list $v0 $v1 $v2] want [list $rail_low $rail_high $rail_low] at {start "first half" "second half"} {
+        if {abs($level - $want) > $settle} {
+            error "$where: output at [format %.4g $level] V at the end of the $at, more than\
+                [dict get $limits settle] of VDD from [format %g $want] V (did not settle)"
+        }
+    }
+
+    set result {}
+    foreach half_index {1 2} start [list $time0 $time1] stop [list $time1 $time2] \
+            from [list $v0 $v1] to [list $v1 $v2] \
+            before [list $low_state $high_state] after [list $high_state $low_state] {
+        set delay [expr {[set d$half_index] * 1e9}]
+        set transition [expr {[set t$half_index] * 1e9}]
+        if {$delay <= -$ramp / 2.0 || $delay >= $half} {
+            error "$where: delay of half $half_index is [format %.4g $delay] ns, outside\
+                (-[format %.4g [expr {$ramp / 2.0}]], [format %.4g $half]) ns"
+        }
+        if {$transition <= 0 || $transition >= $half} {
+            error "$where: transition of half $half_index is [format %.4g $transition] ns, outside\
+                (0, [format %.4g $half]) ns"
+        }
+
+        # energy from the supplies, less the load's share and leakage
+        set cross [expr {($start + $ramp / 2.0 + $delay) * 1e-9}]
+        set leak_before [lindex [dict get $leaks [levels_key $inputs $before]] 2]
+        set leak_after [lindex [dict get $leaks [levels_key $inputs $after]] 2]
+        set leak_energy [expr {$vdd * ($leak_before * ($cross - $start * 1e-9) \
+            + $leak_after * ($stop * 1e-9 - $cross))}]
+        set supply [expr {-$vdd * [set e$half_index]}]
+        set load_energy [expr {$to > $from ? $load * $vdd * ($to - $from) : 0.0}]
+        set energy [expr {($supply - $load_energy - $leak_energy) * 1e12}]
+
+        set edge [dict get $point edge$half_index]
+        dict set result cell_$edge $delay
+        dict set result ${edge}_transition $transition
+        dict set result ${edge}_power $energy
+    }
+    if {[dict get $result rise_power] + [dict get $result fall_power] < 0} {
+        error "$where: rise and fall energy sum to\
+            [format %.4g [expr {[dict get $result rise_power] + [dict get $result fall_power]}]] pJ, below zero"
+    }
+
+    # input charge over the swing
+    set rise_capacitance [expr {-$q1 / $vdd * 1e12}]
+    set fall_capacitance [expr {$q2 / $vdd * 1e12}]
+    foreach value [list $rise_capacitance $fall_capacitance] edge {rise fall} {
+        if {$value <= 0 || $value >= [dict get $limits capacitance_pf]} {
+            error "$where: $edge capacitance of $pin is [format %.4g $value] pF, outside\
+                (0, [dict get $limits capacitance_pf]) pF"
+        }
+    }
+    dict set result rise_capacitance $rise_capacitance
+    dict set result fall_capacitance $fall_capacitance
+    return $result
+}
+
+# The slowest side state at each point: every quantity takes the greatest
+# value over the states that the arc allows.
+proc char::worst {per_side} {
+    set worst {}
+    foreach result $per_side {
+        dict for {name value} $result {
+            if {![dict exists $worst $name] || $value > [dict get $worst $name]} {
+                dict set worst $name $value
+            }
+        }
+    }
+    return $worst
+}
+
+# Liberty interpolates linearly between index points. A candidate midpoint
+# is kept where that interpolation misses the simulated value by more than
+# the bend limit in any timing table. GRID maps "i,j" to a point's values.
+proc char::bent {value low high fraction} {
+    variable limits
+    set guess [expr {$low + ($high - $low) * $fraction}]
+    set miss [expr {abs($value - $guess)}]
+    return [expr {$miss > max([dict get $limits bend_fraction] * abs($value), [dict get $limits bend_ns])}]
+}
+
+proc char::choose_index {grid slews loads} {
+    variable tables
+    set base_i {}
+    for {set i 0} {$i < [llength $slews]} {incr i 2} {
+        lappend base_i $i
+    }
+    set base_j {}
+    for {set j 0} {$j < [llength $loads]} {incr j 2} {
+        lappend base_j $j
+    }
+
+    set chosen_i $base_i
+    for {set i 1} {$i < [llength $slews]} {incr i 2} {
+        set fraction [expr {([lindex $slews $i] - [lindex $slews $i-1]) \
+            / ([lindex $slews $i+1] - [lindex $slews $i-1])}]
+        foreach j $base_j {
+            foreach table $tables {
+                if {[bent [dict get $grid $i,$j $table] [dict get $grid [expr {$i - 1}],$j $table] \
+                        [dict get $grid [expr {$i + 1}],$j $table] $fraction]} {
+                    lappend chosen_i $i
+                    break
+                }
+            }
+            if {$i in $chosen_i} {
+                break
+            }
+        }
+    }
+    set chosen_i [lsort -integer $chosen_i]
+
+    set chosen_j $base_j
+    for {set j 1} {$j < [llength $loads]} {incr j 2} {
+        set fraction [expr {([lindex $loads $j] - [lindex $loads $j-1]) \
+            / ([lindex $loads $j+1] - [lindex $loads $j-1])}]
+        foreach i $chosen_i {
+            foreach table $tables {
+                if {[bent [dict get $grid $i,$j $table] [dict get $grid $i,[expr {$j - 1}] $table] \
+                        [dict get $grid $i,[expr {$j + 1}] $table] $fraction]} {
+                    lappend chosen_j $j
+                    break
+                }
+            }
+            if {$j in $chosen_j} {
+                break
+            }
+        }
+    }
+    return [list $chosen_i [lsort -integer $chosen_j]]
+}
+
+# Largest load whose output transition stays within MAX at every input
+# slew up to MAX, by linear interpolation, and never past the last load
+proc char::max_capacitance {grid slews loads chosen_i chosen_j max} {
+    set worst {}
+    foreach j $chosen_j {
+        set value 0.0
+        foreach i $chosen_i {
+            if {[lindex $slews $i] > $max} {
+                continue
+            }
+            foreach table {rise_transition fall_transition} {
+                set value [expr {max($value, [dict get $grid $i,$j $table])}]
+            }
+        }
+        lappend worst $value
+    }
+    set previous_load ""
+    foreach j $chosen_j value $worst {
+        set load [lindex $loads $j]
+        if {$value > $max} {
+            if {$previous_load eq ""} {
+                error "the output transition exceeds $max ns at the smallest load"
+            }
+            return [expr {$previous_load + ($load - $previous_load) \
+                * ($max - $previous_value) / ($value - $previous_value)}]
+        }
+        set previous_load $load
+        set previous_value $value
+    }
+    return $previous_load
+}

@@ -1,0 +1,63 @@
+# Cells, corners and table indexes of the characteriser
+
+namespace eval char {
+    # Each arc lists its side states, the other inputs' levels while the
+    # related pin switches. An arc with no `when` takes the slowest of them.
+    variable cells {
+        icdr_inv_1 {
+            inputs {A}
+            output Y
+            function {!A}
+            arcs {
+                {pin A side {{}}}
+            }
+        }
+        icdr_nand2_1 {
+            inputs {A B}
+            output Y
+            function {!(A&B)}
+            arcs {
+                {pin A side {{B 1}}}
+                {pin B side {{A 1}}}
+            }
+        }
+        sky130_fd_sc_hd__inv_1 {
+            reference 1
+            inputs {A}
+            output Y
+            function {!A}
+            arcs {
+                {pin A side {{}}}
+            }
+        }
+        sky130_fd_sc_hd__nand2_1 {
+            reference 1
+            inputs {A B}
+            output Y
+            function {!(A&B)}
+            arcs {
+                {pin A side {{B 1}}}
+                {pin B side {{A 1}}}
+            }
+        }
+    }
+
+    # The kit's drive-1 indexes (those of sky130_fd_sc_hd__inv_1 at each
+    # corner): input slew in ns and output load in pF.
+    variable corners {
+        tt_025C_1v80 {
+            process tt
+            vdd 1.8
+            temp 25
+            slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+            loads {0.0005 0.00133517 0.00356533 0.00952062 0.0254232 0.0678883 0.181284}
+        }
+        ss_100C_1v60 {
+            process ss
+            vdd 1.6
+            temp 100
+            slews {0.01 0.0281727 0.0793701 0.223607 0.629961 1.77477 5.0}
+            loads {0.0005 0.00152952 0.00467884 0.0143127 0.0437831 0.133934 0.409708}
+        }
+    }
+}
