@@ -12,7 +12,7 @@ LOGIC := icdr_inv_1 icdr_nand2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SPECIFY_LIB := lib/icdrowse__tt_025C_1v80.lib
 
-.PHONY: all views extract lib verilog update-views update-lib signoff lvtn9 bench-char test clean
+.PHONY: all views extract lib verilog update-views update-lib signoff lvtn9 bench-char compare test clean
 
 all: views lib verilog signoff
 
@@ -70,6 +70,12 @@ bench-char: extract
 	tclsh char/char.tcl -out build/bench/lib -runs build/bench/char
 	tclsh char/char.tcl -runs build/bench/kit -summary build/bench/compare.tsv \
 	    -cells "icdr_inv_1 icdr_nand2_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1"
+
+# doc/kit_comparison.rst from the last bench-char run; the options name that run
+compare:
+	tclsh char/compare.tcl -summary build/bench/compare.tsv \
+	    -kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib -out doc/kit_comparison.rst \
+	    -date 2026-12-19 -signoff 1.6c -closing "char: 20 decks on 8 workers in 93.1 s"
 
 clean:
 	rm -rf build

@@ -59,15 +59,21 @@ proc char::sense {function pin sides} {
     return [lindex $senses 0]
 }
 
-# The table's side states must be exactly those that pass the pin
+proc char::sorted_levels {levels} {
+    set sorted {}
+    foreach key [lsort [dict keys $levels]] {
+        dict set sorted $key [dict get $levels $key]
+    }
+    return $sorted
+}
+
+# The table's side states must be exactly those that pass the pin. Both
+# sides are compared sorted by pin, whatever the order of the inputs.
 proc char::check_sides {cell function inputs pin sides} {
-    set wanted [sensitising $function $inputs $pin]
+    set wanted [lmap levels [sensitising $function $inputs $pin] {sorted_levels $levels}]
     set normal {}
     foreach levels $sides {
-        set sorted {}
-        foreach key [lsort [dict keys $levels]] {
-            dict set sorted $key [dict get $levels $key]
-        }
+        set sorted [sorted_levels $levels]
         if {[lsort [dict keys $sorted]] ne [lsort [lsearch -all -inline -exact -not $inputs $pin]]} {
             error "$cell: arc $pin: side state {$levels} must give a level to every other input"
         }

@@ -40,8 +40,12 @@ proc char::parse_log {text names describe} {
     }
     foreach name $names {
         if {![dict exists $values $name]} {
+            # ngspice refuses the whole print line when one measure of the
+            # point failed, so name the point's own failed measure
             set reason ""
-            if {[regexp "Error: measure\\s+$name\\M.*" $text line]} {
+            regexp {^(p[0-9]+_)} $name -> point
+            if {[regexp -line "Error: measure\\s+$name\\M.*" $text line]
+                    || ([info exists point] && [regexp -line "Error: measure\\s+${point}\\S*.*" $text line])} {
                 set reason " ([string trim $line])"
             }
             error "[{*}$describe $name]: measure $name is missing$reason"
@@ -82,10 +86,10 @@ proc char::leakage_states {cell spec corner deck values} {
         set power [expr {$vdd * $current * 1e9}]
         set where "$cell leakage, inputs [when_text $levels]"
         if {$power <= 0} {
-            error "$where: the supplies deliver [format %.4g $power] nW, not a positive leakage"
+            error "$where: the supplies deliver [format %.4g [expr {$power + 0.0}]] nW, not a positive leakage"
         }
         if {$power > [dict get $limits leakage_nw]} {
-            error "$where: [format %.4g $power] nW is above [dict get $limits leakage_nw] nW"
+            error "$where: [format %.6g $power] nW is above [dict get $limits leakage_nw] nW"
         }
         set want [expr {[evaluate [dict get $spec function] $levels] ? $vdd : 0.0}]
         set level [dict get $values s${code}_v]
@@ -121,9 +125,10 @@ proc char::point_values {where spec corner point values prefix leaks} {
     set high_state [dict merge $levels [list $pin 1]]
     set rail_low [expr {[evaluate [dict get $spec function] $low_state] ? $vdd : 0.0}]
     set rail_high [expr {[evaluate [dict get $spec function] $high_state] ? $vdd : 0.0}]
-    foreach level [list $v0 $v1 $v2] want [list $rail_low $rail_high $rail_low] at {start "first half" "second half"} {
+    foreach level [list $v0 $v1 $v2] want [list $rail_low $rail_high $rail_low] \
+            at {"at the start" "at the end of the first half" "at the end of the second half"} {
         if {abs($level - $want) > $settle} {
-            error "$where: output at [format %.4g $level] V at the end of the $at, more than\
+            error "$where: output at [format %.4g $level] V $at, more than\
                 [dict get $limits settle] of VDD from [format %g $want] V (did not settle)"
         }
     }

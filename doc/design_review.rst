@@ -92,9 +92,13 @@ the part that will carry it, and the part stands in signoff/pending.
        leakage, and the VG driver's off current at most 0.1 of NST's drowsy
        current (rows sleep_ratio and driver_ratio in
        signoff/icdrowse.limits.toml).
-     - Not built. The leakage bench against signoff's own leakage figure for
-       icdr_inv_1 at tt and ss (characteriser), and the ratio rows on every
-       island.
+     - The characteriser's leakage of icdr_inv_1 equals signoff's own figure
+       at gmin 1e-15 in both states at tt and ss (1.996 and 504.4 pW at tt,
+       13.95 and 2823 pW at ss; signoff 1.6c arcs check in ``make`` on
+       2026-12-19, section Against sign-off of Characterisation), and
+       tests/crosscheck.test (leakage-1 to 3) holds the tt figures against
+       the single off devices and gmin 1e-18. The ratio rows on every island
+       are not built yet (mode walk).
    * - R9
      - Gated Liberty scaled by cell count adds about 45% to each fall, where a
        ring stage switching alone sees about 2.5%.

@@ -45,9 +45,16 @@ foreach test [lsort [glob -directory $here *.test]] {
     }
     dict incr totals passed $passed
     dict incr totals skipped $skipped
+    # tcltest prints a failed test's name on its opening and closing lines
+    set names {}
     foreach {- test_name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
-        lappend failed $test_name
+        lappend names $test_name
     }
+    set names [lsort -unique $names]
+    if {[llength $names] != $failures} {
+        lappend broken "$name reports $failures failed tests but names [llength $names]"
+    }
+    lappend failed {*}$names
 }
 
 set missed {}

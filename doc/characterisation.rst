@@ -1,0 +1,250 @@
+Characterisation
+================
+
+The Liberty of the logic cells is our own, from ngspice runs of the netlists
+that ``signoff extract`` writes (build/extracted/NAME.spice) with the kit's
+combined models. ``tclsh char/char.tcl`` reads the cell table in
+char/table.tcl, writes one deck for each cell, arc and corner and one leakage
+deck for each cell and corner, runs them on a fixed number of workers and
+writes lib/icdrowse__tt_025C_1v80.lib and lib/icdrowse__ss_100C_1v60.lib.
+``make lib`` characterises afresh into build/lib, ``make update-lib`` copies
+the result into lib/, and sign-off's rebuilt check holds the two equal.
+
+An arc deck sweeps its whole grid in one ngspice session, so the models load
+once. For every side state, input slew and output load it alters the input
+ramp and the load, runs one transient with a rising and then a falling input
+edge, measures both output edges and prints the values under names that are
+unique to the point. Each worker runs one ngspice with one thread in its own
+run folder under build/char. The worker count is ``nproc`` unless ICDR_JOBS
+gives another, and the run prints each deck as it finishes
+(``char: 7/10 decks done``).
+
+Measurements
+------------
+
+The kit's units and thresholds apply: ns, pF, nW, mA and pJ; delay from 50%
+of the input to 50% of the output; transition from 20% to 80%. The input is a
+straight ramp whose 0 to 100% time is the slew divided by 0.6, as signoff and
+the kit's ``ramp`` driver waveform have it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How it is measured
+   * - cell_rise, cell_fall
+     - 50% of the input to 50% of the output, after the edge's start
+   * - rise_transition, fall_transition
+     - 20% to 80% (or 80% to 20%) of the output
+   * - rise_power, fall_power
+     - energy from VPWR and VPB over the half window, less the load's
+       C times VDD times the output's swing on a rising half, less leakage.
+       Leakage is taken from the two input states' operating points, the
+       earlier state's up to the output's 50% crossing and the later one's
+       after it
+   * - capacitance
+     - the input source's charge over the whole half window divided by VDD,
+       at the kit's third slew and third load with the first side state;
+       rise and fall are given apart and capacitance is their mean
+   * - leakage_power
+     - VDD times the current from VPWR and VPB at an operating point for each
+       input state, at gmin 1e-15
+   * - max_capacitance
+     - the load at which the worst output transition, over input slews up to
+       1.5 ns, reaches 1.5 ns, interpolated, and never past the last load
+
+Energies are from the supplies, so a falling output can return charge through
+the cell's coupling to VPWR and give a small negative fall_power. The kit's
+tables show the same. Only the sum of rise and fall must be positive, and
+the characteriser stops where it is not.
+
+Where an arc has several side states (none does in inv and nand2, but the
+A21OI's B1 arc has three), each table entry takes the greatest value over
+the states that the arc allows, so that a delay is that of the slowest state.
+
+Index points
+------------
+
+Every table starts from the kit's drive-1 index, that of
+sky130_fd_sc_hd__inv_1 at the same corner. At tt that is slews 0.01 to
+1.5 ns and loads 0.5 to 181 fF, and at ss slews 0.01 to 5 ns and loads 0.5
+to 410 fF, seven each on a geometric scale. The deck also simulates the
+geometric midpoint of every pair. A midpoint is added to the index where
+Liberty's linear interpolation between its neighbours misses the simulated
+value by more than 5% and by more than 2 ps in any of the four timing tables,
+which is where a table bends by more than sign-off's arcs tolerance. In the
+run below tt gained the 0.988 ns slew on every arc (the fall delay at small
+loads drops as the input ramp outlasts the output edge) and icdr_inv_1 also
+gained the 5.8 fF load, so its tables are 8 by 8 and the NAND2's 8 by 7.
+The ss tables needed no points and stay 7 by 7.
+
+Limits
+------
+
+A value outside one of these limits stops the run with the cell, arc, corner
+and point in the message, and nothing is written. So do a deck that ngspice
+rejects or does not finish, and a measure that is missing, printed twice,
+unparsed, NaN or infinite.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Limit
+     - Value
+   * - Settling
+     - the output within 1% of VDD of its rail at the start and at the end of
+       each half window. The window is the input ramp plus 0.5 ns plus eight
+       times 15 kOhm times the load, so a cell that is too weak fails here
+       rather than reading short
+   * - Delay
+     - above minus half the input ramp, below the half window
+   * - Transition
+     - above zero, below the half window
+   * - Pin capacitance
+     - above zero, below 0.1 pF
+   * - Leakage
+     - above zero, at most 1000 nW for each state, and the output at the
+       function's level within 1% of VDD
+   * - Energy
+     - rise_power plus fall_power at or above zero at every point
+   * - Bend
+     - 5% and 2 ps, as above
+
+Verilog delays
+--------------
+
+The specify block of each logic cell's Verilog model is written by
+``tclsh char/specify.tcl LIB IN OUT`` from the typical-corner Liberty,
+interpolated at an input slew of 0.05 ns and a load of 0.02 pF. The line
+above the block says so. ``make verilog`` writes the models into build/views,
+``make update-views`` copies them into cells/, and the rebuilt check compares
+the two.
+
+Run time
+--------
+
+``make bench-char`` characterises both cells at both corners into
+build/bench and then runs the comparison with the kit's cells. On
+2026-12-19, on an 8-core machine with nothing else running, the first
+command printed ``char: 10 decks on 8 workers in 52.4 s`` and wrote Liberty
+equal byte for byte to the committed files. The four leakage decks took 9 to 10 s
+each and the six arc decks 25 to 43 s, the NAND2 arcs at ss being the
+slowest. With ten decks on eight workers, two arc decks wait for the first
+leakage decks, so the run lasts about one leakage deck plus the slowest arc
+deck. The four-cell comparison run printed
+``char: 20 decks on 8 workers in 93.1 s``. The plan's budget is 10 minutes on
+8 cores for the characterisation of all of release 1.
+
+Against sign-off
+----------------
+
+``signoff run signoff/icdrowse.toml`` (signoff 1.6c, in ``make`` on
+2026-12-19) passed logic, liberty, arcs and rebuilt for both cells at both
+corners. The arcs check drew its own grid points and bends and agreed with
+the tables within 0.3% on delays and 1% on slews. Its leakage items give
+ngspice's figure at its configured gmin and at 1e-15. For icdr_inv_1 these
+are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Liberty (pW)
+     - sign-off at 1e-15 (pW)
+     - sign-off at its gmin (pW)
+   * - tt_025C_1v80
+     - !A
+     - 1.996
+     - 1.996
+     - 5.233
+   * - tt_025C_1v80
+     - A
+     - 504.4
+     - 504.4
+     - 507.6
+   * - ss_100C_1v60
+     - !A
+     - 13.95
+     - 13.95
+     - 16.5
+   * - ss_100C_1v60
+     - A
+     - 2823
+     - 2823
+     - 2825
+
+The state !A, where the lvt nfet is off, is small enough that a gmin of
+1e-12 adds to it visibly, which is why our decks set 1e-15.
+
+Cross-checks
+------------
+
+tests/crosscheck.test compares one figure of each kind in the committed tt
+Liberty of icdr_inv_1 with a second, separately written simulation of the
+extracted netlist. Its decks are in tests/cases/crosscheck. The delay and
+slew deck drives a PWL ramp through one whole cycle at a 0.2 ps step, at the
+grid point of 0.0531 ns and 25.4 fF. The capacitance deck charges and
+discharges the input from a constant 1 uA and times the swing. The leakage
+deck holds the single off transistor of each state, and the energy figure
+comes from the whole cycle's supply energy less the load's CV2 and the
+leakage. The figures below are from the run of 2026-12-19 that passed with
+the rest of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - Second simulation
+     - Tolerance
+   * - cell_fall
+     - 118.326 ps
+     - 118.330 ps
+     - 2%
+   * - cell_rise
+     - 172.453 ps
+     - 172.458 ps
+     - 2%
+   * - fall_transition
+     - 126.896 ps
+     - 126.889 ps
+     - 3%
+   * - rise_transition
+     - 217.489 ps
+     - 217.485 ps
+     - 3%
+   * - rise_capacitance of A
+     - 2.2222 fF
+     - 2.2238 fF
+     - 2%
+   * - fall_capacitance of A
+     - 2.2223 fF
+     - 2.2230 fF
+     - 2%
+   * - leakage, state A (the pfet off)
+     - 504.41 pW
+     - 504.41 pW
+     - 10%
+   * - leakage, state !A (the lvt nfet off)
+     - 1.9962 pW
+     - 1.9962 pW
+     - 10%
+   * - rise_power plus fall_power
+     - 5.862 fJ
+     - 5.857 fJ
+     - 10%
+
+Rise and fall differ by 31% of the rise there, so a swapped edge fails the
+delay test, and the suite asserts that it does. With the output held at VDD
+the same capacitance deck reads 12.75% low, which shows that the test sees
+the Miller charge. The off devices give the same leakage at gmin 1e-18 as at
+1e-15 within 0.2%, the change being the 1.8 fA that gmin 1e-15 carries at
+1.8 V, so the Liberty's leakage has converged in gmin.
+
+The characteriser's own behaviour (every limit just inside and just past,
+the slowest side state in both orders, missing, garbled and NaN measures,
+a deck that ngspice rejects and a missing netlist) is covered by
+tests/char.test, and the Verilog writer by tests/specify.test.

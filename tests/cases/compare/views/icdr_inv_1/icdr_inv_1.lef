@@ -1,0 +1,4 @@
+MACRO icdr_inv_1
+  CLASS CORE ;
+  SIZE 1.380 BY 2.720 ;
+END icdr_inv_1

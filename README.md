@@ -42,19 +42,34 @@ measures it on the abutment array that signoff leaves.
 
 ## Cells
 
-| Cell | Function | Sites | Area (um2) | Kit area (um2) | Drawn checks |
+| Cell | Function | Sites | Area (um2) | Kit area (um2) | Checks that pass |
 | --- | --- | --- | --- | --- | --- |
-| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original and rebuilt pass |
-| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original and rebuilt pass |
+| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
+| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
 
 Areas are the lvs figures CELL.area_um2, and the check results are those of
-`signoff run signoff/icdrowse.toml` (signoff 1.6c, 2026-12-19), which ends in
-SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn to hvtp
-distance on its abutment array (`make lvtn9`), which is the hand figure for
-icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um below a
-neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Neither cell has
-Liberty yet, so logic, liberty and arcs stand in signoff/pending with every
-cell, row and part of the plan that is not built.
+`signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19),
+which ends in SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn
+to hvtp distance on its abutment array (`make lvtn9`), which is the hand figure
+for icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um
+below a neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Every cell,
+row and part of the plan that is not built yet stands in signoff/pending.
+
+Both cells have Liberty at tt_025C_1v80 and ss_100C_1v60 from our own
+characteriser (doc/characterisation.rst). At an input slew of 50 ps into
+20 fF they give these figures, from the `make bench-char` run of 2026-12-19
+(doc/kit_comparison.rst sets them beside the kit's cells):
+
+| Cell | Corner | Rise delay (ps) | Fall delay (ps) | Input cap. (fF) | Mean leakage (pW) |
+| --- | --- | --- | --- | --- | --- |
+| icdr_inv_1 | tt | 141.3 | 97.6 | 2.22 | 253 |
+| icdr_inv_1 | ss | 177.0 | 147.1 | 2.19 | 1418 |
+| icdr_nand2_1 (A) | tt | 143.6 | 146.4 | 2.26 | 253 |
+| icdr_nand2_1 (A) | ss | 179.9 | 243.1 | 2.23 | 1418 |
+
+At tt the gated logic's standard-Vt pfets leak about 190 times as much as the
+kit's hvt pfets in the state where they are off. This is the price of the
+faster rise, and in sleep the island's switch cuts that path.
 
 icdr_inv_1 (nfet_01v8_lvt W 0.5, pfet_01v8 W 1.0) fits the kit's three sites.
 icdr_nand2_1 (two nfet_01v8_lvt W 0.5 in series, two pfet_01v8 W 1.0 in
@@ -69,11 +84,16 @@ nsdm band (top at y 1.015) and the poly contact spacing at the top.
 ## Set-up and use
 
     make test    # the tcltest suites
-    make         # every view from source, then signoff run signoff/icdrowse.toml
+    make         # every view from source, Liberty from ngspice, then signoff run
 
-`make update-views` copies freshly drawn views over the committed ones, and
-`make lvtn9` runs the lvtn.9 check after a sign-off run. CI runs `.ci/run`,
-which installs what it needs and runs both commands.
+`make update-views` copies freshly drawn views and Verilog models over the
+committed ones, `make update-lib` does the same for the Liberty, and
+`make lvtn9` runs the lvtn.9 check after a sign-off run. The characteriser
+runs ICDR_JOBS ngspice workers at once (default: `nproc`). `make bench-char`
+times a whole characterisation and runs our cells and the kit's through the
+same decks, and `make compare` writes doc/kit_comparison.rst from that run.
+CI runs `.ci/run`, which installs what it needs and runs `make test` and
+`make`.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
@@ -87,5 +107,7 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
 | layout/ | the row template, the batch driver and the lvtn.9 check |
 | signoff/ | the configuration, the specification limits and the pending list |
-| doc/ | the design review table |
+| char/ | the characteriser, its cell table and the Verilog delay writer |
+| lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
+| doc/ | the design review table, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases |
