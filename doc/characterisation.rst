@@ -244,7 +244,7 @@ the Miller charge. The off devices give the same leakage at gmin 1e-18 as at
 1e-15 within 0.2%, the change being the 1.8 fA that gmin 1e-15 carries at
 1.8 V, so the Liberty's leakage has converged in gmin.
 
-The characteriser's own behaviour (every limit just inside and just past,
-the slowest side state in both orders, missing, garbled and NaN measures,
-a deck that ngspice rejects and a missing netlist) is covered by
-tests/char.test, and the Verilog writer by tests/specify.test.
+tests/char.test holds the characteriser's own behaviour: every limit just
+inside and just past, the slowest side state in both orders, missing,
+garbled and NaN measures, a deck that ngspice rejects and a missing netlist.
+tests/specify.test does the same for the Verilog writer.
