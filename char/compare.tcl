@@ -12,11 +12,14 @@ foreach part {table logic liberty specify} {
 }
 
 namespace eval compare {
-    # each of our cells and the kit cell it stands beside
-    variable pairs {
-        icdr_inv_1 sky130_fd_sc_hd__inv_1
-        icdr_nand2_1 sky130_fd_sc_hd__nand2_1
+    # each of our cells and the kit cell it stands beside, from the table
+    variable pairs {}
+    dict for {cell spec} $char::cells {
+        if {[dict exists $spec reference]} {
+            dict set pairs [dict get $spec reference] $cell
+        }
     }
+    unset cell spec
     variable library sky130_fd_sc_hd
     variable arc_figures {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     variable timing_figures {cell_rise cell_fall rise_transition fall_transition}
@@ -27,14 +30,11 @@ proc compare::fail {message} {
 }
 
 proc compare::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what $path does not exist"
+    try {
+        return [specify::read_text $path $what]
+    } trap SPECIFY message {
+        fail $message
     }
-    set handle [open $path r]
-    fconfigure $handle -translation binary
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc compare::positive {value what} {
@@ -73,18 +73,7 @@ proc compare::state_key {text inputs} {
 
 # all states, low to high
 proc compare::all_states {inputs} {
-    set count [llength $inputs]
-    set keys {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set levels {}
-        set bit [expr {$count - 1}]
-        foreach pin $inputs {
-            dict set levels $pin [expr {($code >> $bit) & 1}]
-            incr bit -1
-        }
-        lappend keys [char::when_text $levels]
-    }
-    return $keys
+    return [lmap levels [char::vectors $inputs] {char::when_text $levels}]
 }
 
 proc compare::state_levels {key} {
@@ -292,26 +281,6 @@ proc compare::check_units {library} {
     }
 }
 
-# delay and power templates
-proc compare::templates {library} {
-    set templates {}
-    foreach kind {lu_table_template power_lut_template} {
-        foreach template [specify::children $library $kind] {
-            set name [lindex [dict get $template arguments] 0]
-            set variables {}
-            foreach variable {variable_1 variable_2} {
-                set value [lindex [specify::attribute $template $variable] 0]
-                if {$value eq "input_transition_time"} {
-                    set value input_net_transition
-                }
-                lappend variables $value
-            }
-            dict set templates $name $variables
-        }
-    }
-    return $templates
-}
-
 proc compare::single {group name} {
     set values [specify::attribute $group $name]
     if {[llength $values] != 1} {
@@ -359,7 +328,7 @@ proc compare::kit_cell {library name inputs slew load} {
         fail "library: $message"
     }
     set cell [specify::find_cell $library $name]
-    set templates [templates $library]
+    set templates [specify::templates $library]
     try {
         set area [positive [specify::number [single $cell area]] area]
     } trap COMPARE message {

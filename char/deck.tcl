@@ -65,6 +65,17 @@ proc char::rail {port} {
     }
 }
 
+# The sum of the currents of the supplies at VDD, as ngspice names them
+proc char::supply_sum {ports} {
+    set supplies {}
+    foreach port $ports {
+        if {[rail $port] eq "vdd"} {
+            lappend supplies "i(v[string tolower $port])"
+        }
+    }
+    return [join $supplies +]
+}
+
 # Input ramp, half window and print step of one point, in ns
 proc char::window {slew load} {
     variable settle_ohm
@@ -124,12 +135,7 @@ proc char::arc_deck {cell spec corner_name corner arc netlist} {
         }
     }
     lappend lines "XCELL [join $ports] $cell" "" ".control" "set numdgt=10"
-    set supplies {}
-    foreach port $ports {
-        if {[rail $port] eq "vdd"} {
-            lappend supplies "i(v[string tolower $port])"
-        }
-    }
+    set supplies [supply_sum $ports]
 
     set mid [num [expr {$vdd / 2.0}]]
     set low [num [expr {0.2 * $vdd}]]
@@ -164,7 +170,7 @@ proc char::arc_deck {cell spec corner_name corner arc netlist} {
                 "alter @v$in\[pulse\] = \[ 0 $vdd ${t0}n [num $ramp]n [num $ramp]n [num [expr {$t1 - $t0 - $ramp}]]n [num [expr {4 * $half}]]n \]" \
                 "alter cload = ${load}p" \
                 "tran [num $step]n [num [expr {$t2 + 0.01 * $half}]]n" \
-                "let isup = [join $supplies +]"
+                "let isup = $supplies"
             lappend lines "meas tran ${p}_v0 find v($out) at=${t0}n"
             foreach half_index {1 2} edge [list $edge1 $edge2] start [list $t0 $t1] stop [list $t1 $t2] \
                     in_edge {rise fall} {
@@ -212,29 +218,21 @@ proc char::leakage_deck {cell spec corner_name corner netlist} {
         }
     }
     lappend lines "XCELL [join $ports] $cell" "" ".control" "set numdgt=10"
-    set supplies {}
-    foreach port $ports {
-        if {[rail $port] eq "vdd"} {
-            lappend supplies "i(v[string tolower $port])"
-        }
-    }
+    set supplies [supply_sum $ports]
     set states {}
-    set count [llength $inputs]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set levels {}
-        for {set bit 0} {$bit < $count} {incr bit} {
-            dict set levels [lindex $inputs $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
-        }
+    set code 0
+    foreach levels [vectors $inputs] {
         lappend lines "" "* inputs $levels"
         dict for {pin level} $levels {
             lappend lines "alter v[string tolower $pin] dc = [expr {$level ? $vdd : 0}]"
         }
         lappend lines "op" \
-            "let s${code}_i = [join $supplies +]" \
+            "let s${code}_i = $supplies" \
             "let s${code}_v = v([string tolower $output])" \
             "print s${code}_i s${code}_v" \
             "destroy all"
         dict set states $code $levels
+        incr code
     }
     lappend lines "" "echo icdr_deck_done" ".endc" ".end"
     return [dict create text [join $lines \n]\n states $states]

@@ -22,16 +22,25 @@ proc char::evaluate {function levels} {
     return $value
 }
 
-# Every level of the other inputs under which PIN changes the output
-proc char::sensitising {function inputs pin} {
-    set others [lsearch -all -inline -exact -not $inputs $pin]
-    set states {}
-    set count [llength $others]
+# Every vector of PINS as a dict of levels, all low first and all high
+# last, the first pin being the most significant
+proc char::vectors {pins} {
+    set count [llength $pins]
+    set vectors {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
         set levels {}
         for {set bit 0} {$bit < $count} {incr bit} {
-            dict set levels [lindex $others $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+            dict set levels [lindex $pins $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
         }
+        lappend vectors $levels
+    }
+    return $vectors
+}
+
+# Every level of the other inputs under which PIN changes the output
+proc char::sensitising {function inputs pin} {
+    set states {}
+    foreach levels [vectors [lsearch -all -inline -exact -not $inputs $pin]] {
         set low [evaluate $function [dict merge $levels [list $pin 0]]]
         set high [evaluate $function [dict merge $levels [list $pin 1]]]
         if {$low != $high} {

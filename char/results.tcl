@@ -207,53 +207,47 @@ proc char::bent {value low high fraction} {
 }
 
 proc char::choose_index {grid slews loads} {
-    variable tables
-    set base_i {}
-    for {set i 0} {$i < [llength $slews]} {incr i 2} {
-        lappend base_i $i
-    }
     set base_j {}
     for {set j 0} {$j < [llength $loads]} {incr j 2} {
         lappend base_j $j
     }
+    set chosen_i [kept_points $grid $slews $base_j slew]
+    set chosen_j [kept_points $grid $loads $chosen_i load]
+    return [list $chosen_i $chosen_j]
+}
 
-    set chosen_i $base_i
-    for {set i 1} {$i < [llength $slews]} {incr i 2} {
-        set fraction [expr {([lindex $slews $i] - [lindex $slews $i-1]) \
-            / ([lindex $slews $i+1] - [lindex $slews $i-1])}]
-        foreach j $base_j {
+# Indexes kept along one axis: every even one (the kit's), and every odd
+# midpoint that bends at one of ACROSS, the indexes kept on the other axis
+proc char::kept_points {grid values across axis} {
+    variable tables
+    set kept {}
+    for {set k 0} {$k < [llength $values]} {incr k} {
+        if {$k % 2 == 0} {
+            lappend kept $k
+            continue
+        }
+        set fraction [expr {([lindex $values $k] - [lindex $values $k-1]) \
+            / ([lindex $values $k+1] - [lindex $values $k-1])}]
+        set bends 0
+        foreach other $across {
             foreach table $tables {
-                if {[bent [dict get $grid $i,$j $table] [dict get $grid [expr {$i - 1}],$j $table] \
-                        [dict get $grid [expr {$i + 1}],$j $table] $fraction]} {
-                    lappend chosen_i $i
-                    break
+                set keys {}
+                foreach step {0 -1 1} {
+                    set along [expr {$k + $step}]
+                    lappend keys [expr {$axis eq "slew" ? "$along,$other" : "$other,$along"}]
+                }
+                lassign $keys middle low high
+                if {[bent [dict get $grid $middle $table] [dict get $grid $low $table] \
+                        [dict get $grid $high $table] $fraction]} {
+                    set bends 1
                 }
             }
-            if {$i in $chosen_i} {
-                break
-            }
+        }
+        if {$bends} {
+            lappend kept $k
         }
     }
-    set chosen_i [lsort -integer $chosen_i]
-
-    set chosen_j $base_j
-    for {set j 1} {$j < [llength $loads]} {incr j 2} {
-        set fraction [expr {([lindex $loads $j] - [lindex $loads $j-1]) \
-            / ([lindex $loads $j+1] - [lindex $loads $j-1])}]
-        foreach i $chosen_i {
-            foreach table $tables {
-                if {[bent [dict get $grid $i,$j $table] [dict get $grid $i,[expr {$j - 1}] $table] \
-                        [dict get $grid $i,[expr {$j + 1}] $table] $fraction]} {
-                    lappend chosen_j $j
-                    break
-                }
-            }
-            if {$j in $chosen_j} {
-                break
-            }
-        }
-    }
-    return [list $chosen_i [lsort -integer $chosen_j]]
+    return $kept
 }
 
 # Largest load whose output transition stays within MAX at every input

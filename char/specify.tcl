@@ -322,15 +322,23 @@ proc specify::table {table templates} {
     return [list $slews $loads $rows]
 }
 
+# Delay and power templates. A power table's input_transition_time is the
+# same axis as a delay table's input_net_transition.
 proc specify::templates {library} {
     set templates {}
-    foreach template [children $library lu_table_template] {
-        set name [lindex [dict get $template arguments] 0]
-        set variables {}
-        foreach variable {variable_1 variable_2} {
-            lappend variables [lindex [attribute $template $variable] 0]
+    foreach kind {lu_table_template power_lut_template} {
+        foreach template [children $library $kind] {
+            set name [lindex [dict get $template arguments] 0]
+            set variables {}
+            foreach variable {variable_1 variable_2} {
+                set value [lindex [attribute $template $variable] 0]
+                if {$value eq "input_transition_time"} {
+                    set value input_net_transition
+                }
+                lappend variables $value
+            }
+            dict set templates $name $variables
         }
-        dict set templates $name $variables
     }
     return $templates
 }

@@ -21,26 +21,17 @@ namespace eval char {
                 {pin B side {{A 1}}}
             }
         }
-        sky130_fd_sc_hd__inv_1 {
-            reference 1
-            inputs {A}
-            output Y
-            function {!A}
-            arcs {
-                {pin A side {{}}}
-            }
-        }
-        sky130_fd_sc_hd__nand2_1 {
-            reference 1
-            inputs {A B}
-            output Y
-            function {!(A&B)}
-            arcs {
-                {pin A side {{B 1}}}
-                {pin B side {{A 1}}}
-            }
-        }
     }
+
+    # The kit's cells of the same pins and function, characterised only to
+    # compare with ours. `reference` names the cell that each stands beside.
+    foreach {kit ours} {
+        sky130_fd_sc_hd__inv_1 icdr_inv_1
+        sky130_fd_sc_hd__nand2_1 icdr_nand2_1
+    } {
+        dict set cells $kit [dict merge [dict get $cells $ours] [list reference $ours]]
+    }
+    unset kit ours
 
     # The kit's drive-1 indexes (those of sky130_fd_sc_hd__inv_1 at each
     # corner): input slew in ns and output load in pF.

@@ -1,4 +1,4 @@
-# The kit comparison page, on the hand-made summary and Liberty in
+# The kit comparison page, on the made-up summary and Liberty in
 # tests/cases/compare
 
 package require Tcl 8.6
@@ -23,7 +23,7 @@ proc file_bytes {path} {
     return $bytes
 }
 
-# {exit_code message output_written} of one run on the hand-made inputs;
+# {exit_code message output_written} of one run on the made-up inputs;
 # options in ARGS take the place of the defaults
 proc run {summary output args} {
     file delete $output
@@ -44,7 +44,7 @@ proc run {summary output args} {
     return [list $code $message [file exists $output]]
 }
 
-# The hand-made summary with one change, written into the work folder
+# The made-up summary with one change, written into the work folder
 proc variant {name from to} {
     set text [file_bytes $::cases/compare.tsv]
     if {[string first $from $text] < 0} {
@@ -145,7 +145,7 @@ test compare-summary-7 {a zero delay fails} -body {
 
 # page
 
-test compare-page-1 {the page on the hand-made inputs} -body {
+test compare-page-1 {the page on the made-up inputs} -body {
     set output [file join $work page.rst]
     lassign [run $cases/compare.tsv $output] code message
     list $code $message [string equal [file_bytes $output] [file_bytes $cases/expected.rst]]

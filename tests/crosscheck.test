@@ -1,4 +1,4 @@
-# The committed Liberty of icdr_inv_1 at tt against hand-written ngspice decks
+# The committed Liberty of icdr_inv_1 at tt against separately written ngspice decks
 
 package require Tcl 8.6
 package require tcltest 2

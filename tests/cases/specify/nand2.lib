@@ -1,4 +1,4 @@
-/* Hand-made tables for tests/specify.test. The rise and fall figures
+/* Made-up tables for tests/specify.test. The rise and fall figures
    differ everywhere, and the tables have indexes of their own lengths. */
 library ("case_tt") {
     delay_model : "table_lookup"; time_unit : "1ns";

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    /* written by hand for tests/compare.test, in the layout of the kit's file */
+    /* made up for tests/compare.test, in the layout of the kit's file */
     delay_model : "table_lookup";
     time_unit : "1ns";
     voltage_unit : "1V";

@@ -12,9 +12,9 @@ on the true supplies through an always-on tap, and the gated logic uses
 nfet_01v8_lvt with pfet_01v8.
 
 Every view comes from text. Each cell has a Magic Tcl drawing script
-(cells/NAME/NAME.tcl) built on the row template in layout/template.tcl, a
-hand-written CDL schematic and a Verilog model. Magic in batch mode writes the
-.mag and the LEF from the drawing. The committed .mag and LEF are rebuilt in
+(cells/NAME/NAME.tcl) built on the row template in layout/template.tcl, a CDL
+schematic written apart from the layout and a Verilog model. Magic in batch
+mode writes the .mag and the LEF from the drawing. The committed .mag and LEF are rebuilt in
 every run and must equal the fresh ones.
 
 ## The row template
