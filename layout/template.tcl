@@ -20,6 +20,31 @@ namespace eval ::icdr {
     variable psdm {1.355 2.91}
     variable npc {0.975 1.345}
     variable pwell_top 1.015
+    variable hvtp {1.25 2.72}
+    # Every kit cell, fills included, carries hvtp from y 1.25 to its top
+    # edge. A cell with standard-Vt pfets carries a band of hvtp's least
+    # width along its top edge instead, so that two kit cells placed
+    # diagonally across it never meet at one point (hvtp.1, hvtp.2), and
+    # keeps every hvtp 0.18 um from those gates (hvtp.4).
+    variable hvtp_top 0.38
+    variable hvtp_pfet 0.18
+
+    # implants of a tap cell, the kit's boundaries for one: a p-tap band in
+    # the p-well and an n-tap band in the n-well, with the rail-edge strips
+    # of the neighbours' bands carried through
+    variable tap_nsdm {{-0.19 0.19} {1.395 2.53}}
+    variable tap_psdm {{0.19 0.975} {2.53 2.91}}
+    # a p-tap reaching higher breaks psdm.1 against a neighbour's pfet implant
+    variable ptap_top 0.85
+
+    # via1 as Magic draws it (cut 0.15 and 0.055 of metal on each side),
+    # and the extra 0.03 of each metal that via.5a and met2.5 ask for in one
+    # direction
+    variable via1 0.26
+    variable via1_extra 0.03
+
+    # true-supply strips on met2 across the cell's height
+    variable strip_metal 0.32
 
     # Magic grows lvtn 0.18 um from each lvt gate. It must keep lvtn.9 from
     # a kit neighbour's hvtp, which spans its width from y 1.25, and stay
@@ -54,6 +79,7 @@ namespace eval ::icdr {
     variable labelled {}
     variable hints {}
     variable lvt_gates {}
+    variable svt_pfets {}
     variable lef_class CORE
 }
 
@@ -89,6 +115,7 @@ proc ::icdr::start {name width {class CORE}} {
     variable labelled
     variable hints
     variable lvt_gates
+    variable svt_pfets
     variable lef_class
 
     units $width
@@ -103,6 +130,7 @@ proc ::icdr::start {name width {class CORE}} {
     set labelled {}
     set hints {}
     set lvt_gates {}
+    set svt_pfets {}
     set lef_class $class
 
     drc off
@@ -125,12 +153,15 @@ proc ::icdr::box_units {x1 y1 x2 y2} {
 
 proc ::icdr::rect {layer x1 y1 x2 y2} {
     variable lvt_gates
+    variable svt_pfets
     check_layer $layer
     set box [box_units $x1 $y1 $x2 $y2]
     box {*}$box
     paint $layer
     if {$layer eq "nfetlvt"} {
         lappend lvt_gates [list $x1 $y1 $x2 $y2]
+    } elseif {$layer eq "pfet"} {
+        lappend svt_pfets [list $x1 $y1 $x2 $y2]
     }
     return $box
 }
@@ -190,7 +221,7 @@ proc ::icdr::wells {{nwell_pin VPB} {pwell_pin VNB}} {
 
 proc ::icdr::hint {layer x1 y1 x2 y2} {
     variable hints
-    if {$layer ni {NSDM PSDM NPC}} {
+    if {$layer ni {NSDM PSDM NPC HVTP}} {
         fail "unknown mask hint '$layer'"
     }
     dict lappend hints $layer [box_units $x1 $y1 $x2 $y2]
@@ -206,6 +237,89 @@ proc ::icdr::bands {} {
     hint NSDM 0 [lindex $nsdm 0] $width [lindex $nsdm 1]
     hint PSDM 0 [lindex $psdm 0] $width [lindex $psdm 1]
     hint NPC 0 [lindex $npc 0] $width [lindex $npc 1]
+}
+
+# implant bands of a tap cell, which swap the n and p implants of the
+# template inside the cell
+proc ::icdr::tap_bands {} {
+    variable width
+    variable tap_nsdm
+    variable tap_psdm
+    foreach band $tap_nsdm {
+        hint NSDM 0 [lindex $band 0] $width [lindex $band 1]
+    }
+    foreach band $tap_psdm {
+        hint PSDM 0 [lindex $band 0] $width [lindex $band 1]
+    }
+}
+
+# full-width hvtp, as the kit's cells carry it, for cells with hvt pfets
+# and for taps between kit cells
+proc ::icdr::hvtp_band {} {
+    variable width
+    variable hvtp
+    hint HVTP 0 [lindex $hvtp 0] $width [lindex $hvtp 1]
+}
+
+# hvtp along the top edge, for cells with standard-Vt pfets
+proc ::icdr::hvtp_top {} {
+    variable width
+    variable height
+    variable hvtp_top
+    hint HVTP 0 [expr {$height - $hvtp_top}] $width $height
+}
+
+# Every hvtp hint against every standard-Vt pfet gate (hvtp.4)
+proc ::icdr::check_hvtp {} {
+    variable hints
+    variable svt_pfets
+    variable hvtp_pfet
+    variable grid
+    if {![dict exists $hints HVTP]} {
+        return
+    }
+    foreach box [dict get $hints HVTP] {
+        lassign $box a b c d
+        foreach gate $svt_pfets {
+            lassign $gate x1 y1 x2 y2
+            set dx [expr {max(0.0, max($a * $grid - $x2, $x1 - $c * $grid))}]
+            set dy [expr {max(0.0, max($b * $grid - $y2, $y1 - $d * $grid))}]
+            set gap [expr {hypot($dx, $dy)}]
+            if {$gap < $hvtp_pfet - 1e-9} {
+                fail [format "hvtp is %.3f um from the pfet gate at x %s to %s, under the %.2f um of hvtp.4" \
+                    $gap $x1 $x2 $hvtp_pfet]
+            }
+        }
+    }
+}
+
+# A via1 centred on x y, with met1 and met2 pads that reach the extra
+# enclosure along y.
+proc ::icdr::via1 {x y} {
+    variable via1
+    variable via1_extra
+    set half [expr {$via1 / 2.0}]
+    set long [expr {$half + $via1_extra}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A true supply as a met2 strip over the cell's height, centred on a met2
+# track, so that the same cell in the row above or below continues it.
+proc ::icdr::strip {name x} {
+    variable height
+    variable strip_metal
+    variable met2_offset
+    variable met2_pitch
+    variable width
+    on_track $name x $x $met2_offset $met2_pitch
+    set half [expr {$strip_metal / 2.0}]
+    if {$x - $half < 0 || $x + $half > $width} {
+        fail "strip $name at x $x um leaves the cell"
+    }
+    rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $height
+    power_pin $name metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $height
 }
 
 # Smallest distance from an lvtn rectangle to the hvtp of a kit neighbour
@@ -390,6 +504,7 @@ proc ::icdr::finish {} {
     variable cell
     check_ports
     check_gates
+    check_hvtp
 
     if {![info exists ::env(ICDR_OUT)] || $::env(ICDR_OUT) eq ""} {
         fail "ICDR_OUT names no output folder for $cell"

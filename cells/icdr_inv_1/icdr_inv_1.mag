@@ -7,7 +7,7 @@ rect -38 261 314 582
 << pwell >>
 rect 0 -17 276 203
 << pmos >>
-rect 123 297 153 497
+rect 123 297 153 432
 << nmoslvt >>
 rect 123 74 153 174
 << ndiff >>
@@ -20,38 +20,30 @@ rect 153 107 164 141
 rect 198 107 206 141
 rect 153 74 206 107
 << pdiff >>
-rect 70 479 123 497
-rect 70 445 78 479
-rect 112 445 123 479
-rect 70 411 123 445
-rect 70 377 78 411
-rect 112 377 123 411
-rect 70 343 123 377
-rect 70 309 78 343
-rect 112 309 123 343
-rect 70 297 123 309
-rect 153 479 206 497
-rect 153 445 164 479
-rect 198 445 206 479
-rect 153 411 206 445
-rect 153 377 164 411
-rect 198 377 206 411
-rect 153 343 206 377
-rect 153 309 164 343
-rect 198 309 206 343
-rect 153 297 206 309
+rect 70 415 123 432
+rect 70 381 78 415
+rect 112 381 123 415
+rect 70 347 123 381
+rect 70 313 78 347
+rect 112 313 123 347
+rect 70 297 123 313
+rect 153 415 206 432
+rect 153 381 164 415
+rect 198 381 206 415
+rect 153 347 206 381
+rect 153 313 164 347
+rect 198 313 206 347
+rect 153 297 206 313
 << ndiffc >>
 rect 78 107 112 141
 rect 164 107 198 141
 << pdiffc >>
-rect 78 445 112 479
-rect 78 377 112 411
-rect 78 309 112 343
-rect 164 445 198 479
-rect 164 377 198 411
-rect 164 309 198 343
+rect 78 381 112 415
+rect 78 313 112 347
+rect 164 381 198 415
+rect 164 313 198 347
 << poly >>
-rect 123 497 153 523
+rect 123 432 153 458
 rect 123 265 153 297
 rect 50 249 153 265
 rect 50 215 60 249
@@ -66,19 +58,16 @@ rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 276 561
-rect 78 479 112 527
-rect 78 411 112 445
-rect 78 343 112 377
-rect 78 293 112 309
-rect 148 445 164 479
-rect 198 445 214 479
-rect 148 411 214 445
-rect 148 377 164 411
-rect 198 377 214 411
-rect 148 343 214 377
-rect 148 309 164 343
-rect 198 309 214 343
-rect 148 255 214 309
+rect 78 415 112 527
+rect 78 347 112 381
+rect 78 293 112 313
+rect 148 415 214 431
+rect 148 381 164 415
+rect 198 381 214 415
+rect 148 347 214 381
+rect 148 313 164 347
+rect 198 313 214 347
+rect 148 255 214 313
 rect 29 249 110 255
 rect 29 215 60 249
 rect 94 215 110 249
@@ -130,6 +119,7 @@ string FIXED_BBOX 0 0 276 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 468 276 544
 string MASKHINTS_NPC 0 195 276 269
 string MASKHINTS_NSDM 0 -38 276 203
 string MASKHINTS_PSDM 0 271 276 582

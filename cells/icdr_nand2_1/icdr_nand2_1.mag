@@ -7,8 +7,8 @@ rect -38 261 406 582
 << pwell >>
 rect 0 -17 368 203
 << pmos >>
-rect 126 297 156 497
-rect 212 297 242 497
+rect 126 297 156 432
+rect 212 297 242 432
 << nmoslvt >>
 rect 126 74 156 174
 rect 212 74 242 174
@@ -23,52 +23,40 @@ rect 242 107 253 141
 rect 287 107 295 141
 rect 242 74 295 107
 << pdiff >>
-rect 73 479 126 497
-rect 73 445 81 479
-rect 115 445 126 479
-rect 73 411 126 445
-rect 73 377 81 411
-rect 115 377 126 411
-rect 73 343 126 377
-rect 73 309 81 343
-rect 115 309 126 343
-rect 73 297 126 309
-rect 156 479 212 497
-rect 156 445 167 479
-rect 201 445 212 479
-rect 156 411 212 445
-rect 156 377 167 411
-rect 201 377 212 411
-rect 156 343 212 377
-rect 156 309 167 343
-rect 201 309 212 343
-rect 156 297 212 309
-rect 242 479 295 497
-rect 242 445 253 479
-rect 287 445 295 479
-rect 242 411 295 445
-rect 242 377 253 411
-rect 287 377 295 411
-rect 242 343 295 377
-rect 242 309 253 343
-rect 287 309 295 343
-rect 242 297 295 309
+rect 73 415 126 432
+rect 73 381 81 415
+rect 115 381 126 415
+rect 73 347 126 381
+rect 73 313 81 347
+rect 115 313 126 347
+rect 73 297 126 313
+rect 156 415 212 432
+rect 156 381 167 415
+rect 201 381 212 415
+rect 156 347 212 381
+rect 156 313 167 347
+rect 201 313 212 347
+rect 156 297 212 313
+rect 242 415 295 432
+rect 242 381 253 415
+rect 287 381 295 415
+rect 242 347 295 381
+rect 242 313 253 347
+rect 287 313 295 347
+rect 242 297 295 313
 << ndiffc >>
 rect 81 107 115 141
 rect 253 107 287 141
 << pdiffc >>
-rect 81 445 115 479
-rect 81 377 115 411
-rect 81 309 115 343
-rect 167 445 201 479
-rect 167 377 201 411
-rect 167 309 201 343
-rect 253 445 287 479
-rect 253 377 287 411
-rect 253 309 287 343
+rect 81 381 115 415
+rect 81 313 115 347
+rect 167 381 201 415
+rect 167 313 201 347
+rect 253 381 287 415
+rect 253 313 287 347
 << poly >>
-rect 126 497 156 523
-rect 212 497 242 523
+rect 126 432 156 458
+rect 212 432 242 458
 rect 126 265 156 297
 rect 55 249 156 265
 rect 55 215 65 249
@@ -92,26 +80,23 @@ rect 63 527 121 561
 rect 155 527 213 561
 rect 247 527 305 561
 rect 339 527 368 561
-rect 81 479 115 527
-rect 253 479 287 527
-rect 81 411 115 445
-rect 81 343 115 377
-rect 151 445 167 479
-rect 201 445 217 479
-rect 151 411 217 445
-rect 151 377 167 411
-rect 201 377 217 411
-rect 151 343 217 377
-rect 151 309 167 343
-rect 201 309 217 343
-rect 253 411 287 445
-rect 253 343 287 377
-rect 81 293 115 309
+rect 81 415 115 527
+rect 81 347 115 381
+rect 81 293 115 313
+rect 151 415 217 431
+rect 151 381 167 415
+rect 201 381 217 415
+rect 151 347 217 381
+rect 151 313 167 347
+rect 201 313 217 347
+rect 151 309 217 313
+rect 253 415 287 527
+rect 253 347 287 381
 rect 29 249 115 255
 rect 29 215 65 249
 rect 99 215 115 249
 rect 167 157 201 309
-rect 253 293 287 309
+rect 253 293 287 313
 rect 253 249 339 255
 rect 253 215 269 249
 rect 303 215 339 249
@@ -170,6 +155,7 @@ string FIXED_BBOX 0 0 368 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 468 368 544
 string MASKHINTS_NPC 0 195 368 269
 string MASKHINTS_NSDM 0 -38 368 203
 string MASKHINTS_PSDM 0 271 368 582
