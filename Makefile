@@ -19,7 +19,7 @@ all: views lib verilog signoff
 # every .mag and LEF, drawn afresh into build/views
 views: $(foreach cell,$(CELLS),$(VIEWS)/$(cell)/$(cell).mag)
 
-$(VIEWS)/%.mag: layout/template.tcl layout/draw.tcl
+$(VIEWS)/%.mag: layout/template.tcl layout/switch.tcl layout/draw.tcl
 	@mkdir -p $(VIEWS)
 	ICDR_DRAW=cells/$(notdir $*)/$(notdir $*).tcl ICDR_OUT=$(VIEWS) \
 	    $(MAGIC) layout/draw.tcl </dev/null >$(VIEWS)/$(notdir $*).log 2>&1 \
@@ -37,7 +37,7 @@ $(VIEWS)/%.v: $(SPECIFY_LIB) char/specify.tcl cells/$$(notdir $$*)/$$(notdir $$*
 
 # the netlists that signoff simulates, and that the characteriser runs
 extract:
-	signoff extract signoff/icdrowse.toml $(LOGIC)
+	signoff extract signoff/icdrowse.toml $(LOGIC) icdr_llcr_sw_4 icdr_cr_sw_4 icdr_foot_sw_4 icdr_tap_aon
 
 # Liberty at every corner, characterised afresh into build/lib
 lib: extract

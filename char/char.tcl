@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-# Characterises the library's logic cells in ngspice and writes Liberty for
-# each corner. Every cell, arc and corner is one deck that sweeps its whole
-# table in one ngspice session; a fixed number of workers run the decks,
-# each in its own folder with one thread. Every printed value is checked,
-# and the first bad one stops the run with its cell, arc and point.
+# Characterises the library's cells in ngspice and writes Liberty for each
+# corner. Every logic cell, arc and corner is one deck that sweeps its whole
+# table in one ngspice session, and a power cell's pins share one deck at
+# each corner; a fixed number of workers run the decks, each in its own
+# folder with one thread. Every printed value is checked, and the first bad
+# one stops the run with its cell, arc and point.
 
 package require cmdline
 
@@ -33,6 +34,16 @@ proc char::plan {cell_names corner_names netlists runs} {
         foreach cell $cell_names {
             set spec [dict get $cells $cell]
             set netlist [file normalize [file join $netlists $cell.spice]]
+            switch -- [dict get $spec kind] {
+                logic {}
+                power {
+                    lappend decks {*}[power_decks $cell $spec $corner_name $corner $netlist $runs]
+                    continue
+                }
+                default {
+                    error "$cell: kind [dict get $spec kind] is neither logic nor power"
+                }
+            }
             foreach arc [dict get $spec arcs] {
                 check_sides $cell [dict get $spec function] [dict get $spec inputs] \
                     [dict get $arc pin] [dict get $arc side]
@@ -65,6 +76,25 @@ proc char::plan {cell_names corner_names netlists runs} {
     return $decks
 }
 
+# A power cell's one capacitance deck, or none for a cell with no signal
+# pin, whose netlist is still checked against the table
+proc char::power_decks {cell spec corner_name corner netlist runs} {
+    if {[dict size [dict get $spec pins]] == 0} {
+        power_ports $cell $spec $netlist
+        return {}
+    }
+    set deck [capacitance_deck $cell $spec $corner_name $corner $netlist]
+    set names {}
+    foreach index [dict keys [dict get $deck pins]] {
+        foreach name {q1 q2 r1 r2} {
+            lappend names c${index}_$name
+        }
+    }
+    return [list [dict merge $deck [dict create kind capacitance cell $cell corner $corner_name \
+        arc "" label "$cell pin capacitance at $corner_name" names $names \
+        folder [file join $runs $corner_name $cell capacitance]]]]
+}
+
 proc char::write_deck {deck} {
     set folder [dict get $deck folder]
     file delete -force $folder
@@ -94,6 +124,9 @@ proc char::describe {deck name} {
     } elseif {[dict get $deck kind] eq "leakage" && [regexp {^s([0-9]+)_} $name -> code]
             && [dict exists $deck states $code]} {
         append where ": inputs [when_text [dict get $deck states $code]]"
+    } elseif {[dict get $deck kind] eq "capacitance" && [regexp {^c([0-9]+)_} $name -> index]
+            && [dict exists $deck pins $index]} {
+        append where ": pin [dict get $deck pins $index]"
     }
     return $where
 }
@@ -200,6 +233,9 @@ proc char::assemble {cell corner_name decks values views} {
     variable limits
     set spec [dict get $cells $cell]
     set corner [dict get $corners $corner_name]
+    if {[dict get $spec kind] eq "power"} {
+        return [assemble_power $cell $spec $corner_name $corner $decks $values $views]
+    }
     set result [dict create name $cell spec $spec arcs {} pins {} probes {}]
 
     foreach deck $decks index [lsearch -all $decks *] {
@@ -277,6 +313,27 @@ proc char::assemble {cell corner_name decks values views} {
     if {![dict exists $spec reference]} {
         dict set result area [lef_area [file join $views $cell $cell.lef] $cell]
     }
+    return $result
+}
+
+# A power cell has its area and its pins' capacitance, and no arc or leakage
+proc char::assemble_power {cell spec corner_name corner decks values views} {
+    set result [dict create name $cell spec $spec arcs {} pins {} probes {} leakage {}]
+    if {[dict size [dict get $spec pins]] > 0} {
+        set found 0
+        foreach deck $decks index [lsearch -all $decks *] {
+            if {[dict get $deck cell] eq $cell && [dict get $deck corner] eq $corner_name
+                    && [dict get $deck kind] eq "capacitance"} {
+                dict set result pins [pin_capacitances $cell $corner_name $corner $deck \
+                    [dict get $values $index]]
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "$cell at $corner_name: no capacitance deck"
+        }
+    }
+    dict set result area [lef_area [file join $views $cell $cell.lef] $cell]
     return $result
 }
 

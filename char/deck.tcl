@@ -13,6 +13,14 @@ namespace eval char {
     # one more point off the grid, at the slew and load where cells are
     # compared: 50 ps and 20 fF
     variable probe {0.05 0.02}
+    # A power cell's pin is measured at the kit's third slew, like a logic
+    # cell's. The poly gates of a wide switch charge through their own
+    # resistance (SLEEPB of the LLCR switch with a time constant near
+    # 0.25 ns), so each half window allows 2 ns after the ramp, and its last
+    # 0.25 ns must carry almost none of the half's charge.
+    variable capacitance_slew 2
+    variable capacitance_settle_ns 2.0
+    variable tail_ns 0.25
 }
 
 # Deck numbers, short and the same on every run
@@ -236,4 +244,89 @@ proc char::leakage_deck {cell spec corner_name corner netlist} {
     }
     lappend lines "" "echo icdr_deck_done" ".endc" ".end"
     return [dict create text [join $lines \n]\n states $states]
+}
+
+# The ports of a power cell's netlist against its table entry, each port
+# once a pg pin or a signal pin and every pin of the table a port
+proc char::power_ports {cell spec netlist} {
+    set ports [ports $netlist $cell]
+    set named [concat [dict keys [dict get $spec pg_pins]] [dict keys [dict get $spec pins]]]
+    foreach port $ports {
+        if {$port ni $named} {
+            error "$cell: port $port of $netlist is no pg pin or pin of the table"
+        }
+    }
+    foreach pin $named {
+        if {$pin ni $ports} {
+            error "$cell: the table's pin $pin is no port of $netlist"
+        }
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "$cell: $netlist names a port twice"
+    }
+    return $ports
+}
+
+# The capacitance deck of a power cell: each signal pin in turn rises and
+# falls while every other port stays at its active-mode level. Every pin
+# source is a pulse, so each measurement sets all of them afresh.
+proc char::capacitance_deck {cell spec corner_name corner netlist} {
+    variable capacitance_slew
+    variable capacitance_settle_ns
+    variable tail_ns
+    set ports [power_ports $cell $spec $netlist]
+    set vdd [dict get $corner vdd]
+    set pins [dict get $spec pins]
+    set slew [lindex [dict get $corner slews] $capacitance_slew]
+    set ramp [expr {$slew / 0.6}]
+    set half [expr {$ramp + $capacitance_settle_ns}]
+    set t0 [num 0.1]
+    set t1 [num [expr {$t0 + $half}]]
+    set t2 [num [expr {$t1 + $half}]]
+    set tail1 [num [expr {$t1 - $tail_ns}]]
+    set tail2 [num [expr {$t2 - $tail_ns}]]
+    set ramp [num $ramp]
+    set width [num [expr {$t1 - $t0 - $ramp}]]
+    set period [num [expr {4 * $half}]]
+
+    set lines [deck_head "$cell, pin capacitance at $corner_name" $cell $corner $netlist {} $vdd]
+    foreach port $ports {
+        if {[dict exists $spec pg_pins $port]} {
+            set level [expr {[dict get $spec pg_pins $port level] ? $vdd : 0}]
+            lappend lines "V$port $port 0 $level"
+        } else {
+            set level [expr {[dict get $pins $port level] ? $vdd : 0}]
+            lappend lines "V$port $port 0 pulse($level $level 1n 0.1n 0.1n 1n 10n)"
+        }
+    }
+    lappend lines "XCELL [join $ports] $cell" "" ".control" "set numdgt=10"
+
+    set measured {}
+    set index 0
+    dict for {pin info} $pins {
+        set c c$index
+        set source v[string tolower $pin]
+        lappend lines "" "* pin $pin"
+        dict for {other other_info} $pins {
+            if {$other eq $pin} {
+                set levels [list 0 $vdd]
+            } else {
+                set level [expr {[dict get $other_info level] ? $vdd : 0}]
+                set levels [list $level $level]
+            }
+            lappend lines "alter @v[string tolower $other]\[pulse\] = \[ [join $levels] ${t0}n ${ramp}n ${ramp}n ${width}n ${period}n \]"
+        }
+        lappend lines \
+            "tran 0.001n [num [expr {$t2 + 0.01 * $half}]]n" \
+            "meas tran ${c}_q1 integ i($source) from=${t0}n to=${t1}n" \
+            "meas tran ${c}_q2 integ i($source) from=${t1}n to=${t2}n" \
+            "meas tran ${c}_r1 integ i($source) from=${tail1}n to=${t1}n" \
+            "meas tran ${c}_r2 integ i($source) from=${tail2}n to=${t2}n" \
+            "print ${c}_q1 ${c}_q2 ${c}_r1 ${c}_r2" \
+            "destroy all"
+        dict set measured $index $pin
+        incr index
+    }
+    lappend lines "" "echo icdr_deck_done" ".endc" ".end"
+    return [dict create text [join $lines \n]\n pins $measured slew $slew tail $tail_ns]
 }

@@ -87,6 +87,9 @@ proc char::liberty_text {corner_name corner cells} {
         "    voltage_map (\"VPB\", [fixed $vdd]);" \
         "    voltage_map (\"VGND\", 0.0);" \
         "    voltage_map (\"VNB\", 0.0);"]
+    dict for {name level} [power_voltages $cells] {
+        lappend lines "    voltage_map (\"$name\", [expr {$level ? [fixed $vdd] : "0.0"}]);"
+    }
     foreach size [lsort -unique $sizes] {
         lassign [split $size x] rows columns
         set first {}
@@ -114,9 +117,40 @@ proc char::liberty_text {corner_name corner cells} {
     return [join $lines \n]\n
 }
 
+# Supplies of the power cells beyond the logic cells' four, by name, each
+# with its level
+proc char::power_voltages {cells} {
+    set voltages {}
+    foreach cell $cells {
+        set spec [dict get $cell spec]
+        if {[dict get $spec kind] ne "power"} {
+            continue
+        }
+        dict for {pin info} [dict get $spec pg_pins] {
+            set level [dict get $info level]
+            if {$pin in {VPWR VPB VGND VNB}} {
+                continue
+            }
+            if {[dict exists $voltages $pin] && [dict get $voltages $pin] != $level} {
+                error "[dict get $cell name]: $pin at level $level, another cell has it at\
+                    [dict get $voltages $pin]"
+            }
+            dict set voltages $pin $level
+        }
+    }
+    set sorted {}
+    foreach pin [lsort [dict keys $voltages]] {
+        dict set sorted $pin [dict get $voltages $pin]
+    }
+    return $sorted
+}
+
 proc char::cell_text {cell} {
     set name [dict get $cell name]
     set spec [dict get $cell spec]
+    if {[dict get $spec kind] eq "power"} {
+        return [power_cell_text $cell]
+    }
     set output [dict get $spec output]
     set states [dict get $cell leakage]
     set total 0.0
@@ -193,5 +227,72 @@ proc char::cell_text {cell} {
         lappend lines "            \}"
     }
     lappend lines "        \}" "    \}"
+    return $lines
+}
+
+# A switch or tap: pg pins, and the capacitance of each signal pin, which
+# belongs to the cell's one primary power and primary ground
+proc char::power_cell_text {cell} {
+    set name [dict get $cell name]
+    set spec [dict get $cell spec]
+    set pg_pins [dict get $spec pg_pins]
+    set lines [list "    cell (\"$name\") \{" "        area : [fixed [dict get $cell area]];"]
+    if {[dict exists $spec switch_cell_type]} {
+        lappend lines "        switch_cell_type : [dict get $spec switch_cell_type];"
+    }
+
+    set switch_pins {}
+    set primary {}
+    dict for {pin info} $pg_pins {
+        set type [dict get $info type]
+        lappend lines "        pg_pin (\"$pin\") \{" \
+            "            pg_type : $type;" \
+            "            voltage_name : \"$pin\";"
+        if {$type in {nwell pwell}} {
+            lappend lines "            physical_connection : device_layer;"
+        }
+        if {[dict exists $info bias]} {
+            lappend lines "            related_bias_pin : \"[dict get $info bias]\";"
+        }
+        if {[dict exists $info switch_function]} {
+            set off [dict get $info switch_function]
+            lappend lines "            direction : output;" \
+                "            switch_function : \"$off\";" \
+                "            pg_function : \"[dict get $info pg_function]\";"
+            foreach switch_pin [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $off] {
+                if {![dict exists $spec pins $switch_pin]} {
+                    error "$name: $pin turns off on $switch_pin, which is no pin of the cell"
+                }
+                lappend switch_pins $switch_pin
+            }
+        }
+        lappend lines "        \}"
+        if {$type in {primary_power primary_ground}} {
+            dict lappend primary $type $pin
+        }
+    }
+
+    dict for {pin info} [dict get $spec pins] {
+        foreach type {primary_power primary_ground} {
+            if {![dict exists $primary $type] || [llength [dict get $primary $type]] != 1} {
+                error "$name: pin $pin needs exactly one $type pg pin"
+            }
+        }
+        lassign [dict get $cell pins $pin] rise fall
+        lappend lines \
+            "        pin (\"$pin\") \{" \
+            "            direction : [dict get $info direction];"
+        if {$pin in $switch_pins} {
+            lappend lines "            switch_pin : true;"
+        }
+        lappend lines \
+            "            capacitance : [fixed [expr {($rise + $fall) / 2.0}]];" \
+            "            rise_capacitance : [fixed $rise];" \
+            "            fall_capacitance : [fixed $fall];" \
+            "            related_power_pin : \"[dict get $primary primary_power]\";" \
+            "            related_ground_pin : \"[dict get $primary primary_ground]\";" \
+            "        \}"
+    }
+    lappend lines "    \}"
     return $lines
 }

@@ -6,6 +6,7 @@ namespace eval char {
     variable limits {
         settle 0.01
         capacitance_pf 0.1
+        charge_tail 0.01
         leakage_nw 1000.0
         bend_fraction 0.05
         bend_ns 0.002
@@ -280,4 +281,33 @@ proc char::max_capacitance {grid slews loads chosen_i chosen_j max} {
         set previous_value $value
     }
     return $previous_load
+}
+
+# Rise and fall capacitance in pF of each pin of a power cell's
+# capacitance deck. Returns pin -> {rise fall}.
+proc char::pin_capacitances {cell corner_name corner deck values} {
+    variable limits
+    set vdd [dict get $corner vdd]
+    set result {}
+    dict for {index pin} [dict get $deck pins] {
+        set where "$cell pin $pin at $corner_name"
+        set pair {}
+        foreach half {1 2} edge {rise fall} sign {-1 1} {
+            set charge [expr {$sign * [dict get $values c${index}_q$half]}]
+            set tail [expr {$sign * [dict get $values c${index}_r$half]}]
+            set capacitance [expr {$charge / $vdd * 1e12}]
+            if {$capacitance <= 0 || $capacitance >= [dict get $limits capacitance_pf]} {
+                error "$where: $edge capacitance is [format %.4g $capacitance] pF, outside\
+                    (0, [dict get $limits capacitance_pf]) pF"
+            }
+            if {abs($tail) > [dict get $limits charge_tail] * $charge} {
+                error "$where: the last [dict get $deck tail] ns of the $edge half carry\
+                    [format %.3g [expr {100.0 * abs($tail) / $charge}]]% of its charge, more than\
+                    [format %g [expr {100 * [dict get $limits charge_tail]}]]% (the pin did not settle)"
+            }
+            lappend pair $capacitance
+        }
+        dict set result $pin $pair
+    }
+    return $result
 }

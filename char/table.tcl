@@ -5,6 +5,7 @@ namespace eval char {
     # related pin switches. An arc with no `when` takes the slowest of them.
     variable cells {
         icdr_inv_1 {
+            kind logic
             inputs {A}
             output Y
             function {!A}
@@ -13,6 +14,7 @@ namespace eval char {
             }
         }
         icdr_nand2_1 {
+            kind logic
             inputs {A B}
             output Y
             function {!(A&B)}
@@ -22,6 +24,40 @@ namespace eval char {
             }
         }
     }
+
+    # Power cells carry no logic and get no arcs. Each pg pin has its Liberty
+    # pg_type and its level in active mode (1 for VDD). A virtual rail also
+    # has its switch_function, the condition that turns it off, and its
+    # pg_function, the supply that it comes from. Each signal pin has its
+    # direction and its active-mode level, at which it is held while another
+    # pin's capacitance is measured. Signal pins belong to the true supplies.
+    set true_rails {
+        VDD {type primary_power level 1 bias VPB}
+        VNB {type pwell level 0}
+        VPB {type nwell level 1}
+        VSS {type primary_ground level 0 bias VNB}
+    }
+    set virtual_ground {VVSS {type internal_ground level 0 switch_function !VG pg_function VSS}}
+    dict set cells icdr_llcr_sw_4 [dict create kind power switch_cell_type coarse_grain \
+        pg_pins [dict merge $true_rails {VVDD {type internal_power level 1 switch_function SLEEPB pg_function VDD}} \
+            $virtual_ground] \
+        pins {DROWSY {direction input level 0} SLEEPB {direction input level 0} VG {direction inout level 1}}]
+    dict set cells icdr_cr_sw_4 [dict create kind power switch_cell_type coarse_grain \
+        pg_pins [dict merge $true_rails $virtual_ground] \
+        pins {DROWSY {direction input level 0} VG {direction inout level 1}}]
+    dict set cells icdr_foot_sw_4 [dict create kind power switch_cell_type coarse_grain \
+        pg_pins [dict merge $true_rails $virtual_ground] \
+        pins {VG {direction input level 1}}]
+    # The tap's wells are on VDD and VSS, and the row's rails pass through.
+    dict set cells icdr_tap_aon [dict create kind power \
+        pg_pins {
+            VDD {type primary_power level 1}
+            VGND {type primary_ground level 0}
+            VPWR {type primary_power level 1}
+            VSS {type primary_ground level 0}
+        } \
+        pins {}]
+    unset true_rails virtual_ground
 
     # The kit's cells of the same pins and function, characterised only to
     # compare with ours. `reference` names the cell that each stands beside.

@@ -1,12 +1,13 @@
 Characterisation
 ================
 
-The Liberty of the logic cells is our own, from ngspice runs of the netlists
-that ``signoff extract`` writes (build/extracted/NAME.spice) with the kit's
-combined models. ``tclsh char/char.tcl`` reads the cell table in
-char/table.tcl, writes one deck for each cell, arc and corner and one leakage
-deck for each cell and corner, runs them on a fixed number of workers and
-writes lib/icdrowse__tt_025C_1v80.lib and lib/icdrowse__ss_100C_1v60.lib.
+The Liberty of the library's cells is our own, from ngspice runs of the
+netlists that ``signoff extract`` writes (build/extracted/NAME.spice) with the
+kit's combined models. ``tclsh char/char.tcl`` reads the cell table in
+char/table.tcl, writes one deck for each logic cell, arc and corner, one
+leakage deck for each logic cell and corner and one capacitance deck for each
+switch and corner, runs them on a fixed number of workers and writes
+lib/icdrowse__tt_025C_1v80.lib and lib/icdrowse__ss_100C_1v60.lib.
 ``make lib`` characterises afresh into build/lib, ``make update-lib`` copies
 the result into lib/, and sign-off's rebuilt check holds the two equal.
 
@@ -104,6 +105,9 @@ unparsed, NaN or infinite.
      - above zero, below the half window
    * - Pin capacitance
      - above zero, below 0.1 pF
+   * - Pin settling (switches)
+     - the last 0.25 ns of each half window carries at most 1% of the half's
+       charge
    * - Leakage
      - above zero, at most 1000 nW for each state, and the output at the
        function's level within 1% of VDD
@@ -111,6 +115,173 @@ unparsed, NaN or infinite.
      - rise_power plus fall_power at or above zero at every point
    * - Bend
      - 5% and 2 ps, as above
+
+Switches and the tap
+--------------------
+
+The three switches and icdr_tap_aon are cells of kind ``power`` in the table.
+They have no function and no arc, so their Liberty holds the area from the
+LEF's SIZE line, the pg pins and the capacitance of each control pin. Each
+entry of the table gives every pg pin its pg_type and its level in active
+mode, and every signal pin its direction and active-mode level. Every signal
+pin belongs to VDD and VSS (related_power_pin and related_ground_pin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Cell
+     - pg pins
+     - Signal pins
+   * - icdr_llcr_sw_4
+     - VDD (primary_power), VSS (primary_ground), VPB (nwell), VNB (pwell),
+       VVDD (internal_power), VVSS (internal_ground)
+     - DROWSY and SLEEPB (input), VG (inout)
+   * - icdr_cr_sw_4
+     - the same without VVDD
+     - DROWSY (input), VG (inout)
+   * - icdr_foot_sw_4
+     - the same without VVDD
+     - VG (input)
+   * - icdr_tap_aon
+     - VDD and VPWR (primary_power), VSS and VGND (primary_ground)
+     - none
+
+VG is inout in the charge-recycling switches because PT drives it in drowsy.
+Each virtual rail names the condition that turns it off and the supply it
+comes from. VVDD is off while SLEEPB is high and comes from VDD, and VVSS is
+off while VG is low and comes from VSS. Drowsy, where VG floats on VVSS, has no Liberty form, and the
+switch benches judge it. The library's header gains voltage_map entries for
+VDD, VSS, VVDD and VVSS only when a power cell is characterised, so the text
+of the logic cells and of the header before them is unchanged.
+
+One deck for each switch and corner takes each control pin in turn through a
+rising and a falling straight ramp at the kit's third slew (0.0531 ns at tt,
+0.0794 ns at ss). Every other port is held at its active-mode level: VDD and
+VPB at VDD, VSS and VNB at 0, VVDD at VDD, VVSS at 0, SLEEPB and DROWSY low
+and VG high. Each edge's capacitance is the pin source's charge over its half
+window divided by VDD, and capacitance is the mean of rise and fall. The
+poly gates of a wide switch charge through their own resistance, and SLEEPB
+of the LLCR switch settles with a time constant near 0.25 ns. With the logic
+cells' window (0.5 ns after the ramp) the last 0.25 ns of its rise still
+carried 1.2% of the charge and the run stopped, so a switch's half window
+runs 2 ns past the ramp. In the run below the largest such share was 0.002%.
+The tap has no signal pin and gets no deck, but its netlist's ports are
+still checked against the table.
+
+``make lib`` on 2026-12-19 gave these figures, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Rise, tt
+     - Fall, tt
+     - Rise, ss
+     - Fall, ss
+   * - icdr_llcr_sw_4
+     - DROWSY
+     - 0.777
+     - 0.778
+     - 0.762
+     - 0.763
+   * - icdr_llcr_sw_4
+     - SLEEPB
+     - 40.41
+     - 40.41
+     - 39.89
+     - 39.89
+   * - icdr_llcr_sw_4
+     - VG
+     - 13.80
+     - 13.80
+     - 13.42
+     - 13.42
+   * - icdr_cr_sw_4
+     - DROWSY
+     - 0.782
+     - 0.783
+     - 0.767
+     - 0.767
+   * - icdr_cr_sw_4
+     - VG
+     - 13.60
+     - 13.60
+     - 13.21
+     - 13.22
+   * - icdr_foot_sw_4
+     - VG
+     - 13.07
+     - 13.07
+     - 12.64
+     - 12.64
+
+The whole run, with the logic cells, has 16 decks. Two runs on 8 workers
+took 59.1 s and 46.8 s, of which each LLCR deck took 25 to 35 s and each
+other switch deck 8 to 12 s.
+
+Power-switch attributes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Liberty has attributes for power switches that OpenSTA and Yosys may or may
+not know, and sign-off's liberty check wants both tools to read the library
+with no warning at all. We wrote each attribute into a library of its own,
+with the LLCR switch and the tap, and read it with OpenSTA 3.1.0
+(``read_liberty``) and Yosys 0.69 (``read_liberty -lib``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 20 20
+
+   * - Attribute
+     - Where
+     - Printed
+     - Kept
+   * - ``switch_cell_type : coarse_grain``
+     - each switch
+     - nothing
+     - yes
+   * - ``pg_type : internal_power`` and ``internal_ground``
+     - VVDD, VVSS
+     - nothing
+     - yes
+   * - ``direction : output``
+     - VVDD, VVSS
+     - nothing
+     - yes
+   * - ``switch_function``
+     - VVDD ("SLEEPB"), VVSS ("!VG")
+     - nothing
+     - yes
+   * - ``pg_function``
+     - VVDD ("VDD"), VVSS ("VSS")
+     - nothing
+     - yes
+   * - ``switch_pin : true``
+     - SLEEPB, VG
+     - nothing
+     - yes
+   * - ``always_on : true``
+     - SLEEPB, VG
+     - nothing
+     - no
+   * - ``dont_touch : true``, ``dont_use : true``
+     - each switch
+     - nothing
+     - no
+
+Neither tool printed anything for any of them, so no attribute was left out
+for a warning. Silence does mean acceptance here. With a pg_type of
+``bogus_power`` OpenSTA printed ``Error: 1291 ... unknown pg_type``, and with
+a pin direction of ``sideways`` OpenSTA printed
+``Warning 1240 ... unknown port direction`` and Yosys printed
+``ERROR: Missing or invalid direction for pin VG``. We left out always_on
+because the control pins already belong to VDD and VSS, which never switch
+off, so it would add nothing. We left out dont_touch and dont_use because
+they steer a flow rather than describe the cell, and the block places its
+switches and taps itself. The full libraries of the run above read with no
+output from either tool.
 
 Verilog delays
 --------------
@@ -125,8 +296,9 @@ the two.
 Run time
 --------
 
-``make bench-char`` characterises both cells at both corners into
-build/bench and then runs the comparison with the kit's cells. On
+``make bench-char`` characterises the library at both corners into
+build/bench and then runs the comparison with the kit's cells. The figures
+below are from before the switches joined the table. On
 2026-12-19, on an 8-core machine with nothing else running, the first
 command printed ``char: 10 decks on 8 workers in 52.4 s`` and wrote Liberty
 equal byte for byte to the committed files. The four leakage decks took 9 to 10 s
@@ -244,7 +416,22 @@ the Miller charge. The off devices give the same leakage at gmin 1e-18 as at
 1e-15 within 0.2%, the change being the 1.8 fA that gmin 1e-15 carries at
 1.8 V, so the Liberty's leakage has converged in gmin.
 
+Signoff's arcs check does not simulate a switch, so the same file also
+charges and discharges VG of the extracted icdr_llcr_sw_4 at tt from a
+constant 10 uA in active mode and times the swing. Against the Liberty of
+the ``make lib`` run in the section on switches it read 13.731 fF for the
+rise (Liberty 13.803 fF, -0.52%) and 13.687 fF for the fall (Liberty
+13.803 fF, -0.84%), inside its 3% tolerance. The deck reads a little low
+because it stops when the pin reaches the rail, while the gates behind VG's
+wiring still lag. Half and twice the Liberty's figure both fail, and the
+suite asserts that they do.
+
 tests/char.test holds the characteriser's own behaviour: every limit just
 inside and just past, the slowest side state in both orders, missing,
 garbled and NaN measures, a deck that ngspice rejects and a missing netlist.
+For the switches and the tap it holds a netlist's ports against the table,
+the capacitance deck's levels and window, the capacitance and settling limits
+just inside and just past, missing and garbled logs, netlists and LEFs, the
+Liberty text of the LLCR switch and of the tap, and one whole run of
+char/char.tcl on a switch made of two plain capacitors.
 tests/specify.test does the same for the Verilog writer.

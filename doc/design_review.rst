@@ -2,7 +2,7 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1) and by the second review (S1 and S2), with the fix and the
+by our own runs (P1 and P2) and by the second review (S1 and S2), with the fix and the
 test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
 
@@ -25,10 +25,13 @@ the part that will carry it, and the part stands in signoff/pending.
        the block each island is whole rows with an empty row above and below,
        1 um of empty row at each end, no followpins across the halo, and one
        switch per row.
-     - Not built. The tap part will be carried by drc and lvs of icdr_tap_aon
-       (switch cells), the rest by lvs of the routed block with one net for each
-       island rail and a sleep operating point on the block-extracted LLCR
-       island (release 3).
+     - The tap part: lvs of icdr_tap_aon matches a schematic whose VPWR and
+       VGND rails connect to nothing, with the wells on VDD and VSS (0
+       devices, 4 ports), and drc passes, in the signoff 1.6c run of `make`
+       on 2026-12-19. A rail that touched a well tie would join two ports and
+       fail that lvs. The rest is not built: lvs of the routed block with one
+       net for each island rail and a sleep operating point on the
+       block-extracted LLCR island.
    * - R2
      - ngspice starts the latch at its symmetric DC solution, where crowbar
        current through the diode-connected footer lifts V_cr to 0.5 to 0.65 V.
@@ -57,7 +60,8 @@ the part that will carry it, and the part stands in signoff/pending.
        a tap, and in two flipped rows one switch leaves a rail floating.
      - high
      - Islands are one row with icdr_tap_aon at most 28 um apart, and every
-       island row in the block has its own switch.
+       island row in the block has its own switch. The drawn LLCR switch is
+       40 sites (18.4 um), so it fits between two taps.
      - Not built. signoff drc (Magic's full rules) and lvs on each island.
    * - R5
      - The old walk had no sleep-to-active change, and its wake threshold could
@@ -93,9 +97,10 @@ the part that will carry it, and the part stands in signoff/pending.
        current (rows sleep_ratio and driver_ratio in
        signoff/icdrowse.limits.toml).
      - The characteriser's leakage of icdr_inv_1 equals signoff's own figure
-       at gmin 1e-15 in both states at tt and ss (1.996 and 504.4 pW at tt,
-       13.95 and 2823 pW at ss; signoff 1.6c arcs check in ``make`` on
-       2026-12-19, section Against sign-off of Characterisation), and
+       at gmin 1e-15 in both states at tt and ss (1.996 and 229.1 pW at tt,
+       13.95 and 1580 pW at ss, with the pfet at W 0.675; signoff 1.6c arcs
+       check in ``make`` on 2026-12-19, section Against sign-off of
+       Characterisation), and
        tests/crosscheck.test (leakage-1 to 3) holds the tt figures against
        the single off devices and gmin 1e-18. The ratio rows on every island
        are not built yet (mode walk).
@@ -128,6 +133,24 @@ the part that will carry it, and the part stands in signoff/pending.
      - signoff abutment on icdr_inv_1 and icdr_nand2_1 (34 side-by-side
        junctions in 7 rows, no violation, signoff 1.6c run of 2026-12-19), and
        template-lvtn-4 in tests/template.test.
+   * - P2
+     - Every kit cell carries hvtp from y 1.25 to its top edge, and our logic
+       cells carried none. With icdr_tap_aon as the library's tap, the
+       abutment array placed kit cells diagonally across our cells, and two
+       kit hvtp bands met at one corner point (hvtp.1 and hvtp.2, 6 to 8
+       violations). hvtp squares in our cells' top corners then failed
+       against a flipped row at other site offsets.
+     - high
+     - Every cell carries hvtp to its top edge across its full width. Cells
+       with hvt pfets or none (switches, tap) take the kit's band from y 1.25.
+       The logic cells take a 0.38 um band (hvtp's least width) and their
+       standard-Vt pfets shrink from W 1.0 to 0.675 um, so that the gates
+       keep 0.18 um below it (hvtp.4); the template refuses an hvtp hint
+       nearer a standard-Vt gate. The NAND2's rise delay at 50 ps and 20 fF
+       went from 144 to 196 ps at tt, near the kit nand2_1's 193 ps.
+     - signoff abutment on every row cell with icdr_tap_aon as the tap, no
+       violation, in the signoff 1.6c run of `make` on 2026-12-19, and
+       template-hvtp-1 to -3 in tests/template.test.
    * - S1
      - The sense gate puts the drowsy VVSS straight onto ABUS. About 1 nA of
        island leakage holds V_cr at 0.3 V, while a 10 MOhm meter draws 30 nA at

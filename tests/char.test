@@ -443,7 +443,7 @@ test char-logic-4 {an operator outside the set fails} -body {
 
 test char-logic-5 {the table's arcs pass their side-state check} -body {
     set senses {}
-    dict for {cell spec} $char::cells {
+    dict for {cell spec} [dict filter $char::cells script {cell spec} {expr {[dict get $spec kind] eq "logic"}}] {
         foreach arc [dict get $spec arcs] {
             lappend senses [char::check_sides $cell [dict get $spec function] [dict get $spec inputs] \
                 [dict get $arc pin] [dict get $arc side]]
@@ -591,5 +591,254 @@ test char-liberty-4 {capacitance, leakage, area and sense keep their sides} -bod
         [specify::attribute $output max_capacitance] [specify::attribute $output function] \
         [specify::attribute [lindex [specify::children $output timing] 0] timing_sense]
 } -result {0.0021 0.0019 0.002 {{!A 1.25} {A 0.5}} 0.875 3.7536 0.15 !A negative_unate}
+
+# Power cells
+
+set cr_sw [dict get $char::cells icdr_cr_sw_4]
+set llcr_sw [dict get $char::cells icdr_llcr_sw_4]
+set tap [dict get $char::cells icdr_tap_aon]
+
+test char-power-ports-1 {a switch's ports in the netlist's order} -body {
+    char::power_ports icdr_llcr_sw_4 $llcr_sw $cases/llcr_sw.spice
+} -result {DROWSY SLEEPB VG VDD VNB VPB VSS VVDD VVSS}
+
+test char-power-ports-2 {a netlist without a pin of the table fails} -body {
+    outcome {char::power_ports icdr_llcr_sw_4 $llcr_sw $cases/llcr_sw_no_vvdd.spice}
+} -result {1 {icdr_llcr_sw_4: the table's pin VVDD is no port of tests/cases/char/llcr_sw_no_vvdd.spice}}
+
+test char-power-ports-3 {a netlist port that the table lacks fails} -body {
+    outcome {char::power_ports icdr_llcr_sw_4 $llcr_sw $cases/llcr_sw_sleep.spice}
+} -result {1 {icdr_llcr_sw_4: port SLEEP of tests/cases/char/llcr_sw_sleep.spice is no pg pin or pin of the table}}
+
+test char-power-ports-4 {the tap has no deck, but a missing netlist still fails} -body {
+    outcome {char::power_decks icdr_tap_aon $tap tt_025C_1v80 $tt $cases/absent.spice $work}
+} -result {1 {icdr_tap_aon: no netlist at tests/cases/char/absent.spice (run signoff extract first)}}
+
+test char-power-deck-1 {each pin swings alone while the others hold their active-mode levels} -body {
+    set deck [char::capacitance_deck icdr_llcr_sw_4 $llcr_sw tt_025C_1v80 $tt $cases/llcr_sw.spice]
+    set lines [lsearch -all -inline -regexp [split [dict get $deck text] \n] {^(V|\* pin|alter)}]
+    list [dict get $deck pins] [lmap line $lines {regsub { [0-9.]+n [0-9.]+n [0-9.]+n [0-9.]+n [0-9.]+n \]$} $line { ]}}]
+} -result {{0 DROWSY 1 SLEEPB 2 VG} {{VDROWSY DROWSY 0 pulse(0 0 1n 0.1n 0.1n 1n 10n)} {VSLEEPB SLEEPB 0 pulse(0 0 1n 0.1n 0.1n 1n 10n)} {VVG VG 0 pulse(1.8 1.8 1n 0.1n 0.1n 1n 10n)} {VVDD VDD 0 1.8} {VVNB VNB 0 0} {VVPB VPB 0 1.8} {VVSS VSS 0 0} {VVVDD VVDD 0 1.8} {VVVSS VVSS 0 0} {* pin DROWSY} {alter @vdrowsy[pulse] = [ 0 1.8 ]} {alter @vsleepb[pulse] = [ 0 0 ]} {alter @vvg[pulse] = [ 1.8 1.8 ]} {* pin SLEEPB} {alter @vdrowsy[pulse] = [ 0 0 ]} {alter @vsleepb[pulse] = [ 0 1.8 ]} {alter @vvg[pulse] = [ 1.8 1.8 ]} {* pin VG} {alter @vdrowsy[pulse] = [ 0 0 ]} {alter @vsleepb[pulse] = [ 0 0 ]} {alter @vvg[pulse] = [ 0 1.8 ]}}}
+
+test char-power-deck-2 {the ramp is the kit's third slew over 0.6, then 2 ns to settle and a 0.25 ns tail} -body {
+    set deck [char::capacitance_deck icdr_cr_sw_4 $cr_sw tt_025C_1v80 $tt $cases/power/icdr_cr_sw_4.spice]
+    set text [dict get $deck text]
+    list [dict get $deck slew] [regexp -inline {alter @vvg\[pulse\] = \[ 0 1.8 [^\n]*} $text] \
+        [regexp -all -inline {meas tran c1_\S+ integ i\(vvg\) from=\S+ to=\S+} $text]
+} -result {0.0531329 {{alter @vvg[pulse] = [ 0 1.8 0.1n 0.0885548n 0.0885548n 2n 8.35422n ]}} {{meas tran c1_q1 integ i(vvg) from=0.1n to=2.18855n} {meas tran c1_q2 integ i(vvg) from=2.18855n to=4.2771n} {meas tran c1_r1 integ i(vvg) from=1.93855n to=2.18855n} {meas tran c1_r2 integ i(vvg) from=4.0271n to=4.2771n}}}
+
+set capacitance_deck [dict create kind capacitance label "icdr_cr_sw_4 pin capacitance at tt_025C_1v80" \
+    pins {0 DROWSY 1 VG} tail 0.25]
+set capacitance_names {c0_q1 c0_q2 c0_r1 c0_r2 c1_q1 c1_q2 c1_r1 c1_r2}
+
+proc capacitance_log {name} {
+    outcome {char::parse_log [file_text $::cases/$name.log] $::capacitance_names \
+        [list char::describe $::capacitance_deck]}
+}
+
+test char-power-log-1 {a clean log gives each pin's rise and fall, 1.8e-15 C over 1.8 V being 1 fF} -body {
+    lassign [capacitance_log capacitance] status values
+    list $status [char::pin_capacitances icdr_cr_sw_4 tt_025C_1v80 $tt $capacitance_deck $values]
+} -result {0 {DROWSY {0.001 0.001} VG {0.01 0.01}}}
+
+test char-power-log-2 {a missing value names its pin} -body {
+    capacitance_log capacitance_missing
+} -result {1 {icdr_cr_sw_4 pin capacitance at tt_025C_1v80: pin VG: measure c1_r2 is missing}}
+
+test char-power-log-3 {a garbled value names its pin} -body {
+    capacitance_log capacitance_garbled
+} -result {1 {icdr_cr_sw_4 pin capacitance at tt_025C_1v80: pin VG: measure c1_q1 reads '-1.8.0e-14', not a number}}
+
+set capacitance_values {
+    c0_q1 -1.8e-15 c0_q2 1.8e-15 c0_r1 0 c0_r2 0
+    c1_q1 -1.8e-14 c1_q2 1.8e-14 c1_r1 0 c1_r2 0
+}
+
+proc capacitances {changes} {
+    outcome {char::pin_capacitances icdr_cr_sw_4 tt_025C_1v80 $::tt $::capacitance_deck \
+        [dict merge $::capacitance_values $changes]}
+}
+
+# status of the first, then status and message of the second
+proc capacitance_inside_past {inside past} {
+    list [lindex [capacitances $inside] 0] {*}[capacitances $past]
+}
+
+set vg_where "icdr_cr_sw_4 pin VG at tt_025C_1v80"
+
+test char-power-limit-1 {a capacitance just above 0 passes, just below fails, rise and fall} -body {
+    concat [capacitance_inside_past {c1_q1 -1e-21} {c1_q1 1e-21}] \
+        [capacitance_inside_past {c1_q2 1e-21} {c1_q2 -1e-21}]
+} -result [list 0 1 "$vg_where: rise capacitance is -5.556e-10 pF, outside (0, 0.1) pF" \
+    0 1 "$vg_where: fall capacitance is -5.556e-10 pF, outside (0, 0.1) pF"]
+
+test char-power-limit-2 {0.0999 pF passes, 0.1001 pF fails, rise and fall} -body {
+    concat [capacitance_inside_past {c1_q1 -0.17982e-12} {c1_q1 -0.18018e-12}] \
+        [capacitance_inside_past {c1_q2 0.17982e-12} {c1_q2 0.18018e-12}]
+} -result [list 0 1 "$vg_where: rise capacitance is 0.1001 pF, outside (0, 0.1) pF" \
+    0 1 "$vg_where: fall capacitance is 0.1001 pF, outside (0, 0.1) pF"]
+
+test char-power-limit-3 {a tail of 0.99% of the charge passes, 1.01% fails, either sign} -body {
+    concat [capacitance_inside_past {c1_r1 -1.782e-16} {c1_r1 -1.818e-16}] \
+        [capacitance_inside_past {c1_r2 -1.782e-16} {c1_r2 -1.818e-16}] \
+        [capacitance_inside_past {c1_r2 1.782e-16} {c1_r2 1.818e-16}]
+} -result [list 0 1 "$vg_where: the last 0.25 ns of the rise half carry 1.01% of its charge, more than 1% (the pin did not settle)" \
+    0 1 "$vg_where: the last 0.25 ns of the fall half carry 1.01% of its charge, more than 1% (the pin did not settle)" \
+    0 1 "$vg_where: the last 0.25 ns of the fall half carry 1.01% of its charge, more than 1% (the pin did not settle)"]
+
+proc assemble_power {cell views decks values} {
+    outcome {char::assemble_power $cell [dict get $::char::cells $cell] tt_025C_1v80 $::tt $decks $values $views}
+}
+
+set assembled_deck [dict merge $capacitance_deck {cell icdr_cr_sw_4 corner tt_025C_1v80}]
+
+test char-power-assemble-1 {a switch gets its area and capacitances, and no arc or leakage} -body {
+    lassign [assemble_power icdr_cr_sw_4 $cases/power [list $assembled_deck] [list 0 $capacitance_values]] \
+        status result
+    list $status [format %.6g [dict get $result area]] [dict get $result pins] [dict get $result arcs] \
+        [dict get $result leakage]
+} -result {0 15.0144 {DROWSY {0.001 0.001} VG {0.01 0.01}} {} {}}
+
+test char-power-assemble-2 {a switch without its LEF fails} -body {
+    assemble_power icdr_cr_sw_4 $cases/absent [list $assembled_deck] [list 0 $capacitance_values]
+} -result {1 {icdr_cr_sw_4: no LEF at tests/cases/char/absent/icdr_cr_sw_4/icdr_cr_sw_4.lef for the area}}
+
+test char-power-assemble-3 {a switch whose LEF lost its height fails} -body {
+    assemble_power icdr_cr_sw_4 $cases/garbled_views [list $assembled_deck] [list 0 $capacitance_values]
+} -result {1 {icdr_cr_sw_4: tests/cases/char/garbled_views/icdr_cr_sw_4/icdr_cr_sw_4.lef has no SIZE line}}
+
+test char-power-assemble-4 {a switch with no capacitance deck fails} -body {
+    assemble_power icdr_cr_sw_4 $cases/power {} {}
+} -result {1 {icdr_cr_sw_4 at tt_025C_1v80: no capacitance deck}}
+
+# Power cells in Liberty
+
+set llcr_result [dict create name icdr_llcr_sw_4 spec $llcr_sw area 9.2 arcs {} probes {} leakage {} \
+    pins {DROWSY {0.0006 0.0007} SLEEPB {0.036 0.038} VG {0.012 0.013}}]
+set tap_result [dict create name icdr_tap_aon spec $tap area 2.5024 arcs {} probes {} leakage {} pins {}]
+set power_path [file join $work power.lib]
+set handle [open $power_path w]
+puts -nonewline $handle [char::liberty_text tt_025C_1v80 $tt [list $liberty_cell $llcr_result $tap_result]]
+close $handle
+set power_library [specify::read_liberty $power_path]
+
+proc group_named {parent kind name} {
+    foreach group [specify::children $parent $kind] {
+        if {[dict get $group arguments] eq $name} {
+            return $group
+        }
+    }
+    error "no $kind $name"
+}
+
+test char-power-liberty-1 {the logic cells' text is unchanged; a power cell adds its supplies and its cell} -body {
+    set alone [split [char::liberty_text tt_025C_1v80 $tt [list $liberty_cell]] \n]
+    set both [split [char::liberty_text tt_025C_1v80 $tt [list $liberty_cell $llcr_result $tap_result]] \n]
+    # the added lines, in order, and the rest compared with the logic cell's library
+    set start [lsearch -exact $both "    cell (\"icdr_llcr_sw_4\") \{"]
+    set added [lrange $both $start-1 end-2]
+    set kept [concat [lrange $both 0 $start-2] [lrange $both end-1 end]]
+    set maps [lsearch -all -inline -regexp $kept {voltage_map \("(VDD|VSS|VVDD|VVSS)"}]
+    set kept [lsearch -all -inline -not -regexp $kept {voltage_map \("(VDD|VSS|VVDD|VVSS)"}]
+    list [expr {$kept eq $alone}] $maps [lindex $added 0] [lindex $added 1] \
+        [llength [lsearch -all $added {    cell (*}]]
+} -result [list 1 {{    voltage_map ("VDD", 1.8);} {    voltage_map ("VSS", 0.0);} {    voltage_map ("VVDD", 1.8);} {    voltage_map ("VVSS", 0.0);}} {} "    cell (\"icdr_llcr_sw_4\") \{" 2]
+
+test char-power-liberty-2 {the LLCR switch's pg pins and their switch attributes read back} -body {
+    set cell [specify::find_cell $power_library icdr_llcr_sw_4]
+    set pg_pins {}
+    foreach group [specify::children $cell pg_pin] {
+        set entry [list [dict get $group arguments]]
+        foreach name {pg_type voltage_name related_bias_pin physical_connection direction switch_function pg_function} {
+            set value [specify::attribute $group $name]
+            if {$value ne ""} {
+                lappend entry $name $value
+            }
+        }
+        lappend pg_pins $entry
+    }
+    list [specify::attribute $cell area] [specify::attribute $cell switch_cell_type] $pg_pins
+} -result {9.2 coarse_grain {{VDD pg_type primary_power voltage_name VDD related_bias_pin VPB} {VNB pg_type pwell voltage_name VNB physical_connection device_layer} {VPB pg_type nwell voltage_name VPB physical_connection device_layer} {VSS pg_type primary_ground voltage_name VSS related_bias_pin VNB} {VVDD pg_type internal_power voltage_name VVDD direction output switch_function SLEEPB pg_function VDD} {VVSS pg_type internal_ground voltage_name VVSS direction output switch_function !VG pg_function VSS}}}
+
+test char-power-liberty-3 {the LLCR switch's pins keep their capacitances, directions and supplies} -body {
+    set cell [specify::find_cell $power_library icdr_llcr_sw_4]
+    lmap group [specify::children $cell pin] {
+        set entry [list [dict get $group arguments]]
+        foreach name {direction switch_pin capacitance rise_capacitance fall_capacitance
+                related_power_pin related_ground_pin function timing} {
+            lappend entry [specify::attribute $group $name]
+        }
+        set entry
+    }
+} -result {{DROWSY input {} 0.00065 0.0006 0.0007 VDD VSS {} {}} {SLEEPB input true 0.037 0.036 0.038 VDD VSS {} {}} {VG inout true 0.0125 0.012 0.013 VDD VSS {} {}}}
+
+test char-power-liberty-4 {the tap's whole text} -body {
+    set lines [split [char::liberty_text tt_025C_1v80 $tt [list $tap_result]] \n]
+    join [lrange $lines [lsearch -exact $lines "    cell (\"icdr_tap_aon\") \{"] end-2] \n
+} -result {    cell ("icdr_tap_aon") {
+        area : 2.5024;
+        pg_pin ("VDD") {
+            pg_type : primary_power;
+            voltage_name : "VDD";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VSS") {
+            pg_type : primary_ground;
+            voltage_name : "VSS";
+        }
+    }}
+
+test char-power-liberty-5 {a switch that turns off on a pin it lacks fails} -body {
+    set spec [dict set cr_sw pg_pins VVSS switch_function !VGATE]
+    outcome {char::power_cell_text [dict merge $llcr_result [list name icdr_cr_sw_4 spec $spec \
+        pins {DROWSY {0.0006 0.0007} VG {0.012 0.013}}]]}
+} -result {1 {icdr_cr_sw_4: VVSS turns off on VGATE, which is no pin of the cell}}
+
+test char-power-liberty-6 {a signal pin with two primary powers to choose from fails} -body {
+    set spec [dict set tap pins {SENSE {direction input level 0}}]
+    outcome {char::power_cell_text [dict merge $tap_result [list spec $spec pins {SENSE {0.001 0.001}}]]}
+} -result {1 {icdr_tap_aon: pin SENSE needs exactly one primary_power pg pin}}
+
+test char-power-liberty-7 {two cells that give one supply two levels fail} -body {
+    set spec [dict set tap pg_pins VDD level 0]
+    outcome {char::power_voltages [list $llcr_result [dict merge $tap_result [list spec $spec]]]}
+} -result {1 {icdr_tap_aon: VDD at level 0, another cell has it at 1}}
+
+# One real run of a switch and the tap, on plain capacitors. The current
+# into a plain capacitor steps at the ramp's start, and the integral misses
+# about half a time step of it, so the rise reads 0.1% low. An extracted
+# gate's current rises through its wiring and reads within 0.01%.
+
+test char-power-run-1 {1 fF on DROWSY and 10 fF on VG come back from ngspice within 0.5%} -body {
+    set saved [array get ::env ICDR_JOBS]
+    set ::env(ICDR_JOBS) 2
+    file delete -force [file join $work power_runs] [file join $work power_lib]
+    try {
+        char::main [list -cells {icdr_cr_sw_4 icdr_tap_aon} -corners tt_025C_1v80 \
+            -netlists $cases/power -views $cases/power -runs [file join $work power_runs] \
+            -out [file join $work power_lib]]
+    } finally {
+        unset -nocomplain ::env(ICDR_JOBS)
+        array set ::env $saved
+    }
+    set library [specify::read_liberty [file join $work power_lib icdrowse__tt_025C_1v80.lib]]
+    set cell [specify::find_cell $library icdr_cr_sw_4]
+    set figures {}
+    foreach pin {DROWSY VG} want {0.001 0.01} {
+        set group [group_named $cell pin $pin]
+        foreach name {rise_capacitance fall_capacitance} {
+            lappend figures $pin $name [expr {abs([specify::attribute $group $name] / $want - 1) < 0.005}]
+        }
+    }
+    list $figures [specify::attribute [specify::find_cell $library icdr_tap_aon] area] \
+        [llength [specify::children [specify::find_cell $library icdr_tap_aon] pin]]
+} -result {{DROWSY rise_capacitance 1 DROWSY fall_capacitance 1 VG rise_capacitance 1 VG fall_capacitance 1} 2.5024 0}
 
 cleanupTests

@@ -1,4 +1,5 @@
-# The committed Liberty of icdr_inv_1 at tt against separately written ngspice decks
+# The committed Liberty of icdr_inv_1 and icdr_llcr_sw_4 at tt against separately
+# written ngspice decks
 
 package require Tcl 8.6
 package require tcltest 2
@@ -46,20 +47,21 @@ proc models {} {
     return $models
 }
 
-# The cell's netlist, extracted once for the whole file
-proc netlist {} {
+# A cell's netlist, extracted once for the whole file
+proc netlist {cell} {
     global work
-    set netlist [file join $work extracted icdr_inv_1.spice]
-    if {![info exists ::extracted]} {
-        exec signoff extract signoff/icdrowse.toml icdr_inv_1 \
-            --out [file join $work extract] --to [file join $work extracted] 2>@1
+    set netlist [file join $work extracted $cell.spice]
+    if {![dict exists $::extracted $cell]} {
+        exec signoff extract signoff/icdrowse.toml $cell \
+            --out [file join $work extract_$cell] --to [file join $work extracted] 2>@1
         if {![file readable $netlist]} {
             error "signoff extract wrote no $netlist"
         }
-        set ::extracted 1
+        dict set ::extracted $cell 1
     }
     return $netlist
 }
+set extracted {}
 
 proc is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
@@ -96,8 +98,8 @@ proc parse_log {text names where} {
 }
 
 # Runs tests/cases/crosscheck/NAME.sp once, in build/tests/crosscheck/NAME,
-# and returns the values of NAMES
-proc simulate {name names} {
+# on the netlist of CELL, and returns the values of NAMES
+proc simulate {name names {cell icdr_inv_1}} {
     global cases work runs env
     if {[dict exists $runs $name]} {
         return [dict get $runs $name]
@@ -109,7 +111,7 @@ proc simulate {name names} {
     set text [read_text [file join $cases $name.sp]]
     set fill [list @MODELS@ [models]]
     if {[string first @NETLIST@ $text] >= 0} {
-        lappend fill @NETLIST@ [netlist]
+        lappend fill @NETLIST@ [netlist $cell]
     }
     write_text [file join $folder deck.sp] [string map $fill $text]
     set init [read_text [file join [file dirname [models]] spinit]]
@@ -134,28 +136,32 @@ proc simulate {name names} {
 
 # Liberty
 
-proc inverter {} {
+proc library_cell {name} {
     global liberty
-    if {![info exists ::cell]} {
-        set ::cell [specify::find_cell [specify::read_liberty $liberty] icdr_inv_1]
+    if {![info exists ::library]} {
+        set ::library [specify::read_liberty $liberty]
     }
-    return $::cell
+    specify::find_cell $::library $name
+}
+
+proc inverter {} {
+    library_cell icdr_inv_1
 }
 
 proc one {groups what} {
     if {[llength $groups] != 1} {
-        error "icdr_inv_1: [llength $groups] $what, not one"
+        error "[llength $groups] $what, not one"
     }
     return [lindex $groups 0]
 }
 
-proc pin {name} {
-    foreach pin [specify::children [inverter] pin] {
+proc pin {name {cell icdr_inv_1}} {
+    foreach pin [specify::children [library_cell $cell] pin] {
         if {[lindex [dict get $pin arguments] 0] eq $name} {
             return $pin
         }
     }
-    error "icdr_inv_1 has no pin $name"
+    error "$cell has no pin $name"
 }
 
 # The group KIND of pin Y whose related pin is A
@@ -348,5 +354,37 @@ test crosscheck-energy-2 {rise_power + fall_power against a whole cycle} -body {
         [expr {[grid_value $power rise_power $slew $load] + [grid_value $power fall_power $slew $load]}] \
         [expr {($supply - $stored - $leaked) * 1e12}] pJ 0.10
 } -result agrees
+
+# Gate capacitance of the LLCR switch
+
+set switch_names {time_up time_down}
+
+# C = I * t / V: 10 uA from the middle of its 1 ps step at 0.1 ns until VG
+# reaches the far rail, over 1.8 V. Both this and the Liberty's figure are
+# VG's charge between the same two settled states in active mode. The deck
+# stops when the pin reaches the rail, while the gates behind VG's wiring
+# still lag a little, so it reads up to about 1% low.
+proc switch_charged {name} {
+    set time [dict get [simulate switch_capacitance $::switch_names icdr_llcr_sw_4] $name]
+    expr {10e-6 * ($time - 0.1005e-9) / $::vdd * 1e12}
+}
+
+proc switch_figure {name} {
+    attribute_value [pin VG icdr_llcr_sw_4] $name
+}
+
+test crosscheck-switch-1 {rise_capacitance of the LLCR switch's VG against a constant current} -body {
+    compare "rise_capacitance of VG" [switch_figure rise_capacitance] [switch_charged time_up] pF 0.03
+} -result agrees
+
+test crosscheck-switch-2 {fall_capacitance of the LLCR switch's VG against a constant current} -body {
+    compare "fall_capacitance of VG" [switch_figure fall_capacitance] [switch_charged time_down] pF 0.03
+} -result agrees
+
+test crosscheck-switch-3 {half or twice the Liberty's figure misses the tolerance} -body {
+    set figure [switch_figure rise_capacitance]
+    list [compare "half of rise_capacitance of VG" [expr {$figure / 2}] [switch_charged time_up] pF 0.03] \
+        [compare "twice rise_capacitance of VG" [expr {$figure * 2}] [switch_charged time_up] pF 0.03]
+} -match glob -result {{off by *} {off by *}}
 
 cleanupTests

@@ -106,6 +106,35 @@ test template-lvtn-4 {lvtn grown one step too near the rail fails} -body {
     refused lvtn_rail_past
 } -result {1 {template: lvt gate at x 0.615 to 0.765 grows lvtn to 0.185 um of a rail, under 0.19 um}}
 
+test template-hvtp-1 {a pfet gate 0.18 um under the top hvtp band draws} -body {
+    lindex [refused hvtp_pfet_at_limit] 0
+} -result 0
+
+test template-hvtp-2 {a pfet gate one step nearer the band fails} -body {
+    refused hvtp_pfet_past
+} -result {1 {template: hvtp is 0.175 um from the pfet gate at x 0.615 to 0.765, under the 0.18 um of hvtp.4}}
+
+test template-hvtp-3 {the kit's full hvtp band over a standard-Vt pfet fails} -body {
+    refused hvtp_band_over_pfet
+} -result {1 {template: hvtp is 0.000 um from the pfet gate at x 0.615 to 0.765, under the 0.18 um of hvtp.4}}
+
+test template-strip-1 {met2 strips and vias draw, each strip a pin over the cell's height} -body {
+    lassign [draw::run $cases/strip_good.tcl template/strip_good] status output
+    set lef [draw::file_text [file join $draw::root build tests template strip_good case_strip_good case_strip_good.lef]]
+    regexp {PIN VDD(.*?)END VDD} $lef -> vdd
+    regexp {PIN VSS(.*?)END VSS} $lef -> vss
+    list $status [regexp {LAYER met2 ;\s+RECT 0.070 0.000 0.390 2.720 ;} $vdd] \
+        [regexp {LAYER met2 ;\s+(RECT [0-9. ]+;\s+)*RECT 0.990 0.000 1.310 2.720 ;} $vss]
+} -result {0 1 1}
+
+test template-strip-2 {a strip one grid step off its met2 track fails} -body {
+    refused strip_off_track
+} -result {1 {template: pin VDD at x 0.235 um is off the track grid (0.23 + k * 0.46 um)}}
+
+test template-strip-3 {a strip past the cell's edge fails} -body {
+    refused strip_outside
+} -result {1 {template: strip VDD at x 1.61 um leaves the cell}}
+
 test template-out-1 {a drawing with no output folder fails} -body {
     set saved $::env(PDK_ROOT)
     set rc [file join $saved sky130A libs.tech magic sky130A.magicrc]

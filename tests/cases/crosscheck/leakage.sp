@@ -9,7 +9,7 @@ VPSOURCE PSOURCE 0 1.8
 VPGATE PGATE 0 1.8
 VPBODY PBODY 0 1.8
 VPDRAIN PDRAIN 0 0
-XP PDRAIN PGATE PSOURCE PBODY sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.265 pd=2.53 as=0.265 ps=2.53
+XP PDRAIN PGATE PSOURCE PBODY sky130_fd_pr__pfet_01v8 w=0.675 l=0.15 ad=0.17887 pd=1.88 as=0.17887 ps=1.88
 
 * State !A: the nfet off, drain at VDD, the rest at 0
 VNDRAIN NDRAIN 0 1.8

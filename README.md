@@ -40,12 +40,34 @@ band on the rail, as the plan first had, failed the abutment check exactly so.
 The kit's KLayout deck does not check lvtn.9 at all, so layout/lvtn9.py
 measures it on the abutment array that signoff leaves.
 
+Every kit cell, fills included, carries hvtp from y 1.25 to its top edge.
+A cell of ours without hvtp there lets two kit cells placed diagonally across
+it meet at one hvtp corner (hvtp.1, hvtp.2; design review row P2), so every
+cell carries hvtp to its top edge across its full width. The switches and the
+tap take the kit's band. The logic cells, whose pfets are standard-Vt, take a
+0.38 um band and keep their pfet gates 0.18 um below it (hvtp.4), which the
+template checks for every hvtp hint. True supplies run as met2 strips over
+the cell's height on the met2 tracks, with via1 as Magic draws it.
+
 ## Cells
 
 | Cell | Function | Sites | Area (um2) | Kit area (um2) | Checks that pass |
 | --- | --- | --- | --- | --- | --- |
 | icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
 | icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
+| icdr_foot_sw_4 | footer switch | 16 | 20.019 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
+| icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
+| icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
+| icdr_tap_aon | always-on well tap | 2 | 2.5024 | 2.5024 (tap_2) | drc, abutment, lvs, pex, lef, liberty, rebuilt |
+
+The switches and the tap are described in doc/switches.rst, with the
+derivation of the switch bench's limits. A switch has no logic, so its bench
+(benches/switch_*.sp, on the extracted switch at both corners) stands in for
+the logic and arcs checks: NST and PST on-resistance, the sleep current
+against the rated load's leakage, and V_cr on a leakage load that stands in
+for an island. The tap has no device to compare, so the original check passes
+it by. It is the library's tap (`tap` in signoff/icdrowse.toml), so every row
+cell is judged between our taps.
 
 Areas are the lvs figures CELL.area_um2, and the check results are those of
 `signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19),
@@ -105,9 +127,10 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | Folder | Contents |
 | --- | --- |
 | cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
-| layout/ | the row template, the batch driver and the lvtn.9 check |
+| layout/ | the row template, the switch columns, the batch driver and the lvtn.9 check |
+| benches/ | SPICE benches of the specification rows (the switch benches so far) |
 | signoff/ | the configuration, the specification limits and the pending list |
 | char/ | the characteriser, its cell table and the Verilog delay writer |
 | lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
-| doc/ | the design review table, the characterisation notes and the kit comparison |
+| doc/ | the design review table, the switches, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases |
