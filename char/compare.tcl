@@ -636,7 +636,7 @@ proc compare::page {summary kit corners cells areas inputs_shown options} {
         {*}[heading "Our cells beside the kit's" =]]
 
     lappend lines {*}[paragraph "[and_list $ours] pull down through nfet_01v8_lvt of\
-        W 0.5 and pull up through pfet_01v8 of W 1.0. The kit's [and_list $kit_names]\
+        W 0.5 and pull up through pfet_01v8 of W 0.675. The kit's [and_list $kit_names]\
         use nfet_01v8 of W 0.65 and pfet_01v8_hvt of W 1.0. This page sets them side\
         by side at one point of their tables, an input slew of $specify::slew ns into\
         a load of $specify::load pF."]

@@ -74,11 +74,15 @@ to 410 fF, seven each on a geometric scale. The deck also simulates the
 geometric midpoint of every pair. A midpoint is added to the index where
 Liberty's linear interpolation between its neighbours misses the simulated
 value by more than 5% and by more than 2 ps in any of the four timing tables,
-which is where a table bends by more than sign-off's arcs tolerance. In the
-run below tt gained the 0.988 ns slew on every arc (the fall delay at small
-loads drops as the input ramp outlasts the output edge) and icdr_inv_1 also
-gained the 5.8 fF load, so its tables are 8 by 8 and the NAND2's 8 by 7.
-The ss tables needed no points and stay 7 by 7.
+which is where a table bends by more than sign-off's arcs tolerance. In
+``make`` on 2026-12-19 (``tclsh char/char.tcl -out build/lib``) tt gained the
+0.988 ns slew on every arc (the fall delay at small loads drops as the input
+ramp outlasts the output edge). icdr_inv_1 also gained the 2.2, 5.8 and
+15.6 fF loads, A of the NAND2 the 2.2 fF load and B the 5.8 fF load, so the
+tt tables are 8 by 10 for icdr_inv_1 and 8 by 8 for the NAND2. At ss every
+arc gained the 2.98 ns slew, and icdr_inv_1 also the 1.06 ns slew and the
+0.87 fF load, so the ss tables are 9 by 8 for icdr_inv_1 and 8 by 7 for the
+NAND2. ``make bench-char`` on the same day added the same points.
 
 Limits
 ------
@@ -297,27 +301,31 @@ Run time
 --------
 
 ``make bench-char`` characterises the library at both corners into
-build/bench and then runs the comparison with the kit's cells. The figures
-below are from before the switches joined the table. On
-2026-12-19, on an 8-core machine with nothing else running, the first
-command printed ``char: 10 decks on 8 workers in 52.4 s`` and wrote Liberty
-equal byte for byte to the committed files. The four leakage decks took 9 to 10 s
-each and the six arc decks 25 to 43 s, the NAND2 arcs at ss being the
-slowest. With ten decks on eight workers, two arc decks wait for the first
-leakage decks, so the run lasts about one leakage deck plus the slowest arc
-deck. The four-cell comparison run printed
-``char: 20 decks on 8 workers in 93.1 s``. The plan's budget is 10 minutes on
+build/bench and then runs the comparison with the kit's cells. On 2026-12-19,
+on 8 workers of an 8-core machine and started when no other ngspice or
+signoff run was in progress, the whole target took 126 s of wall time with the
+two extractions. Its first command printed
+``char: 16 decks on 8 workers in 49.2 s`` and wrote Liberty equal byte for
+byte to the committed files. The four leakage decks took 7.0 to 9.2 s each,
+the six arc decks 22.5 to 33.8 s, the NAND2 arcs being the slowest at both
+corners, the two LLCR switch decks 26.0 and 28.9 s and the four other switch
+decks 6.8 to 10.3 s. The four-cell comparison run printed
+``char: 20 decks on 8 workers in 71.0 s``. Before the switches joined the
+table and while the logic cells' pfets were still W 1.0, the same two runs
+took 52.4 s for 10 decks and 93.1 s for 20. The plan's budget is 10 minutes on
 8 cores for the characterisation of all of release 1.
 
 Against sign-off
 ----------------
 
-``signoff run signoff/icdrowse.toml`` (signoff 1.6c, in ``make`` on
-2026-12-19) passed logic, liberty, arcs and rebuilt for both cells at both
-corners. The arcs check drew its own grid points and bends and agreed with
-the tables within 0.3% on delays and 1% on slews. Its leakage items give
-ngspice's figure at its configured gmin and at 1e-15. For icdr_inv_1 these
-are:
+``signoff run signoff/icdrowse.toml`` (signoff 1.6c, in ``make signoff`` on
+2026-12-19, on the Liberty and views that ``make`` had just written) passed
+every item of logic, liberty, arcs and rebuilt for both cells at both
+corners. The checks stay open only for the cells that are not drawn yet. The
+arcs check drew its own grid points and bends and agreed with the tables
+within 0.22% on delays and 0.79% on slews, as its report's four-digit figures
+give them. Its leakage items give ngspice's figure at its configured gmin and
+at 1e-15. For icdr_inv_1 these are:
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +342,9 @@ are:
      - 5.233
    * - tt_025C_1v80
      - A
-     - 504.4
-     - 504.4
-     - 507.6
+     - 229.1
+     - 229.1
+     - 232.4
    * - ss_100C_1v60
      - !A
      - 13.95
@@ -344,9 +352,9 @@ are:
      - 16.5
    * - ss_100C_1v60
      - A
-     - 2823
-     - 2823
-     - 2825
+     - 1580
+     - 1580
+     - 1582
 
 The state !A, where the lvt nfet is off, is small enough that a gmin of
 1e-12 adds to it visibly, which is why our decks set 1e-15.
@@ -362,8 +370,8 @@ grid point of 0.0531 ns and 25.4 fF. The capacitance deck charges and
 discharges the input from a constant 1 uA and times the swing. The leakage
 deck holds the single off transistor of each state, and the energy figure
 comes from the whole cycle's supply energy less the load's CV2 and the
-leakage. The figures below are from the run of 2026-12-19 that passed with
-the rest of ``make test``.
+leakage. The figures below are from ``tclsh tests/crosscheck.test`` on
+2026-12-19, in which all 17 tests passed.
 
 .. list-table::
    :header-rows: 1
@@ -373,45 +381,45 @@ the rest of ``make test``.
      - Second simulation
      - Tolerance
    * - cell_fall
-     - 118.326 ps
-     - 118.330 ps
+     - 116.697 ps
+     - 116.701 ps
      - 2%
    * - cell_rise
-     - 172.453 ps
-     - 172.458 ps
+     - 237.188 ps
+     - 237.194 ps
      - 2%
    * - fall_transition
-     - 126.896 ps
-     - 126.889 ps
+     - 125.979 ps
+     - 125.971 ps
      - 3%
    * - rise_transition
-     - 217.489 ps
-     - 217.485 ps
+     - 313.678 ps
+     - 313.675 ps
      - 3%
    * - rise_capacitance of A
-     - 2.2222 fF
-     - 2.2238 fF
+     - 1.8293 fF
+     - 1.8306 fF
      - 2%
    * - fall_capacitance of A
-     - 2.2223 fF
-     - 2.2230 fF
+     - 1.8294 fF
+     - 1.8299 fF
      - 2%
    * - leakage, state A (the pfet off)
-     - 504.41 pW
-     - 504.41 pW
+     - 229.14 pW
+     - 229.14 pW
      - 10%
    * - leakage, state !A (the lvt nfet off)
      - 1.9962 pW
      - 1.9962 pW
      - 10%
    * - rise_power plus fall_power
-     - 5.862 fJ
-     - 5.857 fJ
+     - 4.834 fJ
+     - 4.831 fJ
      - 10%
 
-Rise and fall differ by 31% of the rise there, so a swapped edge fails the
+Rise and fall differ by 50.8% of the rise there, so a swapped edge fails the
 delay test, and the suite asserts that it does. With the output held at VDD
-the same capacitance deck reads 12.75% low, which shows that the test sees
+the same capacitance deck reads 14.18% low, which shows that the test sees
 the Miller charge. The off devices give the same leakage at gmin 1e-18 as at
 1e-15 within 0.2%, the change being the 1.8 fA that gmin 1e-15 carries at
 1.8 V, so the Liberty's leakage has converged in gmin.

@@ -251,7 +251,10 @@ met at both corners.
 
 The same decks on the schematics give 100.8 Ohm for NST and 117.8 Ohm for
 PST at tt, so the extracted wiring adds about 43 Ohm to NST and 37 Ohm to
-PST. At ss NST keeps 9% of margin to its 230 Ohm row. PST's off current at tt
+PST. Most of it is the diffusion contacts, which Magic's extraction takes as
+185 Ohm each on n diffusion and 585 Ohm each on p diffusion, and the
+diffusion between gate and contact. At ss NST keeps 9% of margin to its
+230 Ohm row. PST's off current at tt
 (56.7 pA) is larger than NST's (1.65 pA), and the series bound takes NST's.
 
 The control pins' capacitance is in the Liberty (doc/characterisation.rst):

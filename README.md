@@ -79,29 +79,45 @@ row and part of the plan that is not built yet stands in signoff/pending.
 
 Both cells have Liberty at tt_025C_1v80 and ss_100C_1v60 from our own
 characteriser (doc/characterisation.rst). At an input slew of 50 ps into
-20 fF they give these figures, from the `make bench-char` run of 2026-12-19
-(doc/kit_comparison.rst sets them beside the kit's cells):
+20 fF the committed Liberty gives these figures, interpolated in its tables as
+char/specify.tcl does for the Verilog delays. That Liberty was written by
+`tclsh char/char.tcl -out build/lib` in `make` on 2026-12-19, and
+`make bench-char` on the same day wrote it again byte for byte. The mean
+leakage is the Liberty's cell_leakage_power, the mean over the input states.
+doc/kit_comparison.rst sets our own decks' figures at the same point beside
+the kit's cells, and they differ from these delays by at most 0.21 ps.
 
 | Cell | Corner | Rise delay (ps) | Fall delay (ps) | Input cap. (fF) | Mean leakage (pW) |
 | --- | --- | --- | --- | --- | --- |
-| icdr_inv_1 | tt | 141.3 | 97.6 | 2.22 | 253 |
-| icdr_inv_1 | ss | 177.0 | 147.1 | 2.19 | 1418 |
-| icdr_nand2_1 (A) | tt | 143.6 | 146.4 | 2.26 | 253 |
-| icdr_nand2_1 (A) | ss | 179.9 | 243.1 | 2.23 | 1418 |
+| icdr_inv_1 | tt | 192.8 | 96.0 | 1.83 | 116 |
+| icdr_inv_1 | ss | 252.5 | 144.4 | 1.80 | 797 |
+| icdr_nand2_1 (A) | tt | 195.6 | 143.4 | 1.87 | 116 |
+| icdr_nand2_1 (A) | ss | 256.2 | 237.6 | 1.84 | 797 |
 
-At tt the gated logic's standard-Vt pfets leak about 190 times as much as the
-kit's hvt pfets in the state where they are off. This is the price of the
-faster rise, and in sleep the island's switch cuts that path.
+At tt the gated logic's standard-Vt pfets leak 21.9 to 57.7 times as much as
+the kit's hvt pfets in the state where they are off. Each ratio is the
+leakage of that state in lib/icdrowse__tt_025C_1v80.lib over the leakage of
+the same state in the kit's sky130_fd_sc_hd__tt_025C_1v80.lib: 229.1 pW over
+10.46 pW for icdr_inv_1 against sky130_fd_sc_hd__inv_1 with A high, and
+458.3 pW over 7.94 pW for icdr_nand2_1 against sky130_fd_sc_hd__nand2_1 with
+A and B high. Our own decks give the kit's cells less leakage than the kit's
+Liberty does, and in the decks of doc/kit_comparison.rst the ratio is 84.5
+for both cells. With the pfets at W 0.675 the rise no longer gains on the
+kit's cells: in the same decks our cell_rise is 0 to 2% longer at tt and 1 to
+3% shorter at ss. In sleep the island's switch cuts the leakage path.
 
-icdr_inv_1 (nfet_01v8_lvt W 0.5, pfet_01v8 W 1.0) fits the kit's three sites.
-icdr_nand2_1 (two nfet_01v8_lvt W 0.5 in series, two pfet_01v8 W 1.0 in
+icdr_inv_1 (nfet_01v8_lvt W 0.5, pfet_01v8 W 0.675) fits the kit's three sites.
+icdr_nand2_1 (two nfet_01v8_lvt W 0.5 in series, two pfet_01v8 W 0.675 in
 parallel) takes four sites, a third more than the kit's nand2_1. Three sites
 leave each lvt gate at most 0.435 um from a side edge, and then lvtn.9 allows
 an lvtn top no higher than y 0.968, so the gate may reach y 0.788. With the
 lvtn held 0.19 um off the rail the gate starts at y 0.37, which leaves 0.418 um
 of width, under the 0.42 um below which nfet_01v8_lvt has no model. The nfet
 width of both cells (0.5 um) is set by the same floor at the bottom and by the
-nsdm band (top at y 1.015) and the poly contact spacing at the top.
+nsdm band (top at y 1.015) and the poly contact spacing at the top. The pfets
+were W 1.0 until the logic cells took the 0.38 um hvtp band along their top
+edge (design review row P2). The band starts at y 2.34 and hvtp.4 keeps a pfet
+gate 0.18 um below it, so the pfet gates now run from y 1.485 to 2.16.
 
 ## Set-up and use
 
