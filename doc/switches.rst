@@ -273,6 +273,6 @@ settles (0.3271015 V both). Twice or half a figure, the other device's
 figure and VVSS 4 us into drowsy each fail those tolerances. The transient
 takes about 10 s. tests/crosscheck.test charges VG from a constant current
 and holds C = I t / VDD within 3% of the Liberty's VG capacitance.
-tests/switch.test runs the decks on made-up stand-ins whose figures are known
-by hand, including both orders of the LLCR's smaller off current and three
+tests/switch.test runs the decks on made-up stand-ins whose figures follow in
+closed form, including both orders of the LLCR's smaller off current and three
 runs that must fail.

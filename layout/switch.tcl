@@ -46,6 +46,23 @@ proc ::icdr::switch::columns {first fingers} {
     return $xs
 }
 
+# Diffusion over every column with a gate of device between each pair, the
+# gate's poly running from low to high; gives the columns' x
+proc ::icdr::switch::fingers {diffusion device first count span low high} {
+    variable gate
+    variable gate_gap
+    set xs [columns $first $count]
+    lassign $span bottom top
+    icdr::rect $diffusion [expr {[lindex $xs 0] - 0.145}] $bottom [expr {[lindex $xs end] + 0.145}] $top
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {[lindex $xs $k] + $gate_gap}]
+        icdr::rect $device $x $bottom [expr {$x + $gate}] $top
+        icdr::rect poly $x $low [expr {$x + $gate}] $bottom
+        icdr::rect poly $x $top [expr {$x + $gate}] $high
+    }
+    return $xs
+}
+
 proc ::icdr::switch::poly_pad {x {top ""}} {
     variable contact_y
     variable pad
@@ -69,15 +86,7 @@ proc ::icdr::switch::footer {first fingers pad_x} {
     variable nbus
     variable poly_end
 
-    set xs [columns $first $fingers]
-    lassign $ndiff bottom top
-    icdr::rect ndiff [expr {[lindex $xs 0] - 0.145}] $bottom [expr {[lindex $xs end] + 0.145}] $top
-    for {set k 0} {$k < $fingers} {incr k} {
-        set x [expr {[lindex $xs $k] + $gate_gap}]
-        icdr::rect nfet $x $bottom [expr {$x + $gate}] $top
-        icdr::rect poly $x $poly_end [expr {$x + $gate}] $bottom
-        icdr::rect poly $x $top [expr {$x + $gate}] [lindex $nbar 1]
-    }
+    set xs [fingers ndiff nfet $first $fingers $ndiff $poly_end [lindex $nbar 1]]
     set last [expr {[lindex $xs end-1] + $gate_gap + $gate}]
     icdr::rect poly [expr {min($pad_x, [lindex $xs 0])}] [lindex $nbar 0] $last [lindex $nbar 1]
     poly_pad $pad_x
@@ -114,15 +123,7 @@ proc ::icdr::switch::header {first fingers pad_x} {
     variable pbus
     variable poly_top
 
-    set xs [columns $first $fingers]
-    lassign $pdiff bottom top
-    icdr::rect pdiff [expr {[lindex $xs 0] - 0.145}] $bottom [expr {[lindex $xs end] + 0.145}] $top
-    for {set k 0} {$k < $fingers} {incr k} {
-        set x [expr {[lindex $xs $k] + $gate_gap}]
-        icdr::rect pfethvt $x $bottom [expr {$x + $gate}] $top
-        icdr::rect poly $x $top [expr {$x + $gate}] $poly_top
-        icdr::rect poly $x [lindex $pbar 0] [expr {$x + $gate}] $bottom
-    }
+    set xs [fingers pdiff pfethvt $first $fingers $pdiff [lindex $pbar 0] $poly_top]
     set last [expr {[lindex $xs end-1] + $gate_gap + $gate}]
     icdr::rect poly [expr {[lindex $xs 0] + $gate_gap}] [lindex $pbar 0] $last [lindex $pbar 1]
     poly_pad $pad_x [lindex $pbar 0]
