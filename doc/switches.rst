@@ -264,15 +264,21 @@ Second simulations
 ------------------
 
 signoff judges these figures only as the bench prints them, so each kind is
-compared once with another simulation on the extracted LLCR switch at tt.
+compared once with another simulation on the extracted LLCR switch at tt or
+with a hand calculation.
 tests/switchcheck.test holds each on-resistance against the slope of a DC
 sweep around zero current (144.2 against 143.4 Ohm for NST, 154.5 against
 153.5 Ohm for PST, within 2%) and V_cr from the operating point against a
 transient from active into drowsy, run with Gear integration until VVSS
-settles (0.3271015 V both). Twice or half a figure, the other device's
-figure and VVSS 4 us into drowsy each fail those tolerances. The transient
-takes about 10 s. tests/crosscheck.test charges VG from a constant current
-and holds C = I t / VDD within 3% of the Liberty's VG capacitance.
+settles (0.3271015 V both). The same file holds the off currents against
+NST, PT and PST as bare kit devices under the sleep bias, each finger with its
+extracted diffusion (1.6467 against 1.6470 pA into VVSS, 56.675 pA both out of
+VVDD, within 0.5%), and load_leak_pa against the sum of icdr_nand2_1's four
+leakage_power states in the Liberty over 1.8 V (256.81 against 256.74 pA,
+within 1%). Twice or half a figure, the other device's figure and VVSS 4 us
+into drowsy each fail those tolerances. The transient takes about 10 s.
+tests/crosscheck.test charges VG from a constant current and holds
+C = I t / VDD within 3% of the Liberty's VG capacitance.
 tests/switch.test runs the decks on made-up stand-ins whose figures follow in
 closed form, including both orders of the LLCR's smaller off current and three
 runs that must fail.

@@ -154,10 +154,11 @@ proc ::icdr::switch::header {first fingers pad_x} {
 # PT between VG (its right column) and VVSS (its left column, into the
 # bottom rail), gate on a pad above it
 proc ::icdr::switch::pass {x} {
+    variable pitch
     variable gate
     variable gate_gap
     variable poly_end
-    set right [expr {$x + 0.43}]
+    set right [expr {$x + $pitch}]
     icdr::rect ndiff [expr {$x - 0.145}] 0.235 [expr {$right + 0.145}] 0.735
     set g [expr {$x + $gate_gap}]
     icdr::rect nfet $g 0.235 [expr {$g + $gate}] 0.735

@@ -154,8 +154,12 @@ proc ::icdr::box_units {x1 y1 x2 y2} {
 proc ::icdr::rect {layer x1 y1 x2 y2} {
     variable lvt_gates
     variable svt_pfets
+    variable ptap_top
     check_layer $layer
     set box [box_units $x1 $y1 $x2 $y2]
+    if {$layer eq "psubdiff" && $y2 > $ptap_top + 1e-9} {
+        fail "p-tap reaches y $y2 um, above the $ptap_top um where psdm.1 fails against a neighbour's pfet implant"
+    }
     box {*}$box
     paint $layer
     if {$layer eq "nfetlvt"} {

@@ -135,6 +135,14 @@ test template-strip-3 {a strip past the cell's edge fails} -body {
     refused strip_outside
 } -result {1 {template: strip VDD at x 1.61 um leaves the cell}}
 
+test template-ptap-1 {a p-tap up to y 0.85 draws} -body {
+    lindex [refused ptap_at_limit] 0
+} -result 0
+
+test template-ptap-2 {a p-tap one step higher fails} -body {
+    refused ptap_past
+} -result {1 {template: p-tap reaches y 0.855 um, above the 0.85 um where psdm.1 fails against a neighbour's pfet implant}}
+
 test template-out-1 {a drawing with no output folder fails} -body {
     set saved $::env(PDK_ROOT)
     set rc [file join $saved sky130A libs.tech magic sky130A.magicrc]
