@@ -25,6 +25,12 @@ $(VIEWS)/%.mag: layout/template.tcl layout/switch.tcl layout/draw.tcl
 	    $(MAGIC) layout/draw.tcl </dev/null >$(VIEWS)/$(notdir $*).log 2>&1 \
 	    || { cat $(VIEWS)/$(notdir $*).log; exit 1; }
 
+# an island is drawn from the library cells' fresh views
+ISLANDS := $(filter icdr_isl_%,$(CELLS))
+PARTS := $(filter-out $(ISLANDS),$(CELLS))
+$(foreach island,$(ISLANDS),$(VIEWS)/$(island)/$(island).mag): layout/island.tcl \
+    $(foreach cell,$(PARTS),$(VIEWS)/$(cell)/$(cell).mag)
+
 .SECONDEXPANSION:
 $(VIEWS)/%.mag: cells/$$(notdir $$*)/$$(notdir $$*).tcl
 
@@ -37,7 +43,8 @@ $(VIEWS)/%.v: $(SPECIFY_LIB) char/specify.tcl cells/$$(notdir $$*)/$$(notdir $$*
 
 # the netlists that signoff simulates, and that the characteriser runs
 extract:
-	signoff extract signoff/icdrowse.toml $(LOGIC) icdr_llcr_sw_4 icdr_cr_sw_4 icdr_foot_sw_4 icdr_tap_aon
+	signoff extract signoff/icdrowse.toml $(LOGIC) icdr_llcr_sw_4 icdr_cr_sw_4 icdr_foot_sw_4 icdr_tap_aon \
+	    $(ISLANDS)
 
 # Liberty at every corner, characterised afresh into build/lib
 lib: extract

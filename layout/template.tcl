@@ -63,7 +63,7 @@ namespace eval ::icdr {
     variable layers {
         ndiff pdiff nfet nfetlvt pfet pfethvt poly
         ndiffc pdiffc polycont nsubdiff psubdiff nsubdiffcont psubdiffcont
-        locali viali metal1 via1 metal2 nwell pwell
+        locali viali metal1 via1 metal2 via2 metal3 nwell pwell
     }
     variable cuts {ndiffc pdiffc polycont nsubdiffcont psubdiffcont viali via1}
     variable power_use {
@@ -471,6 +471,12 @@ proc ::icdr::rewrite {path} {
             lappend out "timestamp 0"
             continue
         }
+        # A subcell's folder is where the drawing ran, so it is left out
+        # and the reader's cell path finds the library cell.
+        if {[regexp {^use (\S+) +(\S+) +\S+$} $line -> child instance]} {
+            lappend out "use $child  $instance"
+            continue
+        }
         if {[string match "<< *>>" $line]} {
             set skip [expr {$line in {"<< checkpaint >>" "<< properties >>" "<< end >>"}}]
             if {$skip} {
@@ -485,8 +491,11 @@ proc ::icdr::rewrite {path} {
     lappend out "<< properties >>"
     lappend out "string FIXED_BBOX 0 0 [units $width] [units $height]"
     lappend out "string LEFclass $lef_class"
-    lappend out "string LEFsite unithd"
-    lappend out "string LEFsymmetry X Y"
+    # a block sits on no site and is placed unflipped
+    if {$lef_class ne "BLOCK"} {
+        lappend out "string LEFsite unithd"
+        lappend out "string LEFsymmetry X Y"
+    }
     foreach layer [lsort [dict keys $hints]] {
         set values {}
         foreach box [dict get $hints $layer] {
