@@ -39,8 +39,14 @@ the part that will carry it, and the part stands in signoff/pending.
      - Every operating point sets .nodeset on both latch nodes from the
        transient, and a solution with the two nodes within 80% of each other is
        an error.
-     - Not built. The mode walk's operating point against its transient V_cr,
-       on each extracted island at tt and ss, stored 0 and stored 1.
+     - The mode walk (benches/walk.tcl) on each extracted island at tt and
+       ss, stored 0 and stored 1, in the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst). Every operating point's V_cr and
+       sleep rails agreed with the transient within 0.5 mV (LLCR at tt
+       0.22356 against 0.22309 V), with latch ratios near 1e-7 in active and
+       drowsy. tests/walk.test walk-latch-1 and 2 cover the 80% rule, and
+       walk-standin-1 and 2 run a drowsy operating point on the schematic
+       stand-in that lands on the symmetric solution from mid-rail and is
+       refused, and keeps the bit from a held start.
    * - R3
      - A three-site NAND2 with lvt nfets breaks lvtn.9 beside kit cells, and
        neither the kit's KLayout deck nor Magic checks it at abutment.
@@ -62,7 +68,12 @@ the part that will carry it, and the part stands in signoff/pending.
      - Islands are one row with icdr_tap_aon at most 28 um apart, and every
        island row in the block has its own switch. The drawn LLCR switch is
        40 sites (18.4 um), so it fits between two taps.
-     - Not built. signoff drc (Magic's full rules) and lvs on each island.
+     - signoff drc (Magic's full rules and the kit's KLayout deck) and lvs
+       pass on icdr_isl_llcr, icdr_isl_cr and icdr_isl_foot in the run
+       ``signoff run signoff/icdrowse.toml --only drc,lvs,pex,lef,original``
+       (signoff 1.6c, 2026-12-19). Their taps lie at most 26.68 um apart
+       (doc/islands.rst), and the drawing script refuses more than 28 um
+       (tests/island.test, island-taps-1 to 5).
    * - R5
      - The old walk had no sleep-to-active change, and its wake threshold could
        be missed when V_cr sits at its floor.
@@ -70,8 +81,12 @@ the part that will carry it, and the part stands in signoff/pending.
      - The walk is active, drowsy, active, sleep, active, sleep, drowsy,
        active. Wake ends when VVSS has fallen 90% of its excursion, VVDD is
        above 90% of VDD and the latch nodes are within 10% of the rails.
-     - Not built. The walk prints wake_sleep_ns from a real sleep-to-active
-       edge on every island at tt and ss (rows wake_sleep_llcr, _cr, _foot).
+     - The walk's wake_sleep decks start from the end of a 1 s sleep hold
+       and change to active; the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst) gave wake_sleep_ns of 0.227 to 0.428 ns on
+       the three islands at tt and ss (rows wake_sleep_llcr, _cr, _foot, all
+       met). Wake is read against chip-side VSS, because the package's
+       ringing otherwise read as a 15 ns wake; tests/walk.test walk-wake-1
+       to 9 cover the thresholds.
    * - R6
      - No island produced the rated case of four gates switching together into
        10 fF, so the rail-bump and delay-penalty rows had no stimulus.
@@ -79,15 +94,19 @@ the part that will carry it, and the part stands in signoff/pending.
      - Each island holds a group of four NAND2 with a shared input and outputs
        on ports, loaded with 10 fF each. The 16-stage enable bump is its own
        figure.
-     - Not built. drop_pct, delay_penalty_pct and enable_bump_mv on every
-       extracted island at tt and ss.
+     - drop_pct (3.22 to 3.38%), delay_penalty_pct (7.17 to 8.74%) and
+       enable_bump_mv (151 to 172 mV) on every extracted island at tt and ss,
+       in the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst). tests/walk.test walk-bump-1 to 3 and walk-delay-1 to 3 take
+       the worse side and edge in both orders.
    * - R7
      - The walk's run time was understated, and CI had no two-core budget.
      - medium
      - Each hold is its own deck, run side by side. CI on 8 cores stays under
        40 minutes so that 2 cores stay inside the hard limit.
-     - .ci/run prints the wall time of each stage. One run under two cores is
-       not recorded yet (pending row ci:two_cores).
+     - .ci/run prints the wall time of each stage, and each walk prints its
+       own (walk_wall_s). In the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst) the six walks ran at once and took 442 s
+       together. One run under two cores is not recorded yet (pending row
+       ci:two_cores).
    * - R8
      - Absolute sleep-current limits hang on a leakage figure that the kit's
        Liberty and the combined models put a factor of 60 apart.
@@ -102,8 +121,10 @@ the part that will carry it, and the part stands in signoff/pending.
        check in ``make`` on 2026-12-19, section Against sign-off of
        Characterisation), and
        tests/crosscheck.test (leakage-1 to 3) holds the tt figures against
-       the single off devices and gmin 1e-18. The ratio rows on every island
-       are not built yet (mode walk).
+       the single off devices and gmin 1e-18. The ratio rows are met on
+       every island at tt and ss in the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst): sleep_ratio at most 0.0893 (CR
+       at ss), driver_ratio at most 0.0030. The island leakages agree within
+       1% at gmin 1e-18 and 1e-20.
    * - R9
      - Gated Liberty scaled by cell count adds about 45% to each fall, where a
        ring stage switching alone sees about 2.5%.
@@ -175,8 +196,10 @@ the part that will carry it, and the part stands in signoff/pending.
        mode change of the walk, sleep to active included, judged against
        90 mV. The sleep-to-drowsy figure is recorded beside it
        (bounce_sleep_drowsy rows).
-     - Not built (pending row review:bounce_every_change). The mode walk with
-       the package model on each island at tt and ss.
+     - The mode walk with the package model on each island at tt and ss, in
+       the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst). The worst bounce of every island is on sleep to active (LLCR
+       32.7 mV at tt, against 26.8 mV on sleep to drowsy), so the finding
+       held.
 
 Runs
 ----

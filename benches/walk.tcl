@@ -1,0 +1,1405 @@
+#!/usr/bin/env tclsh
+# Mode walk of one gated island at one corner. Each mode change of the walk
+# is its own ngspice deck, started from the operating point of the mode
+# before it, and a fixed number of workers run the decks as soon as the
+# decks they start from have ended. The figures are printed as "name = value"
+# lines, and any failed run, missing value or rejected solution stops the
+# walk with a non-zero exit.
+
+package require Tcl 8.6
+package require cmdline
+
+namespace eval walk {
+    # package model on true VDD and VSS (217 mOhm, 8.18 nH, 5.32 pF)
+    variable package {r 0.217 l 8.18e-9 c 5.32e-12}
+
+    # Times in seconds. The sleep rails settle by leakage alone, which took
+    # 0.6 s at tt on the schematic, so the sleep hold runs for 1 s. On the
+    # extracted LLCR island at tt, VVSS was still 7.6 mV under its drowsy
+    # operating point after 50 us, creeping up with a time constant of about
+    # 20 us, so a drowsy hold runs for 100 us and the bit is read at its end.
+    # Every transient caps its step at 1/10000 of its length (10 ns on a
+    # drowsy hold); the sleep hold's active-to-sleep bounce came out within 1% on
+    # VDD and 5% on VSS of a run capped at 20 ps. At ss the sleeping latch
+    # lost its bit after 1 ms, and steps of 100 us held it on its metastable
+    # point where steps of 10 us let it fall to one side by 10 ms, so the
+    # sleep hold takes a time point every 10 us for its first 0.1 s.
+    variable timing {
+        change 5e-9
+        edge 100e-12
+        ramp 83.333e-12
+        write_end 2e-9
+        write_after 200e-9
+        write_length 10e-9
+        drowsy 100e-6
+        sleep 1.0
+        sleep_fine 0.1
+        sleep_fine_step 10e-6
+        wake 200e-9
+        window 200e-9
+        steps 10000
+        load_start 5e-9
+        load_step 20e-9
+    }
+
+    # Thresholds of the measurements and tolerances of the second looks
+    variable limits {
+        metastable 0.8
+        wake_fall 0.9
+        wake_rail 0.1
+        settled_v 5e-3
+        gmin_fraction 0.01
+        bounce_low 0.5
+        bounce_high 1.6
+        bounce_floor_mv 1.0
+    }
+
+    variable islands {
+        icdr_isl_llcr {
+            ports {CI EN GA GB DROWSY SLEEPB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVDD VVSS}
+            vvdd 1 drowsy 1
+        }
+        icdr_isl_cr {
+            ports {CI EN GA GB DROWSY VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVSS}
+            vvdd 0 drowsy 1
+        }
+        icdr_isl_foot {
+            ports {CI EN GA GB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVSS}
+            vvdd 0 drowsy 0
+        }
+    }
+
+    # Levels of the mode inputs and of the VG driver's gates, in VDD
+    variable modes {
+        active {sleepb 0 drowsy 0 up_b 0 clock_b 0 down 0 clock 1}
+        sleep  {sleepb 1 drowsy 0 up_b 1 clock_b 0 down 1 clock 1}
+        drowsy {sleepb 0 drowsy 1 up_b 1 clock_b 1 down 0 clock 0}
+    }
+
+    # Bench nodes for the island's ports
+    variable nodes {
+        CI ci EN en GA ga GB gb DROWSY drowsy SLEEPB sleepb VG vg CO co
+        Y0 y0 Y1 y1 Y2 y2 Y3 y3 Q q QB qb VDD vdd_island VSS vss_island
+        VVDD vvdd VVSS vvss
+    }
+
+    # the figures that the specification reads, printed first
+    variable headline {
+        vcr_v vvdd_v vvdd_drop_mv retain0 retain1 wake_drowsy_ns wake_sleep_ns drop_mv drop_pct
+        delay_penalty_pct enable_bump_mv sleep_leak_pa active_leak_pa sleep_ratio driver_ratio
+        bounce_mv bounce_sleep_drowsy_mv sleep_vvdd_v sleep_vvss_v walk_wall_s
+    }
+
+    variable setup
+    variable pool
+}
+
+proc walk::say {text} {
+    puts $text
+    flush stdout
+}
+
+proc walk::read_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc walk::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc walk::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc walk::num {value} {
+    format %.10g $value
+}
+
+# Set-up
+
+# Process, temperature and supply from a corner name such as ss_100C_1v60
+proc walk::corner_figures {corner} {
+    if {![regexp {^([a-z]{2})_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $corner -> process minus temp whole fraction]} {
+        error "corner '$corner' is not of the form tt_025C_1v80"
+    }
+    set temp [scan $temp %d]
+    if {$minus eq "n"} {
+        set temp [expr {-$temp}]
+    }
+    dict create process $process temp $temp vdd [expr "$whole.$fraction"]
+}
+
+# The schematic stand-in: the island's CDL with the CDLs of its cells, and a
+# header like the one signoff writes for the corner
+proc walk::schematic {island corner root folder} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "no combined models at $models"
+    }
+    set figures [corner_figures $corner]
+    set header [file join $folder schematic header.spice]
+    write_text $header [join [list "* $corner, for the schematic stand-in" \
+        ".lib \"$models\" [dict get $figures process]" \
+        ".option seed=1" \
+        ".temp [dict get $figures temp]" \
+        ".param vdd=[dict get $figures vdd]"] \n]\n
+
+    set text ""
+    foreach cell [list $island icdr_nand2_1 icdr_inv_1 icdr_tap_aon icdr_llcr_sw_4 icdr_cr_sw_4 \
+            icdr_foot_sw_4] {
+        append text [read_text [file join $root cells $cell $cell.cdl]] \n
+    }
+    set netlist [file join $folder schematic $island.spice]
+    write_text $netlist $text
+    return [dict merge $figures [dict create header $header netlist $netlist]]
+}
+
+# The ports of subcircuit NAME in a netlist's text, or an error
+proc walk::subckt_ports {text name where} {
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt"
+                && [string equal -nocase [lindex $fields 1] $name]} {
+            set ports {}
+            foreach field [lrange $fields 2 end] {
+                if {[string first = $field] >= 0} {
+                    break
+                }
+                lappend ports [string toupper $field]
+            }
+            return $ports
+        }
+    }
+    error "$where holds no subcircuit $name"
+}
+
+proc walk::check_netlist {island netlist} {
+    variable islands
+    set ports [subckt_ports [read_text $netlist] $island $netlist]
+    set expected [dict get $islands $island ports]
+    if {$ports ne $expected} {
+        error "$netlist: $island has ports {$ports}, not {$expected}"
+    }
+}
+
+# Decks
+
+# A source that holds mode FROM's level of SIGNAL and moves to TO's at the
+# change, or a steady one
+proc walk::mode_source {name node signal from to vdd} {
+    variable modes
+    variable timing
+    set before [expr {[dict get $modes $from $signal] * $vdd}]
+    set after [expr {[dict get $modes $to $signal] * $vdd}]
+    if {$before == $after} {
+        return "$name $node 0 [num $before]"
+    }
+    set start [dict get $timing change]
+    set end [expr {$start + [dict get $timing edge]}]
+    return "$name $node 0 PWL(0 [num $before] [num $start] [num $before] [num $end] [num $after])"
+}
+
+# A source that is low, and high from each pair of start and end in PULSES
+proc walk::pulse_source {name node pulses vdd edge} {
+    set points [list 0 0]
+    foreach {start end} $pulses {
+        lappend points [num $start] 0 [num [expr {$start + $edge}]] [num $vdd] \
+            [num $end] [num $vdd] [num [expr {$end + $edge}]] 0
+    }
+    return "$name $node 0 PWL([join $points])"
+}
+
+# The tables' columns for an island: node voltages, and the currents that
+# leave chip-side VDD and reach chip-side VSS through the island and driver
+proc walk::columns {island {extra {}}} {
+    variable islands
+    set columns {time vdd_chip vss_chip vvss vg q qb}
+    if {[dict get $islands $island vvdd]} {
+        lappend columns vvdd
+    }
+    concat $columns $extra {i_vdd i_vss i_up i_down}
+}
+
+# The ngspice vector of a column
+proc walk::vector {column} {
+    if {[regexp {^i_(.*)$} $column -> sense]} {
+        return i(vsense_$sense)
+    }
+    return v($column)
+}
+
+# ngspice text of deck DECK: the package, the VG driver, the island, its
+# inputs and the control block
+proc walk::deck_text {deck} {
+    variable setup
+    variable package
+    variable timing
+    variable islands
+    variable nodes
+    set island [dict get $setup island]
+    set vdd [dict get $setup vdd]
+    set kind [dict get $deck kind]
+    set from [dict get $deck from]
+    set to [dict get $deck to]
+    set info [dict get $islands $island]
+
+    set lines [list "* walk of $island at [dict get $setup corner]: [dict get $deck name]" \
+        ".include \"[dict get $setup header]\"" \
+        ".include \"[dict get $setup netlist]\"" \
+        "" \
+        "* Leakage decides V_cr and the sleep rails, so every analysis runs at" \
+        "* gmin 1e-18. Gear integration, because the trapezoidal rule let the" \
+        "* drowsy transient drift off its operating point on long steps." \
+        ".option gmin=1e-18 method=gear" \
+        "" \
+        "* package" \
+        "VBOARD_VDD vdd_board 0 [num $vdd]" \
+        "RPACKAGE_VDD vdd_board vdd_package [dict get $package r]" \
+        "LPACKAGE_VDD vdd_package vdd_chip [dict get $package l]" \
+        "CPACKAGE_VDD vdd_chip 0 [dict get $package c]" \
+        "VBOARD_VSS vss_board 0 0" \
+        "RPACKAGE_VSS vss_board vss_package [dict get $package r]" \
+        "LPACKAGE_VSS vss_package vss_chip [dict get $package l]" \
+        "CPACKAGE_VSS vss_chip 0 [dict get $package c]" \
+        "VSENSE_VDD vdd_chip vdd_island 0" \
+        "VSENSE_VSS vss_island vss_chip 0" \
+        "" \
+        "* VG driver, a clocked tri-state stage on the chip-side rails" \
+        "XUP_DATA up_middle up_b vdd_chip vdd_chip sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15" \
+        "XUP_CLOCK vg_up clock_b up_middle vdd_chip sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15" \
+        "VSENSE_UP vg_up vg 0" \
+        "VSENSE_DOWN vg vg_down 0" \
+        "XDOWN_CLOCK vg_down clock down_middle vss_chip sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+        "XDOWN_DATA down_middle down vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+        ""]
+
+    set connections {}
+    foreach port [dict get $info ports] {
+        lappend connections [dict get $nodes $port]
+    }
+    lappend lines "* island" "XISLAND [join $connections] $island"
+    foreach output {y0 y1 y2 y3} {
+        lappend lines "CLOAD_[string toupper $output] $output vss_island 10f"
+    }
+    if {$kind eq "ideal"} {
+        lappend lines "VIDEAL_VVSS vvss 0 0"
+        if {[dict get $info vvdd]} {
+            lappend lines "VIDEAL_VVDD vvdd 0 [num $vdd]"
+        }
+    }
+    set rails {vvss vg}
+    if {[dict get $info vvdd]} {
+        lappend rails vvdd
+    }
+    if {[dict get $deck ac]} {
+        foreach rail $rails {
+            lappend lines "IAC_[string toupper $rail] 0 $rail 0 AC 0"
+        }
+    }
+
+    # inputs, idle in the walk: the chain's enable low, the group's A low
+    lappend lines "" "* inputs" "VCI ci 0 [num $vdd]" "VGB gb 0 [num $vdd]"
+    if {$kind in {load ideal}} {
+        set start [dict get $timing load_start]
+        set step [dict get $timing load_step]
+        set ramp [dict get $timing ramp]
+        lappend lines [pulse_source VGA ga [list $start [expr {$start + $step}]] $vdd $ramp]
+        lappend lines [pulse_source VEN en [list [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]] \
+            $vdd $ramp]
+    } else {
+        lappend lines "VGA ga 0 0" "VEN en 0 0"
+    }
+
+    lappend lines "" "* mode"
+    if {[dict get $info drowsy]} {
+        lappend lines [mode_source VDROWSY drowsy drowsy $from $to $vdd]
+    }
+    if {[dict get $info vvdd]} {
+        lappend lines [mode_source VSLEEPB sleepb sleepb $from $to $vdd]
+    }
+    foreach signal {up_b clock_b down clock} {
+        lappend lines [mode_source V[string toupper $signal] $signal $signal $from $to $vdd]
+    }
+
+    # The bench's own write switches, on the latch nodes
+    set write [dict get $deck write]
+    if {$write ne ""} {
+        # Each node is written to the island's own rail, because a node
+        # pulled to true 0 in drowsy drags VVSS down through the latch.
+        set top [expr {[dict get $info vvdd] ? "vvdd" : "vdd_island"}]
+        set rails [expr {[dict get $deck value] ? [list $top vvss] : [list vvss $top]}]
+        lappend lines "" "* write switches" \
+            "SWRITE_Q q [lindex $rails 0] write 0 writer" \
+            "SWRITE_QB qb [lindex $rails 1] write 0 writer" \
+            ".model writer sw vt=[num [expr {$vdd / 2}]] vh=0 ron=1k roff=1e20"
+        set edge [dict get $timing edge]
+        if {$write eq "before"} {
+            set end [dict get $timing write_end]
+            lappend lines "VWRITE write 0 PWL(0 [num $vdd] [num $end] [num $vdd] [num [expr {$end + $edge}]] 0)"
+        } else {
+            set start [expr {[dict get $timing change] + [dict get $timing write_after]}]
+            lappend lines [pulse_source VWRITE write [list $start [expr {$start + [dict get $timing write_length]}]] \
+                $vdd $edge]
+        }
+    }
+
+    # The edges of a source with no load force the sleep hold's fine steps
+    if {$kind eq "hold" && $to eq "sleep"} {
+        set step [dict get $timing sleep_fine_step]
+        set count [expr {int(ceil([dict get $timing sleep_fine] / (4 * $step)))}]
+        lappend lines "" "* time points every [num [expr {$step * 1e6}]] us" \
+            "VFINE fine 0 PULSE(0 1 0 [num $step] [num $step] [num $step] [num [expr {4 * $step}]] $count)" \
+            "RFINE fine 0 1k"
+    }
+
+    set nodeset {}
+    dict for {node value} [dict get $deck nodeset] {
+        lappend nodeset "v($node)=[num $value]"
+    }
+    lappend lines "" ".nodeset [join $nodeset]"
+
+    lappend lines "" ".control" "set numdgt=10" \
+        "* An op that fails to converge would fall back on a transient of fixed" \
+        "* length, whose end need not be a DC solution. A step of 0 turns that off." \
+        "optran 1 1 1 0 10u 0" "op"
+    set printed {}
+    foreach {name expression} [op_values $island] {
+        lappend lines "let op_$name = $expression"
+        lappend printed op_$name
+    }
+    lappend lines "print [join $printed]"
+
+    if {[dict get $deck gmin]} {
+        lappend lines "option gmin=1e-20" "op" "let gmin20_i_vdd = i(vsense_vdd)" \
+            "print gmin20_i_vdd" "option gmin=1e-18"
+    }
+
+    # A current into one node at a time, at the sleep op where the rails
+    # float, so the admittance's imaginary part is the node's capacitance
+    if {[dict get $deck ac]} {
+        foreach rail $rails {
+            lappend lines "alter @iac_$rail\[acmag\]=1" "ac lin 1 1meg 1meg" \
+                "let c_$rail = imag(1 / v($rail)) / (2 * pi * 1e6)" "print c_$rail" \
+                "alter @iac_$rail\[acmag\]=0"
+        }
+    }
+
+    set stop [dict get $deck stop]
+    if {$stop > 0} {
+        set maximum [expr {$stop / [dict get $timing steps]}]
+        set vectors {}
+        foreach column [lrange [dict get $deck columns] 1 end] {
+            lappend vectors [vector $column]
+        }
+        lappend lines "tran [num $maximum] [num $stop] 0 [num $maximum]" \
+            "set wr_singlescale" "set wr_vecnames" "wrdata table.txt [join $vectors]"
+    }
+    lappend lines "echo walk_deck_done" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Names and expressions of what every operating point prints
+proc walk::op_values {island} {
+    variable islands
+    set values {vvss v(vvss) vg v(vg) q v(q) qb v(qb) vdd_chip v(vdd_chip) vss_chip v(vss_chip)
+        i_vdd i(vsense_vdd) i_vss i(vsense_vss) i_up i(vsense_up) i_down i(vsense_down)}
+    if {[dict get $islands $island vvdd]} {
+        lappend values vvdd v(vvdd)
+    }
+    return $values
+}
+
+proc walk::op_names {island} {
+    lmap {name expression} [op_values $island] {string cat op_ $name}
+}
+
+# The last values of a table as a nodeset on the latch, the rails and VG.
+# A sleeping latch has three DC solutions as well, and a nodeset on Q and QB
+# alone let the sleep op fall onto the symmetric one.
+proc walk::last_state {table} {
+    set state {}
+    foreach column {q qb vvss vvdd vg} {
+        if {[dict exists $table $column]} {
+            dict set state $column [lindex [dict get $table $column] end]
+        }
+    }
+    return $state
+}
+
+# The decks of the walk for ISLAND, each naming the decks it starts from.
+# The walk active, drowsy, active, sleep, active, sleep, drowsy, active runs
+# once for stored 0 and once for stored 1. Both active-to-sleep changes start
+# from the same active operating point, so one sleep hold serves both, and
+# the sleep-to-active wake and the sleep-to-drowsy hold start from its end.
+# The footer island has no drowsy mode, so its walk is active, sleep,
+# active, sleep, active, and it prints none of the drowsy figures.
+proc walk::plan {island} {
+    variable islands
+    variable timing
+    set drowsy [dict get $islands $island drowsy]
+    set vdd [dict get $walk::setup vdd]
+    set decks {}
+    set change [dict get $timing change]
+
+    foreach value {0 1} {
+        set written [dict create q [expr {$value * $vdd}] qb [expr {(1 - $value) * $vdd}]]
+        set base [dict create value $value gmin 0 ac 0 write "" after {} nodeset $written \
+            columns [columns $island]]
+
+        # active to sleep, held until the rails settle
+        lappend decks [dict merge $base [dict create name sleep_$value kind hold from active to sleep \
+            stop [expr {$change + [dict get $timing sleep]}]]]
+
+        # the sleep operating point and the sleep-to-active wake
+        lappend decks [dict merge $base [dict create name wake_sleep_$value kind wake from sleep to active \
+            after [list sleep_$value] gmin 1 ac 1 stop [expr {$change + [dict get $timing wake]}]]]
+
+        if {$drowsy} {
+            # active to drowsy, written beforehand
+            lappend decks [dict merge $base [dict create name drowsy_active_$value kind hold \
+                from active to drowsy write before \
+                stop [expr {$change + [dict get $timing drowsy]}]]]
+            lappend decks [dict merge $base [dict create name wake_drowsy_active_$value kind wake \
+                from drowsy to active after [list drowsy_active_$value] \
+                stop [expr {$change + [dict get $timing wake]}]]]
+
+            # sleep to drowsy, written after the change
+            set written_end [expr {$change + [dict get $timing write_after] + [dict get $timing write_length]}]
+            lappend decks [dict merge $base [dict create name drowsy_sleep_$value kind hold \
+                from sleep to drowsy write after after [list sleep_$value] \
+                stop [expr {$written_end + [dict get $timing drowsy]}]]]
+            lappend decks [dict merge $base [dict create name wake_drowsy_sleep_$value kind wake \
+                from drowsy to active after [list drowsy_sleep_$value] \
+                stop [expr {$change + [dict get $timing wake]}]]]
+        }
+
+        # active leakage at two gmin values
+        lappend decks [dict merge $base [dict create name active_$value kind active from active to active \
+            gmin 1 stop 0 columns {}]]
+    }
+
+    # the group of four and the chain's enable, on the switch and on ideal rails
+    set stop [expr {[dict get $timing load_start] + 5 * [dict get $timing load_step]}]
+    set extra {ga en y0 y1 y2 y3}
+    foreach kind {load ideal} {
+        lappend decks [dict create name $kind kind $kind value 0 from active to active gmin 0 ac 0 write "" \
+            after {} nodeset [dict create q 0 qb $vdd] stop $stop columns [columns $island $extra]]
+    }
+
+    # Longest chains first, so that the sleep holds start at once
+    set order {sleep_0 sleep_1 drowsy_sleep_0 drowsy_sleep_1 drowsy_active_0 drowsy_active_1
+        wake_drowsy_sleep_0 wake_drowsy_sleep_1 wake_drowsy_active_0 wake_drowsy_active_1
+        wake_sleep_0 wake_sleep_1 load ideal active_0 active_1}
+    set sorted {}
+    foreach name $order {
+        foreach deck $decks {
+            if {[dict get $deck name] eq $name} {
+                lappend sorted $deck
+            }
+        }
+    }
+    if {[llength $sorted] != [llength $decks]} {
+        error "the deck order misses some of the plan's decks"
+    }
+    return $sorted
+}
+
+# What a deck must print, besides its table
+proc walk::expected_names {island deck} {
+    set names [op_names $island]
+    if {[dict get $deck gmin]} {
+        lappend names gmin20_i_vdd
+    }
+    if {[dict get $deck ac]} {
+        lappend names c_vvss c_vg
+        if {[dict get $walk::islands $island vvdd]} {
+            lappend names c_vvdd
+        }
+    }
+    return $names
+}
+
+# Reading the runs
+
+# Values printed as "name = number" in an ngspice log. An Error line, an
+# aborted analysis, a missing end marker, or a value of NAMES that is
+# missing, repeated or not a number is an error.
+proc walk::parse_log {text names where} {
+    set values {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^Error\M} $line] || [regexp {simulation\(s\) aborted} $line]} {
+            error "$where: ngspice reported '[string trim $line]'"
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$where: $name printed twice"
+        }
+        if {![is_number $value]} {
+            error "$where: $name reads '$value', not a number"
+        }
+        dict set values $name $value
+    }
+    if {[lsearch -exact [split $text \n] walk_deck_done] < 0} {
+        error "$where: ngspice did not finish the deck"
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$where: $name is missing"
+        }
+    }
+    return $values
+}
+
+# A table written by wrdata with a single time scale and vector names, as a
+# dict of column name to list of values. COLUMNS must be there, in order,
+# time must rise, and the last row must reach STOP.
+proc walk::parse_table {text columns stop where} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "$where: the table has [llength $lines] lines"
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set expected [concat time [lmap column [lrange $columns 1 end] {vector $column}]]
+    if {$header ne $expected} {
+        error "$where: the table's columns are {$header}, not {$expected}"
+    }
+    set table [dict create]
+    foreach column $columns {
+        dict set table $column {}
+    }
+    set count [llength $columns]
+    set previous ""
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$where: line $number has [llength $fields] values, not $count"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                error "$where: line $number holds '$field', not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$previous ne "" && $time <= $previous} {
+            error "$where: time does not rise at line $number"
+        }
+        set previous $time
+        foreach column $columns field $fields {
+            dict lappend table $column $field
+        }
+    }
+    if {$previous < $stop * (1 - 1e-6)} {
+        error "$where: the table ends at $previous s, before the run's $stop s"
+    }
+    return $table
+}
+
+# Waveforms
+
+# Value of COLUMN at TIME, by linear interpolation
+proc walk::value_at {table column time} {
+    set times [dict get $table time]
+    set values [dict get $table $column]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time s is outside the table's [lindex $times 0] to [lindex $times end] s"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
+# Greatest of EXPRESSION (of the variable v) over COLUMN from START to END,
+# the ends included by interpolation
+proc walk::greatest {table column start end expression} {
+    set best [apply [list v [list expr $expression]] [value_at $table $column $start]]
+    set last [apply [list v [list expr $expression]] [value_at $table $column $end]]
+    if {$last > $best} {
+        set best $last
+    }
+    foreach time [dict get $table time] value [dict get $table $column] {
+        if {$time <= $start || $time >= $end} {
+            continue
+        }
+        set here [apply [list v [list expr $expression]] $value]
+        if {$here > $best} {
+            set best $here
+        }
+    }
+    return $best
+}
+
+# The worst deviation of chip-side VDD and VSS after a mode change, in mV,
+# as a dict of the two sides and the worse one
+proc walk::bounce {table start end vdd} {
+    set up [greatest $table vdd_chip $start $end "abs(\$v - $vdd)"]
+    set down [greatest $table vss_chip $start $end {abs($v)}]
+    dict create vdd_mv [expr {$up * 1e3}] vss_mv [expr {$down * 1e3}] \
+        worst_mv [expr {max($up, $down) * 1e3}]
+}
+
+# Rise of VVSS and dip of VVDD below their values at START, in mV, and the
+# worse of the two. An island without VVDD has only VVSS.
+proc walk::bump {table start end} {
+    set rise [expr {[greatest $table vvss $start $end {$v}] - [value_at $table vvss $start]}]
+    set result [dict create vvss_mv [expr {$rise * 1e3}] worst_mv [expr {$rise * 1e3}]]
+    if {[dict exists $table vvdd]} {
+        set lowest [expr {-[greatest $table vvdd $start $end {-$v}]}]
+        set dip [expr {[value_at $table vvdd $start] - $lowest}]
+        dict set result vvdd_mv [expr {$dip * 1e3}]
+        dict set result worst_mv [expr {max($rise, $dip) * 1e3}]
+    }
+    return $result
+}
+
+# Time of the first crossing of LEVEL by COLUMN after START, in the given
+# direction (rise or fall)
+proc walk::crossing {table column level start direction} {
+    set previous_time ""
+    foreach time [dict get $table time] value [dict get $table $column] {
+        if {$time < $start} {
+            continue
+        }
+        if {$previous_time ne ""} {
+            set crossed [expr {$direction eq "rise" ? $previous < $level && $value >= $level
+                : $previous > $level && $value <= $level}]
+            if {$crossed} {
+                return [expr {$previous_time + ($level - $previous) * ($time - $previous_time)
+                    / ($value - $previous)}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    error "$column does not $direction through $level V after $start s"
+}
+
+# TABLE with the island's rails and latch nodes taken from chip-side VSS.
+# The package rings for tens of ns after a wake, by 15 mV on the extracted
+# LLCR island at tt, and moves the island's rails with it, so against the
+# board's ground VVSS would seem to fall for as long as the ringing lasts.
+proc walk::from_chip_vss {table} {
+    set ground [dict get $table vss_chip]
+    foreach column {vvss vvdd q qb} {
+        if {![dict exists $table $column]} {
+            continue
+        }
+        dict set table $column [lmap value [dict get $table $column] reference $ground {
+            expr {$value - $reference}
+        }]
+    }
+    return $table
+}
+
+# Wake time in ns: from CHANGE until VVSS has fallen by 90% of its
+# excursion, VVDD is above 90% of VDD, and one latch node is within 10% of
+# VDD and the other within 10% of 0, all holding to the end of the table,
+# every voltage taken from chip-side VSS
+proc walk::wake {table change vdd} {
+    variable limits
+    set table [from_chip_vss $table]
+    set fall [dict get $limits wake_fall]
+    set rail [expr {[dict get $limits wake_rail] * $vdd}]
+    set start [value_at $table vvss $change]
+    set final [lindex [dict get $table vvss] end]
+    if {$start <= $final} {
+        error "VVSS does not fall after the change ($start V at the change, $final V at the end)"
+    }
+    set vvss_level [expr {$start - $fall * ($start - $final)}]
+    set vvdd_level [expr {$fall * $vdd}]
+    set high [expr {$vdd - $rail}]
+
+    set times [dict get $table time]
+    set count [llength $times]
+    set awake {}
+    for {set row 0} {$row < $count} {incr row} {
+        set q [lindex [dict get $table q] $row]
+        set qb [lindex [dict get $table qb] $row]
+        set ok [expr {[lindex [dict get $table vvss] $row] <= $vvss_level
+            && min($q, $qb) <= $rail && max($q, $qb) >= $high}]
+        if {[dict exists $table vvdd]} {
+            set ok [expr {$ok && [lindex [dict get $table vvdd] $row] >= $vvdd_level}]
+        }
+        lappend awake $ok
+    }
+    if {![lindex $awake end]} {
+        error "the island is not awake at the end of the table, [lindex $times end] s"
+    }
+
+    # the last row that is not awake, and the crossing into the next
+    set last -1
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        if {![lindex $awake $row]} {
+            set last $row
+            break
+        }
+    }
+    if {$last < 0 || [lindex $times [expr {$last + 1}]] <= $change} {
+        return 0.0
+    }
+    set t0 [lindex $times $last]
+    set t1 [lindex $times [expr {$last + 1}]]
+    set end $t0
+    foreach {column level} [list vvss $vvss_level vvdd $vvdd_level] {
+        if {![dict exists $table $column]} {
+            continue
+        }
+        set v0 [lindex [dict get $table $column] $last]
+        set v1 [lindex [dict get $table $column] [expr {$last + 1}]]
+        set failing [expr {$column eq "vvss" ? $v0 > $level : $v0 < $level}]
+        if {$failing} {
+            set end [expr {max($end, $t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0))}]
+        }
+    }
+    set q0 [lindex [dict get $table q] $last]
+    set qb0 [lindex [dict get $table qb] $last]
+    set q1 [lindex [dict get $table q] [expr {$last + 1}]]
+    set qb1 [lindex [dict get $table qb] [expr {$last + 1}]]
+    # the node that ends low must come under the low level, the other over
+    # the high level
+    if {$q1 < $qb1} {
+        set pairs [list $q0 $q1 $rail fall $qb0 $qb1 $high rise]
+    } else {
+        set pairs [list $qb0 $qb1 $rail fall $q0 $q1 $high rise]
+    }
+    foreach {v0 v1 level direction} $pairs {
+        set failing [expr {$direction eq "fall" ? $v0 > $level : $v0 < $level}]
+        if {$failing} {
+            set end [expr {max($end, $t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0))}]
+        }
+    }
+    expr {max(0.0, ($end - $change) * 1e9)}
+}
+
+# Ratio of the lower latch node to the higher, both taken from VVSS
+proc walk::latch_ratio {q qb vvss} {
+    set low [expr {min($q, $qb) - $vvss}]
+    set high [expr {max($q, $qb) - $vvss}]
+    if {$high <= 0} {
+        return 1.0
+    }
+    expr {max(0.0, $low / $high)}
+}
+
+# A latch whose nodes lie within 80% of each other sits on its metastable
+# solution, which is an error (design review R2)
+proc walk::check_latch {ratio where} {
+    variable limits
+    if {$ratio > [dict get $limits metastable]} {
+        error [format "%s: the latch nodes lie within %.1f%% of each other, a metastable solution" \
+            $where [expr {100 * $ratio}]]
+    }
+}
+
+# 1 if stored VALUE reads back: the node that holds it is above the middle
+# of the island's rails, and its complement below
+proc walk::retained {value q qb vvdd vvss} {
+    set middle [expr {($vvdd + $vvss) / 2.0}]
+    set high [expr {$value ? $q : $qb}]
+    set low [expr {$value ? $qb : $q}]
+    expr {$high > $middle && $low < $middle}
+}
+
+# Two looks at one figure agree within ABSOLUTE or within FRACTION of the
+# first; otherwise the walk stops
+proc walk::agree {what first second {absolute 0} {fraction 0}} {
+    set off [expr {abs($second - $first)}]
+    if {$off <= $absolute || $off <= $fraction * abs($first)} {
+        return $off
+    }
+    error [format "%s: the two looks disagree, %.6g against %.6g" $what $first $second]
+}
+
+# Workers
+
+# Runs DECKS with JOBS ngspice processes at most, each in its own folder
+# under FOLDER with one thread. A deck starts once the decks it names in
+# "after" have ended; its text is made then, from their results.
+proc walk::run_decks {decks jobs folder} {
+    variable pool
+    set ::env(OMP_NUM_THREADS) 1
+    set pool [dict create decks $decks waiting [lmap deck $decks {dict get $deck name}] running {} \
+        results {} failure "" jobs $jobs folder $folder done 0]
+    launch
+    if {[dict size [dict get $pool running]] > 0} {
+        vwait ::walk::finished
+    }
+    if {[dict get $pool failure] ne ""} {
+        error [dict get $pool failure]
+    }
+    return [dict get $pool results]
+}
+
+proc walk::find_deck {name} {
+    variable pool
+    foreach deck [dict get $pool decks] {
+        if {[dict get $deck name] eq $name} {
+            return $deck
+        }
+    }
+    error "no deck $name"
+}
+
+proc walk::launch {} {
+    variable pool
+    variable setup
+    foreach name [dict get $pool waiting] {
+        if {[dict get $pool failure] ne "" || [dict size [dict get $pool running]] >= [dict get $pool jobs]} {
+            break
+        }
+        set deck [find_deck $name]
+        set ready 1
+        foreach before [dict get $deck after] {
+            if {![dict exists $pool results $before]} {
+                set ready 0
+            }
+        }
+        if {!$ready} {
+            continue
+        }
+        foreach before [dict get $deck after] {
+            dict set deck nodeset [last_state [dict get $pool results $before table]]
+        }
+        dict set pool waiting [lsearch -all -inline -not -exact [dict get $pool waiting] $name]
+
+        set run [file join [dict get $pool folder] $name]
+        file delete -force $run
+        write_text [file join $run deck.sp] [deck_text $deck]
+        # the kit's ngspice settings, on one thread
+        write_text [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+        # The shell holds the pipe until ngspice ends and then reports its
+        # status, so the end of the pipe is the end of the run.
+        set command [list sh -c {cd "$1" || exit 1; ngspice -b deck.sp >run.log 2>&1; echo "ngspice status $?"} \
+            sh $run]
+        set channel [open |$command r]
+        fconfigure $channel -blocking 0
+        dict set pool running $channel [list $deck [clock milliseconds] ""]
+        fileevent $channel readable [list walk::ended $channel]
+    }
+    if {[dict size [dict get $pool running]] == 0} {
+        if {[dict get $pool failure] eq "" && [llength [dict get $pool waiting]] > 0} {
+            dict set pool failure "decks [dict get $pool waiting] wait on decks that never ran"
+        }
+        set ::walk::finished 1
+    }
+}
+
+proc walk::ended {channel} {
+    variable pool
+    variable setup
+    lassign [dict get $pool running $channel] deck started output
+    append output [read $channel]
+    if {![eof $channel]} {
+        dict set pool running $channel [list $deck $started $output]
+        return
+    }
+    dict unset pool running $channel
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set name [dict get $deck name]
+    set run [file join [dict get $pool folder] $name]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    if {[dict get $pool failure] eq ""} {
+        set log [file join $run run.log]
+        if {![regexp {ngspice status ([0-9]+)} $output -> status]} {
+            fail "$name: the run ended with no status ([string trim $output])"
+        } elseif {$status != 0} {
+            fail "$name: ngspice ended with status $status, see $log"
+        } elseif {[catch {read_run $deck $run} result]} {
+            fail "$name: $result"
+        } else {
+            dict set result seconds $seconds
+            dict set pool results $name $result
+            dict incr pool done
+            say [format "walk: %d/%d decks done (%s, %.1f s)" [dict get $pool done] \
+                [llength [dict get $pool decks]] $name $seconds]
+        }
+    }
+    launch
+}
+
+# A deck's printed values and table
+proc walk::read_run {deck run} {
+    variable setup
+    set island [dict get $setup island]
+    set log [file join $run run.log]
+    set values [parse_log [read_text $log] [expected_names $island $deck] "see $log"]
+    set table {}
+    if {[dict get $deck stop] > 0} {
+        set path [file join $run table.txt]
+        set table [parse_table [read_text $path] [dict get $deck columns] [dict get $deck stop] $path]
+    }
+    dict create values $values table $table
+}
+
+proc walk::fail {message} {
+    variable pool
+    if {[dict get $pool failure] ne ""} {
+        return
+    }
+    dict set pool failure $message
+    dict set pool waiting {}
+    foreach channel [dict keys [dict get $pool running]] {
+        foreach process [pid $channel] {
+            catch {exec pkill -P $process}
+            catch {exec kill $process}
+        }
+    }
+}
+
+# Figures
+
+# Greatest charge, either way, that the currents of COLUMNS have carried
+# since START at any time up to END, by the trapezoidal rule on the table's
+# own points
+proc walk::charge_peak {table columns start end} {
+    set sum [lmap time [dict get $table time] {expr 0.0}]
+    foreach column $columns {
+        set sum [lmap total $sum value [dict get $table $column] {expr {$total + $value}}]
+    }
+    set carried [dict create time [dict get $table time] sum $sum]
+    set total 0.0
+    set peak 0.0
+    set previous_time $start
+    set previous [value_at $carried sum $start]
+    foreach time [dict get $carried time] value $sum {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time > $end} {
+            set time $end
+            set value [value_at $carried sum $end]
+        }
+        set total [expr {$total + ($value + $previous) / 2 * ($time - $previous_time)}]
+        set peak [expr {max($peak, abs($total))}]
+        if {$time >= $end} {
+            break
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $peak
+}
+
+# Charge-sharing estimates of a change's bounce on each side, in mV: the
+# greatest charge that the island and the VG driver have drawn from
+# chip-side VDD, or given to chip-side VSS, since the change, put on the
+# package capacitance alone. The rails' own share, their capacitance times
+# their step, is given beside it.
+proc walk::bounce_estimate {table start end capacitances} {
+    variable package
+    set c [dict get $package c]
+    set from_vdd [charge_peak $table {i_vdd i_up} $start $end]
+    set to_vss [charge_peak $table {i_vss i_down} $start $end]
+    set fall [expr {[value_at $table vvss $start] - [value_at $table vvss $end]}]
+    set result [dict create vdd_mv [expr {$from_vdd / $c * 1e3}] vss_mv [expr {$to_vss / $c * 1e3}] \
+        rail_vss_mv [expr {[dict get $capacitances vvss] * max(0.0, $fall) / $c * 1e3}] \
+        rail_vdd_mv 0.0]
+    if {[dict exists $table vvdd]} {
+        set rise [expr {[value_at $table vvdd $end] - [value_at $table vvdd $start]}]
+        dict set result rail_vdd_mv [expr {[dict get $capacitances vvdd] * max(0.0, $rise) / $c * 1e3}]
+    }
+    return $result
+}
+
+# The decks that hold a mode change, one for each change of the walk and
+# stored value
+proc walk::changes {island} {
+    variable islands
+    set names {}
+    foreach value {0 1} {
+        lappend names sleep_$value wake_sleep_$value
+        if {[dict get $islands $island drowsy]} {
+            lappend names drowsy_active_$value wake_drowsy_active_$value drowsy_sleep_$value \
+                wake_drowsy_sleep_$value
+        }
+    }
+    return $names
+}
+
+proc walk::figures {results} {
+    variable setup
+    variable islands
+    variable timing
+    variable limits
+    set island [dict get $setup island]
+    set vdd [dict get $setup vdd]
+    set info [dict get $islands $island]
+    set change [dict get $timing change]
+    set middle [expr {$change + [dict get $timing edge] / 2}]
+    set window [dict get $timing window]
+    set settled [dict get $limits settled_v]
+    set figures {}
+
+    # every op in a mode that keeps the bit
+    foreach deck [plan $island] {
+        if {[dict get $deck from] ne "sleep"} {
+            set op [dict get $results [dict get $deck name] values]
+            check_latch [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]] \
+                "[dict get $deck name], op in [dict get $deck from]"
+        }
+    }
+
+    # Sleep: rails and leakage from the op of each sleep, against the hold's
+    # end and against gmin 1e-20
+    set sleep_leak {}
+    set active_leak {}
+    foreach value {0 1} {
+        set hold [dict get $results sleep_$value]
+        set op [dict get $results wake_sleep_$value values]
+        set end [last_state [dict get $hold table]]
+        set where "sleep op, stored $value"
+        set rails {vvss}
+        if {[dict get $info vvdd]} {
+            set rails {vvss vvdd}
+        }
+        foreach rail $rails {
+            dict lappend figures sleep_${rail}_v [dict get $op op_$rail]
+            dict set figures sleep${value}_${rail}_v [dict get $op op_$rail]
+            dict set figures sleep${value}_${rail}_tran_v [dict get $end $rail]
+            agree "sleep $rail, stored $value, op against the hold's end" \
+                [dict get $op op_$rail] [dict get $end $rail] $settled
+        }
+        # A sleeping latch may lose its bit, and then its nodes rightly meet.
+        # Only where the hold ended with the bit still apart is the op held
+        # to the metastable rule.
+        set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
+        if {[latch_ratio [dict get $end q] [dict get $end qb] [dict get $end vvss]] <= [dict get $limits metastable]} {
+            check_latch $ratio $where
+        }
+        dict set figures sleep${value}_latch_ratio $ratio
+        set leak [expr {[dict get $op op_i_vdd] * 1e12}]
+        set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
+        agree "sleep leakage, stored $value, gmin 1e-18 against 1e-20" $leak $leak20 0 \
+            [dict get $limits gmin_fraction]
+        dict set figures sleep${value}_leak_pa $leak
+        dict set figures sleep${value}_leak_gmin20_pa $leak20
+        lappend sleep_leak $leak
+
+        set op [dict get $results active_$value values]
+        set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
+        set leak [expr {[dict get $op op_i_vdd] * 1e12}]
+        set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
+        agree "active leakage, stored $value, gmin 1e-18 against 1e-20" $leak $leak20 0 \
+            [dict get $limits gmin_fraction]
+        dict set figures active${value}_latch_ratio $ratio
+        dict set figures active${value}_leak_pa $leak
+        dict set figures active${value}_leak_gmin20_pa $leak20
+        lappend active_leak $leak
+    }
+    # the worst pairing for the ratio: the leakier sleep, the less leaky active
+    set sleep_worst [tcl::mathfunc::max {*}$sleep_leak]
+    set active_least [tcl::mathfunc::min {*}$active_leak]
+    dict set figures sleep_leak_pa $sleep_worst
+    dict set figures active_leak_pa $active_least
+    dict set figures sleep_ratio [expr {$sleep_worst / $active_least}]
+
+    set bounce_all {}
+    set bounce_sleep_drowsy {}
+    foreach name [changes $island] {
+        set table [dict get $results $name table]
+        set value [string index $name end]
+        set capacitances {}
+        foreach rail {vvss vg vvdd} {
+            if {[dict exists $results wake_sleep_$value values c_$rail]} {
+                dict set capacitances $rail [dict get $results wake_sleep_$value values c_$rail]
+            }
+        }
+        set bounce [bounce $table $change [expr {$change + $window}] $vdd]
+        set estimate [bounce_estimate $table $change [expr {$change + $window}] $capacitances]
+        foreach side {vdd vss} {
+            dict set figures ${name}_bounce_${side}_mv [dict get $bounce ${side}_mv]
+            dict set figures ${name}_bounce_${side}_estimate_mv [dict get $estimate ${side}_mv]
+            dict set figures ${name}_bounce_${side}_rail_mv [dict get $estimate rail_${side}_mv]
+        }
+        lappend bounce_all [dict get $bounce worst_mv]
+        if {[string match drowsy_sleep_* $name]} {
+            lappend bounce_sleep_drowsy [dict get $bounce worst_mv]
+        }
+    }
+    dict set figures bounce_mv [tcl::mathfunc::max {*}$bounce_all]
+    if {[dict get $info drowsy]} {
+        dict set figures bounce_sleep_drowsy_mv [tcl::mathfunc::max {*}$bounce_sleep_drowsy]
+    }
+    foreach value {0 1} {
+        dict set figures c${value}_vvss_ff [expr {[dict get $results wake_sleep_$value values c_vvss] * 1e15}]
+        dict set figures c${value}_vg_ff [expr {[dict get $results wake_sleep_$value values c_vg] * 1e15}]
+        if {[dict get $info vvdd]} {
+            dict set figures c${value}_vvdd_ff [expr {[dict get $results wake_sleep_$value values c_vvdd] * 1e15}]
+        }
+    }
+
+    # Wakes
+    set wake_sleep {}
+    foreach value {0 1} {
+        set time [wake [dict get $results wake_sleep_$value table] $middle $vdd]
+        dict set figures wake_sleep${value}_ns $time
+        lappend wake_sleep $time
+    }
+    dict set figures wake_sleep_ns [tcl::mathfunc::max {*}$wake_sleep]
+
+    if {[dict get $info drowsy]} {
+        set wake_drowsy {}
+        set driver {}
+        foreach value {0 1} {
+            set retained {}
+            foreach entry {active sleep} {
+                set hold [dict get $results drowsy_${entry}_$value table]
+                set op [dict get $results wake_drowsy_${entry}_$value values]
+                set tag ${entry}$value
+                set end [last_state $hold]
+
+                # the bit at the end of the drowsy hold, counted from the
+                # end of the write
+                set read [expr {$entry eq "active" ? $change + [dict get $timing drowsy]
+                    : $change + [dict get $timing write_after] + [dict get $timing write_length]
+                      + [dict get $timing drowsy]}]
+                set top [expr {[dict get $info vvdd] ? [value_at $hold vvdd $read] : $vdd}]
+                set bit [retained $value [value_at $hold q $read] [value_at $hold qb $read] $top \
+                    [value_at $hold vvss $read]]
+                dict set figures retain_${tag} $bit
+                lappend retained $bit
+
+                # the drowsy op from the hold's end
+                set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
+                dict set figures drowsy_${tag}_latch_ratio $ratio
+                dict lappend figures vcr_v [dict get $op op_vvss]
+                dict set figures vcr_${tag}_v [dict get $op op_vvss]
+                dict set figures vcr_${tag}_tran_v [dict get $end vvss]
+                agree "V_cr after drowsy_${entry}_$value, op against the hold's end" \
+                    [dict get $op op_vvss] [dict get $end vvss] $settled
+                if {[dict get $info vvdd]} {
+                    dict lappend figures vvdd_v [dict get $op op_vvdd]
+                    dict lappend figures vvdd_drop_mv [expr {([dict get $op op_vdd_chip] - [dict get $op op_vvdd]) * 1e3}]
+                    dict set figures vvdd_${tag}_tran_v [dict get $end vvdd]
+                    agree "VVDD after drowsy_${entry}_$value, op against the hold's end" \
+                        [dict get $op op_vvdd] [dict get $end vvdd] $settled
+                }
+
+                # Either stack of the driver alone can carry its leakage into
+                # or out of VG, so the larger is its off current. NST carries
+                # the island's current into true VSS.
+                set off [expr {max(abs([dict get $op op_i_up]), abs([dict get $op op_i_down])) * 1e12}]
+                set nst [expr {[dict get $op op_i_vss] * 1e12}]
+                dict set figures driver_${tag}_off_pa $off
+                dict set figures nst_${tag}_drowsy_pa $nst
+                lappend driver [expr {$off / $nst}]
+
+                set time [wake [dict get $results wake_drowsy_${entry}_$value table] $middle $vdd]
+                dict set figures wake_drowsy_${tag}_ns $time
+                lappend wake_drowsy $time
+            }
+            dict set figures retain$value [tcl::mathfunc::min {*}$retained]
+        }
+        dict set figures wake_drowsy_ns [tcl::mathfunc::max {*}$wake_drowsy]
+        dict set figures driver_ratio [tcl::mathfunc::max {*}$driver]
+    }
+
+    # The group of four: bump and stage delay, on the switch and on ideal rails
+    set start [dict get $timing load_start]
+    set step [dict get $timing load_step]
+    set load [dict get $results load table]
+    set ideal [dict get $results ideal table]
+    set fall [bump $load $start [expr {$start + $step}]]
+    set rise [bump $load [expr {$start + $step}] [expr {$start + 2 * $step}]]
+    dict set figures drop_vvss_mv [expr {max([dict get $fall vvss_mv], [dict get $rise vvss_mv])}]
+    set drop [dict get $figures drop_vvss_mv]
+    if {[dict get $info vvdd]} {
+        dict set figures drop_vvdd_mv [expr {max([dict get $fall vvdd_mv], [dict get $rise vvdd_mv])}]
+        set drop [expr {max($drop, [dict get $figures drop_vvdd_mv])}]
+    }
+    dict set figures drop_mv $drop
+    dict set figures drop_pct [expr {$drop / ($vdd * 1e3) * 100}]
+
+    set enable [bump $load [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]]
+    dict set figures enable_bump_mv [dict get $enable worst_mv]
+
+    return [dict merge $figures [delays $load $ideal $start [expr {$start + $step}] $vdd]]
+}
+
+# Stage delays GA to each of Y0 to Y3 at 50% of VDD, for the outputs'
+# fall after GA rises at RISE and their rise after GA falls at FALL, on the
+# switch and on ideal rails, with the worst penalty over every edge
+proc walk::delays {load ideal rise fall vdd} {
+    set figures {}
+    set penalties {}
+    set middle [expr {$vdd / 2.0}]
+    foreach edge {fall rise} input {rise fall} at [list $rise $fall] {
+        foreach output {y0 y1 y2 y3} {
+            foreach {kind table} [list load $load ideal $ideal] {
+                set from [crossing $table ga $middle $at $input]
+                set to [crossing $table $output $middle $at $edge]
+                set delay($kind) [expr {$to - $from}]
+            }
+            dict set figures delay_${edge}_${output}_ps [expr {$delay(load) * 1e12}]
+            dict set figures delay_${edge}_${output}_ideal_ps [expr {$delay(ideal) * 1e12}]
+            lappend penalties [expr {($delay(load) / $delay(ideal) - 1) * 100}]
+        }
+    }
+    dict set figures delay_penalty_pct [tcl::mathfunc::max {*}$penalties]
+    return $figures
+}
+
+# The change whose worse side bounces most, which sets bounce_mv
+proc walk::worst_change {figures names} {
+    set worst ""
+    set most -1
+    foreach name $names {
+        set bounce [expr {max([dict get $figures ${name}_bounce_vdd_mv], [dict get $figures ${name}_bounce_vss_mv])}]
+        if {$bounce > $most} {
+            set worst $name
+            set most $bounce
+        }
+    }
+    if {$worst eq ""} {
+        error "no mode change to judge the bounce on"
+    }
+    return $worst
+}
+
+# Bounce against its charge-sharing estimate, on the worse side of each
+# change named. The walk judges only the change that sets bounce_mv: the
+# estimate takes the charge as delivered at once, and where a change moves
+# its charge slower than the package answers, as sleep to drowsy does on the
+# CR island (1.5 mV against 3.3 mV at tt), it only bounds the bounce. The estimate leaves out the package's own answer, which only
+# lowers the bounce, and the cross-coupling of the two chip rails and of the
+# ideal mode inputs, which decides a bounce under 1 mV, so those are printed
+# and not judged.
+proc walk::check_bounce {figures names} {
+    variable limits
+    foreach name $names {
+        set side [expr {[dict get $figures ${name}_bounce_vdd_mv] >= [dict get $figures ${name}_bounce_vss_mv]
+            ? "vdd" : "vss"}]
+        set simulated [dict get $figures ${name}_bounce_${side}_mv]
+        set estimate [dict get $figures ${name}_bounce_${side}_estimate_mv]
+        if {$simulated < [dict get $limits bounce_floor_mv]} {
+            continue
+        }
+        if {$simulated < [dict get $limits bounce_low] * $estimate
+                || $simulated > [dict get $limits bounce_high] * $estimate} {
+            error [format "%s: bounce on %s %.4g mV against a charge-sharing estimate of %.4g mV" \
+                $name [string toupper $side] $simulated $estimate]
+        }
+    }
+}
+
+# name = value lines, one for each value of a figure that holds one value
+# for each hold, which signoff judges one by one
+proc walk::print_figures {figures} {
+    variable headline
+    set names [lmap name $headline {expr {[dict exists $figures $name] ? $name : [continue]}}]
+    foreach name [dict keys $figures] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    foreach name $names {
+        foreach value [dict get $figures $name] {
+            say "$name = [format %.6g $value]"
+        }
+    }
+}
+
+proc walk::main {arguments} {
+    variable setup
+    variable islands
+    global env
+    set started [clock milliseconds]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+
+    set island [lindex $arguments 0]
+    if {![dict exists $islands $island]} {
+        error "usage: tclsh benches/walk.tcl ISLAND ?options?, with ISLAND one of [dict keys $islands]"
+    }
+    set options {
+        {schematic "run the schematic stand-in instead of signoff's netlist"}
+        {corner.arg tt_025C_1v80 "the stand-in's corner"}
+        {out.arg "" "folder for the runs (default \$SIGNOFF_DIR, or build/walk/ISLAND/CORNER)"}
+        {jobs.arg 4 "ngspice processes at once"}
+    }
+    set rest [lrange $arguments 1 end]
+    array set option [::cmdline::getoptions rest $options "tclsh benches/walk.tcl ISLAND ?options?"]
+    if {[llength $rest]} {
+        error "unexpected arguments: $rest"
+    }
+    if {![string is integer -strict $option(jobs)] || $option(jobs) < 1} {
+        error "-jobs must be a whole number of processes, not '$option(jobs)'"
+    }
+
+    if {$option(schematic)} {
+        set folder [expr {$option(out) ne "" ? $option(out)
+            : [file join $root build walk $island $option(corner)]}]
+        set folder [file normalize $folder]
+        set found [schematic $island $option(corner) $root $folder]
+        set setup [dict create corner $option(corner) vdd [dict get $found vdd] \
+            header [dict get $found header] netlist [dict get $found netlist]]
+    } else {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR} {
+            if {![info exists env($name)] || $env($name) eq ""} {
+                error "$name is not set; run under signoff, or with -schematic"
+            }
+        }
+        if {![is_number $env(SIGNOFF_VDD)]} {
+            error "SIGNOFF_VDD is '$env(SIGNOFF_VDD)', not a number"
+        }
+        set folder [file normalize [expr {$option(out) ne "" ? $option(out) : $env(SIGNOFF_DIR)}]]
+        set setup [dict create corner $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) \
+            header [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)]]
+    }
+    dict set setup island $island
+    read_text [dict get $setup header]
+    check_netlist $island [dict get $setup netlist]
+
+    set decks [plan $island]
+    say "walk: $island at [dict get $setup corner], [llength $decks] decks on $option(jobs) workers in $folder"
+    set results [run_decks $decks $option(jobs) $folder]
+    set figures [figures $results]
+    check_bounce $figures [list [worst_change $figures [changes $island]]]
+    dict set figures walk_wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    print_figures $figures
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    if {[catch {walk::main $argv} message]} {
+        puts stderr "walk: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,390 @@
+Release-1 mode walk
+===================
+
+Release 1 is proven by walking each extracted island through its modes at
+tt and ss with the package model on its true supplies. The walk is
+benches/walk.tcl, a signoff command bench (walk_llcr, walk_cr and walk_foot
+in signoff/icdrowse.toml), which runs on the netlist that signoff extracts
+from each island (doc/islands.rst) and prints its figures as ``name = value``
+lines for the specification rows of signoff/icdrowse.limits.toml.
+
+The bench
+---------
+
+The walk is active, drowsy, active, sleep, active, sleep, drowsy, active.
+Each mode change is its own ngspice deck, started from the operating point of
+the mode before it, and four ngspice processes of one thread each run the
+decks as soon as the decks they start from have ended. Both active-to-sleep
+changes start from the same active operating point, so one sleep hold serves
+both, and the sleep-to-active wake and the sleep-to-drowsy hold start from
+its end. The walk runs once with the stored bit at 0 and once at 1. The bit
+is written before each drowsy hold that starts from active and after the
+change of each sleep-to-drowsy hold, through the bench's own switches on Q
+and QB, which pull each node to the island's own rail and are released
+before the hold. The footer-only island has no drowsy mode, so its walk is
+active, sleep, active, sleep, active, and it prints no drowsy figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Part
+     - Value
+   * - Package, on true VDD and on true VSS
+     - 217 mOhm and 8.18 nH in series from the board to the chip-side node,
+       5.32 pF from that node to the board's ground
+   * - VG driver
+     - a clocked tri-state stage on the chip-side rails: two
+       pfet_01v8_hvt W 2 um in series to VDD, two nfet_01v8 W 1 um in series
+       to VSS; in drowsy both stacks are off
+   * - Mode inputs
+     - ideal sources with 100 ps edges, 5 ns into each deck
+   * - Holds
+     - drowsy 100 us, sleep 1 s, wake 200 ns, each step capped at 1/10000 of
+       the deck's length; the sleep hold takes a point every 10 us for its
+       first 0.1 s
+   * - Rated load
+     - the group of four switching together on GA with 10 fF on each of Y0
+       to Y3, then EN rising with CI high, on the island and again with
+       VVSS and VVDD held on ideal rails
+   * - Analysis
+     - Gear integration, gmin 1e-18, ``optran 1 1 1 0 10u 0`` so that an
+       operating point that does not converge fails instead of falling back
+       on a transient
+
+The drowsy hold is longer than the 50 us that the retention rows name. On
+the extracted LLCR island at tt, VVSS was still 7.6 mV under its drowsy
+operating point after 50 us, creeping up with a time constant of about
+20 us, so the hold runs for 100 us and the bit is read at its end.
+
+Every settled figure is taken twice. The operating point at the end of each
+mode sets .nodeset on Q, QB, VVSS, VVDD and VG from the last values of the
+transient before it, and its V_cr and sleep rails must lie within 5 mV of
+the transient's end. An operating point whose latch nodes, taken from VVSS,
+lie within 80% of each other is the latch's metastable solution and stops
+the walk (design review R2). Only the CR and footer-only islands lose their
+bit in sleep (their latch nodes meet at about 1.6 V at tt), and there the
+rule is not applied to the sleep operating point. Every leakage is read at
+gmin 1e-18 and again at 1e-20, and the two must agree within 1%. Wake is
+measured from the mode change until VVSS has fallen by 90% of its excursion,
+VVDD is above 90% of VDD and both latch nodes are within 10% of the rails,
+all holding to the end of the deck, with every voltage taken from chip-side
+VSS. The package rings for tens of ns after a wake (15 mV on the LLCR
+island at tt), and against the board's ground the first version of the walk
+read that ringing as a wake of 15 ns.
+
+Results
+-------
+
+All figures below come from one run, ``signoff run signoff/icdrowse.toml
+--only spec,goals`` (signoff 1.6c) on 2026-12-20, in which every row of the
+specification was met at both corners. The six walks ran at once on 8 cores
+beside other jobs.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+   :widths: 22 12 11 11 11 11 11 11
+
+   * - Figure
+     - Limit
+     - LLCR tt
+     - LLCR ss
+     - CR tt
+     - CR ss
+     - foot tt
+     - foot ss
+   * - vcr_v (V)
+     - 0.15 to 0.45
+     - 0.2236
+     - 0.2098
+     - 0.2236
+     - 0.2098
+     -
+     -
+   * - vvdd_drop_mv (mV)
+     - at most 10
+     - 9.6e-6
+     - 1.3e-4
+     -
+     -
+     -
+     -
+   * - retain0, retain1
+     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     -
+     -
+   * - wake_drowsy_ns
+     - at most 0.5
+     - 0.169
+     - 0.240
+     - 0.165
+     - 0.237
+     -
+     -
+   * - wake_sleep_ns
+     - at most 2
+     - 0.227
+     - 0.318
+     - 0.288
+     - 0.428
+     - 0.283
+     - 0.419
+   * - drop_pct (% of VDD)
+     - at most 10
+     - 3.38
+     - 3.22
+     - 3.38
+     - 3.22
+     - 3.38
+     - 3.22
+   * - delay_penalty_pct
+     - at most 10
+     - 7.30
+     - 8.74
+     - 7.17
+     - 8.62
+     - 7.18
+     - 8.63
+   * - sleep_ratio
+     - at most 0.1
+     - 0.0016
+     - 0.0720
+     - 0.0095
+     - 0.0893
+     - 0.0092
+     - 0.0879
+   * - driver_ratio
+     - at most 0.1
+     - 0.0030
+     - 0.00024
+     - 0.0030
+     - 0.00024
+     -
+     -
+   * - bounce_mv
+     - at most 90
+     - 32.7
+     - 19.6
+     - 8.26
+     - 6.66
+     - 8.13
+     - 6.56
+
+.. list-table:: Recorded figures
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - LLCR tt
+     - LLCR ss
+     - CR tt
+     - CR ss
+     - foot tt
+     - foot ss
+   * - sleep_leak_pa (pA)
+     - 0.236
+     - 83.8
+     - 1.403
+     - 103.9
+     - 1.357
+     - 102.3
+   * - active_leak_pa (pA)
+     - 147.3
+     - 1163
+     - 147.2
+     - 1163
+     - 147.2
+     - 1163
+   * - sleep_vvdd_v (V)
+     - 0.675
+     - 1.188
+     -
+     -
+     -
+     -
+   * - sleep_vvss_v (V)
+     - 0.157
+     - 0.398
+     - 1.595
+     - 1.309
+     - 1.597
+     - 1.310
+   * - drop_mv (mV)
+     - 60.8
+     - 51.5
+     - 60.8
+     - 51.6
+     - 60.8
+     - 51.6
+   * - enable_bump_mv (mV)
+     - 150.8
+     - 171.5
+     - 151.1
+     - 171.3
+     - 151.3
+     - 171.5
+   * - bounce_sleep_drowsy_mv (mV)
+     - 26.8
+     - 15.6
+     - 1.49
+     - 0.67
+     -
+     -
+   * - walk_wall_s (s)
+     - 434
+     - 438
+     - 366
+     - 365
+     - 336
+     - 346
+
+The sleep leakage of the LLCR island over that of the CR island is 0.168 at
+tt, inside the goal of 0.5, and 0.806 at ss, where it is recorded only.
+The plan's schematic runs put the small gain at ss down to the junction
+leakage of the island's wells, which stay on the true supplies and which no
+series switch cuts; this run did not take the sleep current apart.
+
+The worst bounce of every island is on the sleep-to-active change, not on
+sleep to drowsy (design review S2). On the LLCR island at tt, chip-side VDD
+dips 32.7 mV when PST and NST turn on together, against 26.8 mV when PST
+alone turns on into drowsy. The CR and footer-only islands bounce 8 mV at
+most, on VSS, because their top rail never leaves VDD. The bounce on sleep
+to drowsy is larger on the LLCR island than on the CR island, which is the
+opposite of the 32 nm result of "Low Leakage Charge Recycling Power Gating
+Structure for CMOS VLSI Circuits" (section 4.2): PST snaps VVDD back up from
+0.675 V.
+
+The enable bump, all 16 chain stages falling at once, is 151 mV at tt and
+172 mV at ss, 8.4% and 10.7% of VDD. It has no specification row; the chain
+is the island's ripple load, and the group of four is its rated load.
+
+Second looks
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Figure
+     - Second look
+     - Agreement at tt, LLCR
+   * - vcr_v, sleep rails
+     - operating point against the transient's end, within 5 mV
+     - V_cr 0.22356 V against 0.22309 V after the drowsy hold from active;
+       sleep VVSS 0.15668 against 0.15696 V
+   * - latch state
+     - the 80% rule on every operating point that holds the bit
+     - latch ratios of 1e-7 in active and drowsy, 7e-8 in sleep
+   * - sleep_leak_pa, active_leak_pa
+     - gmin 1e-18 against 1e-20, within 1%
+     - 0.2358 against 0.2361 pA in sleep, 147.26 against 147.26 pA active
+   * - bounce_mv
+     - the charge that the island draws after the change over 5.32 pF,
+       between 0.5 and 1.6 times the bounce, on the change that sets
+       bounce_mv
+     - 32.7 mV against 38.3 mV on the sleep-to-active change
+   * - driver_ratio
+     - the two bare driver stacks, both off, with VG held at V_cr in a
+       separate operating point
+     - 0.2486 pA into VG from the pull-up, 0.0244 pA out through the
+       pull-down; the walk's driver off current is 0.2486 pA
+
+The bounce on sleep to drowsy can also be worked by hand. VVDD floats at
+0.675 V in sleep and PST pulls it to VDD, a step of 1.125 V. The walk's
+small-signal run at the sleep operating point gives VVDD 124.5 fF, so the
+rail takes 140 fC from chip-side VDD. Shared onto the package's 5.32 pF,
+that is 26.3 mV, against the 26.8 mV simulated. The estimate holds because
+PST moves that charge in well under the quarter period of the package's
+8.18 nH and 5.32 pF (0.33 ns).
+
+The wake from drowsy works out similarly. The driver's pull-up stack (two
+2 um hvt pfets) lifts VG, which the small-signal run puts at 9.4 fF, from
+V_cr to VDD. At a stack current of roughly 0.15 mA that takes about
+0.1 ns, and NST then discharges VVSS (39.5 fF) through about 100 Ohm in a
+few ps. The simulated 0.169 ns is within a factor of 2 of that.
+
+The CR island shows where the charge-sharing estimate does not apply. On
+its sleep-to-drowsy change VVSS falls from 1.6 V through the weak footer
+diode, slower than the package answers, and the bounce is 1.49 mV against
+an estimate of 3.34 mV. The walk therefore judges the estimate only on the
+change that sets bounce_mv.
+
+Against the reference paper
+---------------------------
+
+The paper simulates a two-input NAND gate with 32 nm predictive models, so
+its figures are given here for comparison only. Its static power is that of
+one gate, ours that of a whole island, and its average virtual ground is
+taken during mode transitions, ours is the settled V_cr.
+
+.. list-table:: Table 4 of the paper beside this run
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure
+     - Paper CR
+     - Paper LLCR
+     - icdrowse CR, tt
+     - icdrowse LLCR, tt
+   * - Static power
+     - 229.5 pW
+     - 59.8 pW
+     - 2.53 pW (sleep)
+     - 0.425 pW (sleep)
+   * - LLCR over CR static power
+     -
+     - 0.261
+     -
+     - 0.168
+   * - Virtual ground (V)
+     - 0.181 (average)
+     - 0.1145 (average)
+     - 0.2236 (V_cr)
+     - 0.2236 (V_cr)
+   * - Delay (ps)
+     - 5.32
+     - 8.55
+     - 92.1 fall, 117.0 rise (group of four into 10 fF)
+     - 92.2 fall, 124.5 rise
+   * - Ground bounce, sleep to drowsy (mV)
+     - 16.6 to 36.8
+     - 14 to 30.9
+     - 1.49
+     - 26.8
+
+.. list-table:: Table 3 of the paper
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Static noise margin (mV)
+     - NML
+     - NMH
+   * - LLCR
+     - 266
+     - 293
+   * - CR
+     - 243
+     - 221
+
+We did not simulate static noise margins. Our islands' drowsy retention is
+judged by the stored bit read back after the hold, at both values and both
+corners.
+
+What is not covered
+-------------------
+
+The islands are extracted with capacitance only. The wiring resistance of
+the switches (about 43 Ohm in NST and 37 Ohm in PST, mostly diffusion
+contacts) is judged by the switch benches, which extract it, but is not in
+the walk's netlist, so the walk's drop, delay penalty and wake leave it out.
+An RC extraction of the LLCR island made a 50 us drowsy hold take 142 s
+against about 20 s, which would put each walk past its budget. The VG
+driver is a bench-level stage until icdr_modedrv_1 exists. With all six
+walks at once, each took 336 to 438 s and the six together 442 s, inside
+the 12 minutes the plan gives all walks. The LLCR walk at tt took 163 s
+beside one other walk on the same 8 cores, inside the plan's 3 minutes for
+one walk. Static noise margins were not simulated.

@@ -59,6 +59,9 @@ the cell's height on the met2 tracks, with via1 as Magic draws it.
 | icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
 | icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
 | icdr_tap_aon | always-on well tap | 2 | 2.5024 | 2.5024 (tap_2) | drc, abutment, lvs, pex, lef, liberty, rebuilt |
+| icdr_isl_llcr | LLCR test island | 134 | 167.6608 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+| icdr_isl_cr | CR test island | 111 | 138.8832 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+| icdr_isl_foot | footer-only test island | 110 | 137.632 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 
 The switches and the tap are described in doc/switches.rst, with the
 derivation of the switch bench's limits. A switch has no logic, so its bench
@@ -68,6 +71,15 @@ against the rated load's leakage, and V_cr on a leakage load that stands in
 for an island. The tap has no device to compare, so the original check passes
 it by. It is the library's tap (`tap` in signoff/icdrowse.toml), so every row
 cell is judged between our taps.
+
+The islands (doc/islands.rst) are one row each of a switch, four taps, a
+16-stage NAND2 chain, a group of four NAND2 and a latch, drawn by
+layout/island.tcl from the library cells' own views. They are blocks
+(`row = false`), and the mode walk (benches/walk.tcl) stands in for their
+logic: it takes each extracted island through active, drowsy, active,
+sleep, active, sleep, drowsy and active at tt and ss with the package model,
+and prints the release-1 figures. Every release-1 row is met at both
+corners; doc/release1.rst gives the figures and the run that made them.
 
 Areas are the lvs figures CELL.area_um2, and the check results are those of
 `signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19),
@@ -143,10 +155,10 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | Folder | Contents |
 | --- | --- |
 | cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
-| layout/ | the row template, the switch columns, the batch driver and the lvtn.9 check |
-| benches/ | SPICE benches of the specification rows (the switch benches so far) |
+| layout/ | the row template, the switch columns, the islands, the batch driver and the lvtn.9 check |
+| benches/ | the switch benches and the islands' mode walk |
 | signoff/ | the configuration, the specification limits and the pending list |
 | char/ | the characteriser, its cell table and the Verilog delay writer |
 | lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
-| doc/ | the design review table, the switches, the characterisation notes and the kit comparison |
+| doc/ | the design review table, the switches, the islands, the release-1 results, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases |
