@@ -292,6 +292,21 @@ Second looks
        separate operating point
      - 0.2486 pA into VG from the pull-up, 0.0244 pA out through the
        pull-down; the walk's driver off current is 0.2486 pA
+   * - active_leak_pa
+     - the Liberty leakage of the island's 22 logic cells in the states of
+       the active operating point, plus the extracted switch's own share,
+       within 0.5% (tests/walkcheck.test)
+     - 147.257 pA against 147.304 pA
+   * - drop_mv
+     - the group's peak current on ideal rails times NST's on-resistance in
+       the same extraction, within 20% (tests/walkcheck.test)
+     - 60.77 mV against 0.628 mA times 95.06 Ohm, 59.72 mV
+   * - delay_penalty_pct
+     - the ideal-rails stage delays against the Liberty of icdr_nand2_1 (A
+       to Y at 50 ps and the output's load of 10.12 to 10.14 fF), within 2%
+       (tests/walkcheck.test)
+     - 85.49 to 85.92 ps against 86.33 to 86.46 ps falling, 115.54 to
+       116.03 ps against 116.66 to 116.84 ps rising
 
 The bounce on sleep to drowsy can also be worked by hand. VVDD floats at
 0.675 V in sleep and PST pulls it to VDD, a step of 1.125 V. The walk's
@@ -382,7 +397,15 @@ the switches (about 43 Ohm in NST and 37 Ohm in PST, mostly diffusion
 contacts) is judged by the switch benches, which extract it, but is not in
 the walk's netlist, so the walk's drop, delay penalty and wake leave it out.
 An RC extraction of the LLCR island made a 50 us drowsy hold take 142 s
-against about 20 s, which would put each walk past its budget. The VG
+against about 20 s, which would put each walk past its budget. In the C-only
+extraction NST measures 95 Ohm, against 144 Ohm on the switch bench's RC
+extraction. tests/walkcheck.test runs the walk's rated-load decks on both
+extractions of the LLCR island at tt: with resistance the drop is 75.6 mV
+against 60.8 mV (4.2% of VDD) and the delay penalty 8.89% against 7.30%.
+The same two decks at ss, run once by hand on the two extractions that
+test writes, gave a drop of 58.2 mV against 51.5 mV and a delay penalty of
+9.86% against 8.74%, 0.14 points under the 10% row. That ss run is not
+repeated in CI, and the walk's own rows are judged on the C-only island. The VG
 driver is a bench-level stage until icdr_modedrv_1 exists. With all six
 walks at once, each took 336 to 438 s and the six together 442 s, inside
 the 12 minutes the plan gives all walks. The LLCR walk at tt took 163 s

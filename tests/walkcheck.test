@@ -1,0 +1,677 @@
+# Second looks at the LLCR mode walk's figures at tt on the extracted island
+
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root benches walk.tcl]
+source [file join $root char specify.tcl]
+
+set cases [file join $root tests cases walkcheck]
+set work [file join $root build tests walkcheck]
+set liberty [file join $root lib icdrowse__tt_025C_1v80.lib]
+set island icdr_isl_llcr
+set corner tt_025C_1v80
+set workers 8
+file mkdir $work
+
+# outcome of each run, {ok RESULT} or {error MESSAGE}, its wall time, and
+# the group's figures from each extraction's load and ideal tables
+set outcomes {}
+set seconds {}
+set group {}
+
+# Extraction
+
+# The island as the configuration extracts it (C only), with the switch and
+# icdr_nand2_1, or the island alone with its wiring resistance added
+proc extract {kind} {
+    global work island
+    set folder [file join $work $kind]
+    file delete -force $folder
+    file mkdir $folder
+    if {$kind eq "c"} {
+        set config signoff/icdrowse.toml
+        set cells [list $island icdr_llcr_sw_4 icdr_nand2_1]
+    } else {
+        set text [walk::read_text signoff/icdrowse.toml]
+        set marker "name = \"$island\"\n"
+        set count [regexp -all -- $marker $text]
+        if {$count != 1} {
+            error "signoff/icdrowse.toml names $island $count times, not once"
+        }
+        set config [file join $folder icdrowse.toml]
+        walk::write_text $config [string map [list $marker "${marker}parasitics = \"rc\"\n"] $text]
+        set cells [list $island]
+    }
+    exec signoff extract $config {*}$cells \
+        --out [file join $folder extract] --to [file join $folder extracted] 2>@1
+
+    set netlist [file join $folder extracted $island.spice]
+    walk::check_netlist $island $netlist
+    set resistors [regexp -all -line {^R} [walk::read_text $netlist]]
+    if {($kind eq "c") != ($resistors == 0)} {
+        error "$netlist holds $resistors resistors, wrong for extraction $kind"
+    }
+    return [file join $folder extracted]
+}
+
+proc netlist {kind cell} {
+    global extractions
+    set path [file join [dict get $extractions $kind] $cell.spice]
+    if {![file readable $path]} {
+        error "signoff extract wrote no $path"
+    }
+    return $path
+}
+
+# Decks
+
+# The walk's set-up on extraction KIND at tt, with the header that
+# benches/walk.tcl writes for its schematic stand-in
+proc walk_setup {kind} {
+    global work island corner root header
+    if {![info exists header]} {
+        set header [walk::schematic $island $corner $root [file join $work header]]
+    }
+    set walk::setup [dict create island $island corner $corner vdd [dict get $header vdd] \
+        header [dict get $header header] netlist [netlist $kind $island]]
+}
+
+# The walk's deck NAME on extraction KIND
+proc planned {kind name} {
+    global island
+    walk_setup $kind
+    foreach deck [walk::plan $island] {
+        if {[dict get $deck name] eq $name} {
+            return $deck
+        }
+    }
+    error "the walk plans no deck $name"
+}
+
+# The walk's own deck NAME on extraction KIND, as a job for the runner. The
+# ammeter copy of a deck senses the current from VVSS through VIDEAL_VVSS as
+# column i_rail.
+proc walk_job {job kind name ammeter} {
+    global work island
+    set found [planned $kind $name]
+    if {$ammeter} {
+        dict set found columns [walk::columns $island {ga en y0 y1 y2 y3 i_rail}]
+    }
+    set text [walk::deck_text $found]
+    if {$ammeter} {
+        set line "VIDEAL_VVSS vvss 0 0\n"
+        if {[string first $line $text] < 0} {
+            error "the walk's $name deck has no '[string trim $line]'"
+        }
+        set text [string map [list $line "VIDEAL_VVSS vvss rail 0\nVSENSE_RAIL rail 0 0\n"] $text]
+    }
+    dict create name $job folder [file join $work runs $job] text $text \
+        names [walk::expected_names $island $found] columns [dict get $found columns] \
+        stop [dict get $found stop]
+}
+
+# A deck of tests/cases/walkcheck on the C extraction, as a job
+proc case_job {name names} {
+    global work cases island
+    walk_setup c
+    set text [walk::read_text [file join $cases $name.sp]]
+    set text [string map [list @HEADER@ [dict get $walk::setup header] @ISLAND@ [netlist c $island] \
+        @SWITCH@ [netlist c icdr_llcr_sw_4]] $text]
+    dict create name $name folder [file join $work runs $name] text $text names $names columns {} stop 0
+}
+
+# Runner
+
+# Runs JOBS with $workers ngspice processes at most, each on one thread in
+# its own folder, and keeps each one's values and table, or its error
+proc run_jobs {jobs} {
+    global queue running
+    set ::env(OMP_NUM_THREADS) 1
+    set queue $jobs
+    set running {}
+    start_jobs
+    if {[dict size $running] > 0} {
+        vwait ::jobs_done
+    }
+}
+
+proc start_jobs {} {
+    global queue running workers
+    while {[llength $queue] > 0 && [dict size $running] < $workers} {
+        set job [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set folder [dict get $job folder]
+        file delete -force $folder
+        walk::write_text [file join $folder deck.sp] [dict get $job text]
+        walk::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        set command [list sh -c {cd "$1" || exit 1; ngspice -b deck.sp >run.log 2>&1; echo "ngspice status $?"} \
+            sh $folder]
+        set channel [open |$command r]
+        fconfigure $channel -blocking 0
+        dict set running $channel [list $job [clock milliseconds] ""]
+        fileevent $channel readable [list job_ended $channel]
+    }
+    if {[dict size $running] == 0} {
+        set ::jobs_done 1
+    }
+}
+
+proc job_ended {channel} {
+    global running outcomes seconds
+    lassign [dict get $running $channel] job started output
+    append output [read $channel]
+    if {![eof $channel]} {
+        dict set running $channel [list $job $started $output]
+        return
+    }
+    dict unset running $channel
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    set name [dict get $job name]
+    dict set seconds $name [expr {([clock milliseconds] - $started) / 1000.0}]
+    set log [file join [dict get $job folder] run.log]
+    if {![regexp {ngspice status ([0-9]+)} $output -> status]} {
+        dict set outcomes $name [list error "$name: the run ended with no status"]
+    } elseif {$status != 0} {
+        dict set outcomes $name [list error "$name: ngspice ended with status $status, see $log"]
+    } elseif {[catch {read_job $job} result]} {
+        dict set outcomes $name [list error "$name: $result"]
+    } else {
+        dict set outcomes $name [list ok $result]
+    }
+    start_jobs
+}
+
+proc read_job {job} {
+    set folder [dict get $job folder]
+    set log [file join $folder run.log]
+    set values [walk::parse_log [walk::read_text $log] [dict get $job names] "see $log"]
+    set table {}
+    if {[dict get $job stop] > 0} {
+        set path [file join $folder table.txt]
+        set table [walk::parse_table [walk::read_text $path] [dict get $job columns] [dict get $job stop] $path]
+    }
+    dict create values $values table $table
+}
+
+# Every run of the file, once and side by side, the RC decks first because
+# they take longest. A run whose extraction or deck fails keeps the error.
+proc run_all {} {
+    global outcomes extractions started
+    if {[info exists started]} {
+        return
+    }
+    set started [clock milliseconds]
+    set extractions {}
+    set failed {}
+    foreach kind {c rc} {
+        if {[catch {extract $kind} result]} {
+            dict set failed $kind "extraction $kind: $result"
+        } else {
+            dict set extractions $kind $result
+        }
+    }
+
+    set jobs {}
+    foreach {name kind deck ammeter} {
+        rc_load rc load 0
+        rc_ideal rc ideal 0
+        c_load c load 0
+        c_ideal c ideal 0
+        c_ideal_ammeter c ideal 1
+        c_active_0 c active_0 0
+        c_active_1 c active_1 0
+        island_ron c {ron_vss_ohm ron_vdd_ohm} case
+        switch_share c {switch_vdd_pa} case
+    } {
+        if {[dict exists $failed $kind]} {
+            dict set outcomes $name [list error [dict get $failed $kind]]
+            continue
+        }
+        set status [catch {
+            if {$ammeter eq "case"} {
+                case_job $name $deck
+            } else {
+                walk_job $name $kind $deck $ammeter
+            }
+        } result]
+        if {$status} {
+            dict set outcomes $name [list error "$name: $result"]
+        } else {
+            lappend jobs $result
+        }
+    }
+    run_jobs $jobs
+}
+
+# The values and table of run NAME
+proc outcome {name} {
+    global outcomes
+    run_all
+    if {![dict exists $outcomes $name]} {
+        error "no run $name"
+    }
+    lassign [dict get $outcomes $name] status result
+    if {$status ne "ok"} {
+        error $result
+    }
+    return $result
+}
+
+proc value {name key} {
+    dict get [outcome $name] values $key
+}
+
+proc table {name} {
+    dict get [outcome $name] table
+}
+
+# Prints both figures; returns "agrees" within TOLERANCE (a fraction of the
+# reference), or how far off the check is
+proc compare {what reference check unit tolerance {names {walk second}}} {
+    lassign $names reference_name check_name
+    set off [expr {($check - $reference) / abs($reference)}]
+    puts [format "%s: %s %.6g %s, %s %.6g %s, ratio %.4f" $what \
+        $reference_name $reference $unit $check_name $check $unit [expr {$reference / $check}]]
+    if {abs($off) <= $tolerance} {
+        return agrees
+    }
+    return [format "off by %+.2f%%, over %g%%" [expr {100 * $off}] [expr {100 * $tolerance}]]
+}
+
+# The walk's figures
+
+# Drop and delay penalty of the group of four, taken from the load and
+# ideal tables as benches/walk.tcl takes them
+proc group_figures {load ideal} {
+    set start [dict get $walk::timing load_start]
+    set step [dict get $walk::timing load_step]
+    set fall [walk::bump $load $start [expr {$start + $step}]]
+    set rise [walk::bump $load [expr {$start + $step}] [expr {$start + 2 * $step}]]
+    set figures [walk::delays $load $ideal $start [expr {$start + $step}] [dict get $walk::setup vdd]]
+    dict set figures fall_vvss_mv [dict get $fall vvss_mv]
+    dict set figures drop_mv [expr {max([dict get $fall worst_mv], [dict get $rise worst_mv])}]
+    return $figures
+}
+
+proc walk_figure {kind name} {
+    global group
+    if {![dict exists $group $kind]} {
+        walk_setup $kind
+        dict set group $kind [group_figures [table ${kind}_load] [table ${kind}_ideal]]
+    }
+    dict get $group $kind $name
+}
+
+# active_leak_pa: the less leaky of the two stored values
+proc active_leak {} {
+    expr {min([value c_active_0 op_i_vdd], [value c_active_1 op_i_vdd]) * 1e12}
+}
+
+# Leakage
+
+# Levels of the logic nets in the walk's active op of stored VALUE: the
+# deck's steady inputs and the op's latch nodes, carried through the
+# island's schematic. Returns {cell state} of every logic cell.
+proc logic_states {value} {
+    global root island
+    run_all
+    set text [walk::deck_text [planned c active_$value]]
+    set vdd [dict get $walk::setup vdd]
+    set levels {}
+    foreach port {CI EN GA GB} {
+        set node [dict get $walk::nodes $port]
+        if {![regexp -line "^V\\S+ $node 0 (\\S+)\$" $text -> level] || ![walk::is_number $level]} {
+            error "the active_$value deck does not hold $port steady"
+        }
+        dict set levels $port [expr {$level > $vdd / 2}]
+    }
+    set op [outcome c_active_$value]
+    set q [dict get $op values op_q]
+    set qb [dict get $op values op_qb]
+    walk::check_latch [walk::latch_ratio $q $qb [dict get $op values op_vvss]] "active_$value op"
+    dict set levels Q [expr {$q > $vdd / 2}]
+    dict set levels QB [expr {$qb > $vdd / 2}]
+
+    # the logic cells and their nets
+    set functions {icdr_nand2_1 {{A B} {!($A && $B)}} icdr_inv_1 {{A} {!$A}}}
+    set instances {}
+    set schematic [file join $root cells $island $island.cdl]
+    foreach line [split [regsub -all {\n\+} [walk::read_text $schematic] " "] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set cell [lindex $fields end]
+        if {![string match -nocase x* [lindex $fields 0]] || ![dict exists $functions $cell]} {
+            continue
+        }
+        set ports [walk::subckt_ports [walk::read_text [file join $root cells $cell $cell.cdl]] $cell $cell]
+        set nets [lrange $fields 1 end-1]
+        if {[llength $nets] != [llength $ports]} {
+            error "$schematic: [lindex $fields 0] has [llength $nets] nets for the [llength $ports] ports of $cell"
+        }
+        set pins {}
+        foreach port $ports net $nets {
+            dict set pins $port [string toupper $net]
+        }
+        lappend instances [list [lindex $fields 0] $cell $pins]
+    }
+
+    # Each cell whose inputs are known sets its output, until none is left
+    set states {}
+    while {[llength $instances] > 0} {
+        set waiting {}
+        foreach instance $instances {
+            lassign $instance name cell pins
+            lassign [dict get $functions $cell] inputs function
+            set known 1
+            set state {}
+            foreach pin $inputs {
+                set net [dict get $pins $pin]
+                if {![dict exists $levels $net]} {
+                    set known 0
+                    break
+                }
+                set $pin [dict get $levels $net]
+                lappend state [expr {[dict get $levels $net] ? $pin : "!$pin"}]
+            }
+            if {!$known} {
+                lappend waiting $instance
+                continue
+            }
+            set output [dict get $pins Y]
+            set level [expr $function]
+            if {[dict exists $levels $output] && [dict get $levels $output] != $level} {
+                error "$name drives $output to $level against the active_$value op"
+            }
+            dict set levels $output $level
+            lappend states [list $cell [join $state &]]
+        }
+        if {[llength $waiting] == [llength $instances]} {
+            error "the inputs of [join [lmap instance $waiting {lindex $instance 0}] {, }] are never known"
+        }
+        set instances $waiting
+    }
+    return $states
+}
+
+# leakage_power of CELL in state WHEN, in nW, from the committed Liberty
+proc cell_leakage {cell when} {
+    global liberty
+    if {![info exists ::library]} {
+        set ::library [specify::read_liberty $liberty]
+    }
+    set found {}
+    foreach group [specify::children [specify::find_cell $::library $cell] leakage_power] {
+        if {[specify::at_most_once $group when] eq $when} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$liberty: $cell has [llength $found] leakage_power groups when $when, not one"
+    }
+    set value [specify::attribute [lindex $found 0] value]
+    if {[llength $value] != 1} {
+        error "$liberty: $cell's leakage_power when $when has [llength $value] values, not one"
+    }
+    specify::number [lindex $value 0]
+}
+
+# The Liberty's leakage of the cells in STATES, in pA. leakage_power is the
+# power from VDD, so its current is the power over VDD.
+proc liberty_leak {states} {
+    set power 0.0
+    foreach pair $states {
+        set power [expr {$power + [cell_leakage {*}$pair]}]
+    }
+    expr {$power / [dict get $walk::setup vdd] * 1e3}
+}
+
+# Devices of a netlist, each counted m times, by model
+proc device_count {path} {
+    set counts {}
+    foreach line [split [regsub -all {\n\+} [walk::read_text $path] " "] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        set multiple 1
+        set model ""
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^m=([0-9]+)$} $field -> multiple]} {
+                continue
+            }
+            if {[string match sky130_fd_pr__* $field]} {
+                set model $field
+            }
+        }
+        if {$model ne ""} {
+            dict incr counts $model $multiple
+        }
+    }
+    return $counts
+}
+
+# Capacitance of every extracted capacitor on NET, in F
+proc net_capacitance {path net} {
+    set total 0.0
+    foreach line [split [walk::read_text $path] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            continue
+        }
+        if {$first ne $net && $second ne $net} {
+            continue
+        }
+        if {![walk::is_number $value]} {
+            error "$path: '$line' has no value"
+        }
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# The active op holds the chain at A&!B (CI high, EN low), the group at
+# !A&B (GA low, GB high) and the latch with one inverter's A high, and the
+# latch's leaking pfet carries 86% of the sum. The Liberty read 0.03% over
+# the walk at tt. char's leakage decks run at gmin 1e-15, which adds 0.06%
+# on these cells against the walk's 1e-18, and the cells leak 0.02% more in
+# the island than alone. The switch's own share is a few femtoamperes.
+# 0.5% leaves room for that and still catches the group in another state.
+test walkcheck-leak-1 {active_leak_pa against the Liberty states of the active op, plus the switch} -body {
+    set states [logic_states 0]
+    if {abs([liberty_leak [logic_states 1]] / [liberty_leak $states] - 1) > 1e-9} {
+        error "the two stored values give different Liberty sums"
+    }
+    set counts {}
+    foreach pair $states {
+        dict incr counts [join $pair " "]
+    }
+    set switch [value switch_share switch_vdd_pa]
+    puts [format "active op: %s; switch's own share %.4g pA" \
+        [join [lmap {pair count} $counts {string cat "$count $pair"}] {, }] $switch]
+    compare "active leakage" [active_leak] [expr {[liberty_leak $states] + $switch}] pA 0.005 {walk Liberty}
+} -result agrees
+
+# The taps hold no device, and Magic extracts no well diode, so the island's
+# devices are those of its logic cells and switch and nothing else leaks.
+test walkcheck-leak-2 {the extracted island holds exactly the devices of its cells' schematics} -body {
+    run_all
+    set expected {}
+    foreach line [split [walk::read_text [file join $root cells $island $island.cdl]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        set cell [lindex $fields end]
+        dict for {model count} [device_count [file join $root cells $cell $cell.cdl]] {
+            dict incr expected $model $count
+        }
+    }
+    set extracted [device_count [netlist c $island]]
+    puts "extracted devices: $extracted"
+    expr {[lsort -stride 2 $extracted] eq [lsort -stride 2 $expected]}
+} -result 1
+
+test walkcheck-leak-3 {twice, half, or the group with GA high misses the Liberty} -body {
+    set states [logic_states 0]
+    set sum [liberty_leak $states]
+    set high [lmap pair $states {expr {$pair eq {icdr_nand2_1 !A&B} ? {icdr_nand2_1 A&B} : $pair}}]
+    list [compare "twice active_leak_pa" [expr {2 * [active_leak]}] $sum pA 0.005 {walk Liberty}] \
+        [compare "half active_leak_pa" [expr {[active_leak] / 2}] $sum pA 0.005 {walk Liberty}] \
+        [compare "active_leak_pa against GA high" [active_leak] [liberty_leak $high] pA 0.005 {walk Liberty}]
+} -match glob -result {{off by *} {off by *} {off by *}}
+
+# Rail drop
+
+# Peak current of the group into VVSS on ideal rails between START and
+# END, in A. In the ideal deck NST still joins VVSS to chip-side VSS, which
+# the package lets move by about 9 mV, so part of the group's current leaves
+# through NST and not the ammeter. That part is chip-side VSS over NST's
+# resistance.
+proc group_peak {start end} {
+    set table [table c_ideal_ammeter]
+    set resistance [value island_ron ron_vss_ohm]
+    set peak 0.0
+    foreach time [dict get $table time] current [dict get $table i_rail] ground [dict get $table vss_chip] {
+        if {$time >= $start && $time <= $end} {
+            set peak [expr {max($peak, $current - $ground / $resistance)}]
+        }
+    }
+    return $peak
+}
+
+proc hand_drop {edge} {
+    set start [dict get $walk::timing load_start]
+    set step [dict get $walk::timing load_step]
+    if {$edge eq "fall"} {
+        set peak [group_peak $start [expr {$start + $step}]]
+    } else {
+        set peak [group_peak [expr {$start + $step}] [expr {$start + 2 * $step}]]
+    }
+    expr {$peak * [value island_ron ron_vss_ohm] * 1e3}
+}
+
+test walkcheck-drop-1 {drop_mv is the rise of VVSS as the group falls} -body {
+    expr {[walk_figure c drop_mv] == [walk_figure c fall_vvss_mv]}
+} -result 1
+
+test walkcheck-drop-2 {the ammeter copy of the ideal deck gives the walk's own ideal delays} -body {
+    walk_setup c
+    set copy [group_figures [table c_load] [table c_ideal_ammeter]]
+    set apart {}
+    foreach name [dict keys $copy *_ideal_ps] {
+        if {abs([dict get $copy $name] / [walk_figure c $name] - 1) > 1e-3} {
+            lappend apart $name
+        }
+    }
+    set apart
+} -result {}
+
+# NST's resistance is taken in the island's own C extraction, which has no
+# wiring resistance (95 Ohm at tt). VVSS carries about 40 fF, which NST
+# drains in about 4 ps, so the rail follows the current closely. The group
+# draws less once its sources rise, which lowers the bump, and chip-side VSS
+# moves under the rail with the package, which raises it. The walk came out
+# 2% over the hand figure at tt, and 20% still fails a factor of 2.
+test walkcheck-drop-3 {drop_mv against the group's peak current on ideal rails times NST's resistance} -body {
+    puts [format "NST on-resistance in the C extraction %.4g Ohm (PST %.4g Ohm); group peak %.4g mA" \
+        [value island_ron ron_vss_ohm] [value island_ron ron_vdd_ohm] \
+        [expr {[group_peak 5e-9 25e-9] * 1e3}]]
+    compare "rail drop" [walk_figure c drop_mv] [hand_drop fall] mV 0.2 {walk hand}
+} -result agrees
+
+test walkcheck-drop-4 {twice, half, or the rising edge's current misses the hand figure} -body {
+    list [compare "twice drop_mv" [expr {2 * [walk_figure c drop_mv]}] [hand_drop fall] mV 0.2 {walk hand}] \
+        [compare "half drop_mv" [expr {[walk_figure c drop_mv] / 2}] [hand_drop fall] mV 0.2 {walk hand}] \
+        [compare "drop_mv against the rising edge" [walk_figure c drop_mv] [hand_drop rise] mV 0.2 {walk hand}]
+} -match glob -result {{off by *} {off by *} {off by *}}
+
+# Stage delay on ideal rails
+
+# The load: the bench's capacitor plus the island's wiring on the output
+# beyond the cell's own, which the Liberty already holds (about 0.12 fF)
+proc stage_load {output} {
+    global island
+    set text [walk::deck_text [planned c ideal]]
+    set node [string tolower $output]
+    if {![regexp -line "^CLOAD_$output $node \\S+ (\\S+)f\$" $text -> load] || ![walk::is_number $load]} {
+        error "the ideal deck has no load on $output"
+    }
+    set wiring [expr {[net_capacitance [netlist c $island] $output]
+        - [net_capacitance [netlist c icdr_nand2_1] Y]}]
+    expr {$load * 1e-3 + $wiring * 1e12}
+}
+
+# {rise fall} of icdr_nand2_1's arc from PIN at the walk's input slew (20%
+# to 80% of its straight ramp) and LOAD in pF, in ps
+proc liberty_delay {pin load} {
+    global liberty
+    if {![info exists ::library]} {
+        set ::library [specify::read_liberty $liberty]
+    }
+    set slew [expr {0.6 * [dict get $walk::timing ramp] * 1e9}]
+    foreach arc [specify::arcs $::library icdr_nand2_1 $slew $load] {
+        lassign $arc related output rise fall
+        if {$related eq $pin && $output eq "Y"} {
+            return [list [expr {$rise * 1e3}] [expr {$fall * 1e3}]]
+        }
+    }
+    error "$liberty has no arc $pin to Y of icdr_nand2_1"
+}
+
+# Each output against the table at its own load. The walk read 0.5 to 1.0%
+# under the table at tt. Its load capacitors return to chip-side VSS, which
+# the package lets move by about 9 mV during the edge. With the capacitors
+# on true ground, Y1 to Y3 came within 0.1% of the cell simulated alone.
+proc delay_looks {edge pin {scale 1.0} {table_edge ""}} {
+    run_all
+    if {$table_edge eq ""} {
+        set table_edge $edge
+    }
+    set looks {}
+    foreach output {Y0 Y1 Y2 Y3} {
+        set load [stage_load $output]
+        lassign [liberty_delay $pin $load] rise fall
+        set delay [expr {$scale * [walk_figure c delay_${edge}_[string tolower $output]_ideal_ps]}]
+        lappend looks [compare [format "GA to %s %s, %.4g fF" $output $edge [expr {$load * 1e3}]] \
+            $delay [expr {$table_edge eq "rise" ? $rise : $fall}] ps 0.02 [list walk "$pin $table_edge"]]
+    }
+    return $looks
+}
+
+test walkcheck-delay-1 {ideal-rails fall delays against cell_fall of A to Y} -body {
+    delay_looks fall A
+} -result {agrees agrees agrees agrees}
+
+test walkcheck-delay-2 {ideal-rails rise delays against cell_rise of A to Y} -body {
+    delay_looks rise A
+} -result {agrees agrees agrees agrees}
+
+test walkcheck-delay-3 {twice, half, a swapped edge or pin B's rise misses the table} -body {
+    list [delay_looks fall A 2.0] [delay_looks rise A 0.5] [delay_looks fall A 1.0 rise] \
+        [delay_looks rise A 1.0 fall] [delay_looks rise B]
+} -match glob -result [lrepeat 5 [lrepeat 4 {off by *}]]
+
+# Wiring resistance
+
+# Wiring resistance only adds to the path from the group through the rails
+# and the switch, so the RC figures must not come out smaller. Twice the C
+# figure would take wiring as resistive as NST itself.
+test walkcheck-rc-1 {drop_mv and delay_penalty_pct with wiring resistance: no smaller, at most twice} -body {
+    set looks {}
+    foreach {figure unit} {drop_mv mV delay_penalty_pct %} {
+        set c [walk_figure c $figure]
+        set rc [walk_figure rc $figure]
+        puts [format "%s: C only %.4g %s, RC %.4g %s, ratio %.4f" $figure $c $unit $rc $unit [expr {$rc / $c}]]
+        lappend looks [expr {$rc >= $c && $rc <= 2 * $c}]
+    }
+    set looks
+} -result {1 1}
+
+run_all
+puts [format "walkcheck: %.1f s of wall time; runs %s" [expr {([clock milliseconds] - $started) / 1000.0}] \
+    [join [lmap {name time} $seconds {format "%s %.1f s" $name $time}] {, }]]
+
+cleanupTests
