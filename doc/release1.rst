@@ -308,7 +308,7 @@ Second looks
      - 85.49 to 85.92 ps against 86.33 to 86.46 ps falling, 115.54 to
        116.03 ps against 116.66 to 116.84 ps rising
 
-The bounce on sleep to drowsy can also be worked by hand. VVDD floats at
+The bounce on sleep to drowsy also follows from charge sharing alone. VVDD floats at
 0.675 V in sleep and PST pulls it to VDD, a step of 1.125 V. The walk's
 small-signal run at the sleep operating point gives VVDD 124.5 fF, so the
 rail takes 140 fC from chip-side VDD. Shared onto the package's 5.32 pF,
@@ -402,11 +402,35 @@ extraction NST measures 95 Ohm, against 144 Ohm on the switch bench's RC
 extraction. tests/walkcheck.test runs the walk's rated-load decks on both
 extractions of the LLCR island at tt: with resistance the drop is 75.6 mV
 against 60.8 mV (4.2% of VDD) and the delay penalty 8.89% against 7.30%.
-The same two decks at ss, run once by hand on the two extractions that
-test writes, gave a drop of 58.2 mV against 51.5 mV and a delay penalty of
+The same two decks at ss, run once by a one-off script on the two
+extractions that test writes, gave a drop of 58.2 mV against 51.5 mV and a delay penalty of
 9.86% against 8.74%, 0.14 points under the 10% row. That ss run is not
-repeated in CI, and the walk's own rows are judged on the C-only island. The VG
-driver is a bench-level stage until icdr_modedrv_1 exists. With all six
+repeated in CI, and the walk's own rows are judged on the C-only island.
+The script, run with tclsh from the repository after tests/walkcheck.test
+had written both extractions, was::
+
+    source benches/walk.tcl
+    set corner ss_100C_1v60
+    set header [walk::schematic icdr_isl_llcr $corner [pwd] [file normalize build/rc_ss/header]]
+    foreach kind {rc c} {
+        set walk::setup [dict create island icdr_isl_llcr corner $corner \
+            vdd [dict get $header vdd] header [dict get $header header] \
+            netlist [file normalize build/tests/walkcheck/$kind/extracted/icdr_isl_llcr.spice]]
+        set decks [lmap deck [walk::plan icdr_isl_llcr] \
+            {expr {[dict get $deck name] in {load ideal} ? $deck : [continue]}}]
+        set results [walk::run_decks $decks 2 [file normalize build/rc_ss/$kind]]
+        set load [dict get $results load table]
+        set start [dict get $walk::timing load_start]
+        set step [dict get $walk::timing load_step]
+        set fall [walk::bump $load $start [expr {$start + $step}]]
+        set delays [walk::delays $load [dict get $results ideal table] $start \
+            [expr {$start + $step}] [dict get $header vdd]]
+        puts "$kind [dict get $fall vvss_mv] [dict get $delays delay_penalty_pct]"
+    }
+
+In that run the RC decks took 164 and 169 s, the C decks 27 and 32 s.
+
+The VG driver is a bench-level stage until icdr_modedrv_1 exists. With all six
 walks at once, each took 336 to 438 s and the six together 442 s, inside
 the 12 minutes the plan gives all walks. The LLCR walk at tt took 163 s
 beside one other walk on the same 8 cores, inside the plan's 3 minutes for

@@ -59,9 +59,9 @@ the cell's height on the met2 tracks, with via1 as Magic draws it.
 | icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
 | icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
 | icdr_tap_aon | always-on well tap | 2 | 2.5024 | 2.5024 (tap_2) | drc, abutment, lvs, pex, lef, liberty, rebuilt |
-| icdr_isl_llcr | LLCR test island | 134 | 167.6608 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
-| icdr_isl_cr | CR test island | 111 | 138.8832 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
-| icdr_isl_foot | footer-only test island | 110 | 137.632 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+| icdr_isl_llcr | LLCR test island | 134 | 198.46 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+| icdr_isl_cr | CR test island | 111 | 164.61 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+| icdr_isl_foot | footer-only test island | 110 | 163.14 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 
 The switches and the tap are described in doc/switches.rst, with the
 derivation of the switch bench's limits. A switch has no logic, so its bench
@@ -81,9 +81,11 @@ sleep, active, sleep, drowsy and active at tt and ss with the package model,
 and prints the release-1 figures. Every release-1 row is met at both
 corners; doc/release1.rst gives the figures and the run that made them.
 
-Areas are the lvs figures CELL.area_um2, and the check results are those of
-`signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19),
-which ends in SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn
+Areas are the lvs figures CELL.area_um2. For a row cell that is its place
+in the row, and for an island its drawn extent, which comes to (W + 0.38)
+by 3.2 um for each of the three. The check results are those of
+`signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19,
+and for the islands on 2026-12-20), which ends in SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn
 to hvtp distance on its abutment array (`make lvtn9`), which is the hand figure
 for icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um
 below a neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Every cell,
