@@ -9,6 +9,11 @@
 package require Tcl 8.6
 package require cmdline
 
+# the characteriser's log parser and ngspice worker pool
+foreach part {results pool} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] char $part.tcl]
+}
+
 namespace eval walk {
     # package model on true VDD and VSS (217 mOhm, 8.18 nH, 5.32 pF)
     variable package {r 0.217 l 8.18e-9 c 5.32e-12}
@@ -114,10 +119,6 @@ proc walk::write_text {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc walk::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc walk::num {value} {
@@ -408,7 +409,7 @@ proc walk::deck_text {deck} {
         lappend lines "tran [num $maximum] [num $stop] 0 [num $maximum]" \
             "set wr_singlescale" "set wr_vecnames" "wrdata table.txt [join $vectors]"
     }
-    lappend lines "echo walk_deck_done" ".endc" ".end"
+    lappend lines "echo icdr_deck_done" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -535,39 +536,11 @@ proc walk::expected_names {island deck} {
 
 # Reading the runs
 
-# Values printed as "name = number" in an ngspice log. An Error line, an
-# aborted analysis, a missing end marker, or a value of NAMES that is
-# missing, repeated or not a number is an error.
+# Values of NAMES printed as "name = number" in an ngspice log, read by the
+# characteriser's parser, which also refuses an Error line, an aborted
+# analysis and a log with no end marker; WHERE names the run in its errors
 proc walk::parse_log {text names where} {
-    set values {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[regexp {^Error\M} $line] || [regexp {simulation\(s\) aborted} $line]} {
-            error "$where: ngspice reported '[string trim $line]'"
-        }
-        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $values $name]} {
-            error "$where: $name printed twice"
-        }
-        if {![is_number $value]} {
-            error "$where: $name reads '$value', not a number"
-        }
-        dict set values $name $value
-    }
-    if {[lsearch -exact [split $text \n] walk_deck_done] < 0} {
-        error "$where: ngspice did not finish the deck"
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$where: $name is missing"
-        }
-    }
-    return $values
+    char::parse_log $text $names [list apply {{where name} {return $where}} $where]
 }
 
 # A table written by wrdata with a single time scale and vector names, as a
@@ -597,7 +570,7 @@ proc walk::parse_table {text columns stop where} {
             error "$where: line $number has [llength $fields] values, not $count"
         }
         foreach field $fields {
-            if {![is_number $field]} {
+            if {![char::is_number $field]} {
                 error "$where: line $number holds '$field', not a number"
             }
         }
@@ -853,12 +826,11 @@ proc walk::agree {what first second {absolute 0} {fraction 0}} {
 # "after" have ended; its text is made then, from their results.
 proc walk::run_decks {decks jobs folder} {
     variable pool
-    set ::env(OMP_NUM_THREADS) 1
-    set pool [dict create decks $decks waiting [lmap deck $decks {dict get $deck name}] running {} \
-        results {} failure "" jobs $jobs folder $folder done 0]
-    launch
-    if {[dict size [dict get $pool running]] > 0} {
-        vwait ::walk::finished
+    set pool [dict create decks $decks waiting [lmap deck $decks {dict get $deck name}] \
+        results {} failure "" folder $folder done 0]
+    ::pool::run $jobs walk::next_deck walk::deck_ended
+    if {[dict get $pool failure] eq "" && [llength [dict get $pool waiting]] > 0} {
+        dict set pool failure "decks [dict get $pool waiting] wait on decks that never ran"
     }
     if {[dict get $pool failure] ne ""} {
         error [dict get $pool failure]
@@ -876,13 +848,14 @@ proc walk::find_deck {name} {
     error "no deck $name"
 }
 
-proc walk::launch {} {
+# The first waiting deck whose decks before it have ended, written into its
+# folder with its nodeset from their last values
+proc walk::next_deck {} {
     variable pool
-    variable setup
+    if {[dict get $pool failure] ne ""} {
+        return ""
+    }
     foreach name [dict get $pool waiting] {
-        if {[dict get $pool failure] ne "" || [dict size [dict get $pool running]] >= [dict get $pool jobs]} {
-            break
-        }
         set deck [find_deck $name]
         set ready 1
         foreach before [dict get $deck after] {
@@ -897,77 +870,34 @@ proc walk::launch {} {
             dict set deck nodeset [last_state [dict get $pool results $before table]]
         }
         dict set pool waiting [lsearch -all -inline -not -exact [dict get $pool waiting] $name]
-
         set run [file join [dict get $pool folder] $name]
-        file delete -force $run
-        write_text [file join $run deck.sp] [deck_text $deck]
-        # the kit's ngspice settings, on one thread
-        write_text [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-        # The shell holds the pipe until ngspice ends and then reports its
-        # status, so the end of the pipe is the end of the run.
-        set command [list sh -c {cd "$1" || exit 1; ngspice -b deck.sp >run.log 2>&1; echo "ngspice status $?"} \
-            sh $run]
-        set channel [open |$command r]
-        fconfigure $channel -blocking 0
-        dict set pool running $channel [list $deck [clock milliseconds] ""]
-        fileevent $channel readable [list walk::ended $channel]
+        write_run $run [deck_text $deck]
+        return [list $name $run]
     }
-    if {[dict size [dict get $pool running]] == 0} {
-        if {[dict get $pool failure] eq "" && [llength [dict get $pool waiting]] > 0} {
-            dict set pool failure "decks [dict get $pool waiting] wait on decks that never ran"
-        }
-        set ::walk::finished 1
-    }
+    return ""
 }
 
-proc walk::ended {channel} {
+# deck.sp and the kit's ngspice settings, on one thread, in a fresh folder
+proc walk::write_run {run text} {
+    file delete -force $run
+    write_text [file join $run deck.sp] $text
+    write_text [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+proc walk::deck_ended {name run problem seconds} {
     variable pool
-    variable setup
-    lassign [dict get $pool running $channel] deck started output
-    append output [read $channel]
-    if {![eof $channel]} {
-        dict set pool running $channel [list $deck $started $output]
-        return
+    set deck [find_deck $name]
+    if {$problem ne ""} {
+        fail "$name: $problem"
+    } elseif {[catch {read_run $deck $run} result]} {
+        fail "$name: $result"
+    } else {
+        dict set result seconds $seconds
+        dict set pool results $name $result
+        dict incr pool done
+        say [format "walk: %d/%d decks done (%s, %.1f s)" [dict get $pool done] \
+            [llength [dict get $pool decks]] $name $seconds]
     }
-    dict unset pool running $channel
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    set name [dict get $deck name]
-    set run [file join [dict get $pool folder] $name]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    if {[dict get $pool failure] eq ""} {
-        set log [file join $run run.log]
-        if {![regexp {ngspice status ([0-9]+)} $output -> status]} {
-            fail "$name: the run ended with no status ([string trim $output])"
-        } elseif {$status != 0} {
-            fail "$name: ngspice ended with status $status, see $log"
-        } elseif {[catch {read_run $deck $run} result]} {
-            fail "$name: $result"
-        } else {
-            dict set result seconds $seconds
-            dict set pool results $name $result
-            dict incr pool done
-            say [format "walk: %d/%d decks done (%s, %.1f s)" [dict get $pool done] \
-                [llength [dict get $pool decks]] $name $seconds]
-        }
-    }
-    launch
-}
-
-# A deck's printed values and table
-proc walk::read_run {deck run} {
-    variable setup
-    set island [dict get $setup island]
-    set log [file join $run run.log]
-    set values [parse_log [read_text $log] [expected_names $island $deck] "see $log"]
-    set table {}
-    if {[dict get $deck stop] > 0} {
-        set path [file join $run table.txt]
-        set table [parse_table [read_text $path] [dict get $deck columns] [dict get $deck stop] $path]
-    }
-    dict create values $values table $table
 }
 
 proc walk::fail {message} {
@@ -977,12 +907,27 @@ proc walk::fail {message} {
     }
     dict set pool failure $message
     dict set pool waiting {}
-    foreach channel [dict keys [dict get $pool running]] {
-        foreach process [pid $channel] {
-            catch {exec pkill -P $process}
-            catch {exec kill $process}
-        }
+    ::pool::stop
+}
+
+# A deck's printed values and table
+proc walk::read_run {deck run} {
+    variable setup
+    read_results $run [expected_names [dict get $setup island] $deck] [dict get $deck columns] \
+        [dict get $deck stop]
+}
+
+# Values NAMES of the run in folder RUN, and its table of COLUMNS to STOP
+# where the run is a transient
+proc walk::read_results {run names columns stop} {
+    set log [file join $run run.log]
+    set values [parse_log [read_text $log] $names "see $log"]
+    set table {}
+    if {$stop > 0} {
+        set path [file join $run table.txt]
+        set table [parse_table [read_text $path] $columns $stop $path]
     }
+    dict create values $values table $table
 }
 
 # Figures
@@ -1377,7 +1322,7 @@ proc walk::main {arguments} {
                 error "$name is not set; run under signoff, or with -schematic"
             }
         }
-        if {![is_number $env(SIGNOFF_VDD)]} {
+        if {![char::is_number $env(SIGNOFF_VDD)]} {
             error "SIGNOFF_VDD is '$env(SIGNOFF_VDD)', not a number"
         }
         set folder [file normalize [expr {$option(out) ne "" ? $option(out) : $env(SIGNOFF_DIR)}]]

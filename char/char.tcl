@@ -9,7 +9,7 @@
 package require cmdline
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {table logic deck results liberty} {
+foreach part {table logic deck results liberty pool} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -131,84 +131,53 @@ proc char::describe {deck name} {
     return $where
 }
 
-# Worker pool: JOBS ngspice processes at most, each started in its deck's
-# folder. Values are read as each deck ends; the first failure stops all.
+# JOBS ngspice processes at most, each in its deck's folder. Values are
+# read as each deck ends; the first failure stops all.
 proc char::run_decks {decks jobs} {
     variable pool
-    set ::env(OMP_NUM_THREADS) 1
-    set pool [dict create queue [lsearch -all $decks *] decks $decks running {} \
-        done 0 total [llength $decks] failure "" values {} jobs $jobs started [clock milliseconds]]
+    set pool [dict create queue [lsearch -all $decks *] decks $decks \
+        done 0 total [llength $decks] failure "" values {}]
     foreach deck $decks {
         write_deck $deck
     }
     say "char: [llength $decks] decks on $jobs workers"
-    launch
-    if {[dict size [dict get $pool running]] > 0} {
-        vwait ::char::finished
-    }
+    ::pool::run $jobs char::next_deck char::deck_ended
     if {[dict get $pool failure] ne ""} {
         error [dict get $pool failure]
     }
     return [dict get $pool values]
 }
 
-proc char::launch {} {
+proc char::next_deck {} {
     variable pool
-    while {[dict get $pool failure] eq "" && [llength [dict get $pool queue]] > 0
-            && [dict size [dict get $pool running]] < [dict get $pool jobs]} {
-        set queue [dict get $pool queue]
-        set index [lindex $queue 0]
-        dict set pool queue [lrange $queue 1 end]
-        set deck [lindex [dict get $pool decks] $index]
-        # The shell holds the pipe until ngspice ends and then reports its
-        # status, so the end of the pipe is the end of the run.
-        set command [list sh -c {cd "$1" || exit 1; ngspice -b deck.sp >run.log 2>&1; echo "ngspice status $?"} \
-            sh [dict get $deck folder]]
-        set channel [open |$command r]
-        fconfigure $channel -blocking 0
-        dict set pool running $channel [list $index [clock milliseconds] ""]
-        fileevent $channel readable [list char::ended $channel]
+    set queue [dict get $pool queue]
+    if {[dict get $pool failure] ne "" || [llength $queue] == 0} {
+        return ""
     }
-    if {[dict size [dict get $pool running]] == 0} {
-        set ::char::finished 1
-    }
+    set index [lindex $queue 0]
+    dict set pool queue [lrange $queue 1 end]
+    return [list $index [dict get [lindex [dict get $pool decks] $index] folder]]
 }
 
-proc char::ended {channel} {
+proc char::deck_ended {index folder problem seconds} {
     variable pool
-    lassign [dict get $pool running $channel] index started output
-    append output [read $channel]
-    if {![eof $channel]} {
-        dict set pool running $channel [list $index $started $output]
-        return
-    }
-    dict unset pool running $channel
-    fconfigure $channel -blocking 1
-    catch {close $channel}
     set deck [lindex [dict get $pool decks] $index]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    if {[dict get $pool failure] eq ""} {
-        set log [file join [dict get $deck folder] run.log]
-        if {![regexp {ngspice status ([0-9]+)} $output -> status]} {
-            fail "[dict get $deck label]: the run ended with no status ([string trim $output])"
-        } elseif {$status != 0} {
-            fail "[dict get $deck label]: ngspice ended with status $status, see $log"
-        } elseif {[catch {
-            set handle [open $log r]
-            set text [read $handle]
-            close $handle
-            parse_log $text [dict get $deck names] [list char::describe $deck]
-        } values]} {
-            fail "[dict get $deck label]: $values (see $log)"
-        } else {
-            dict set pool values $index $values
-            dict incr pool done
-            say "char: [dict get $pool done]/[dict get $pool total] decks done\
-                ([dict get $deck label], [format %.1f $seconds] s)"
-        }
+    set log [file join $folder run.log]
+    if {$problem ne ""} {
+        fail "[dict get $deck label]: $problem"
+    } elseif {[catch {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        parse_log $text [dict get $deck names] [list char::describe $deck]
+    } values]} {
+        fail "[dict get $deck label]: $values (see $log)"
+    } else {
+        dict set pool values $index $values
+        dict incr pool done
+        say "char: [dict get $pool done]/[dict get $pool total] decks done\
+            ([dict get $deck label], [format %.1f $seconds] s)"
     }
-    launch
 }
 
 proc char::fail {message} {
@@ -218,12 +187,7 @@ proc char::fail {message} {
     }
     dict set pool failure $message
     dict set pool queue {}
-    foreach channel [dict keys [dict get $pool running]] {
-        foreach process [pid $channel] {
-            catch {exec pkill -P $process}
-            catch {exec kill $process}
-        }
-    }
+    ::pool::stop
 }
 
 # Liberty content of one cell at one corner from its decks' values

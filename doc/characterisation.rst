@@ -18,7 +18,8 @@ edge, measures both output edges and prints the values under names that are
 unique to the point. Each worker runs one ngspice with one thread in its own
 run folder under build/char. The worker count is ``nproc`` unless ICDR_JOBS
 gives another, and the run prints each deck as it finishes
-(``char: 7/10 decks done``).
+(``char: 7/10 decks done``). The workers are the pool of char/pool.tcl,
+which the mode walk (benches/walk.tcl) uses too.
 
 Measurements
 ------------

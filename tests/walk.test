@@ -196,16 +196,23 @@ test walk-log-1 {a good log gives every value} -body {
 } -result {op_vvss 3.7420300000e-01 op_q 3.7420300000e-01 op_qb 1.2232700000e+00 op_i_vdd 1.2952600000e-12 gmin20_i_vdd 1.2954100000e-12}
 
 test walk-log-2 {an Error line or an aborted analysis fails the deck} -body {
-    walk::parse_log [read_case log_error.log] $log_names error
-} -returnCodes error -result {error: ngspice reported 'Error: The operating point could not be simulated successfully.'}
+    set good [read_case log_good.log]
+    set error_line "Error: The operating point could not be simulated successfully."
+    set aborted "tran simulation(s) aborted"
+    list [catch {walk::parse_log [read_case log_error.log] $log_names error} message] $message \
+        [catch {walk::parse_log [string map [list icdr_deck_done "$error_line\nicdr_deck_done"] $good] \
+            $log_names error} message] $message \
+        [catch {walk::parse_log [string map [list icdr_deck_done "$aborted\nicdr_deck_done"] $good] \
+            $log_names aborted} message] $message
+} -result {1 {error: measure op_i_vdd is missing} 1 {ngspice reported: Error: The operating point could not be simulated successfully.} 1 {ngspice reported: tran simulation(s) aborted}}
 
 test walk-log-3 {a log that stops before the deck's end fails} -body {
     walk::parse_log [read_case log_unfinished.log] $log_names unfinished
-} -returnCodes error -result {unfinished: ngspice did not finish the deck}
+} -returnCodes error -result {ngspice did not finish the deck (no error line)}
 
 test walk-log-4 {a garbled value fails} -body {
     walk::parse_log [read_case log_garbled.log] $log_names garbled
-} -returnCodes error -result {garbled: op_q reads '3.74203e-01x', not a number}
+} -returnCodes error -result {garbled: measure op_q reads '3.74203e-01x', not a number}
 
 test walk-log-5 {a value printed twice fails} -body {
     walk::parse_log [read_case log_twice.log] $log_names twice
@@ -213,7 +220,7 @@ test walk-log-5 {a value printed twice fails} -body {
 
 test walk-log-6 {a missing value fails} -body {
     walk::parse_log [read_case log_good.log] [concat $log_names op_vg] missing
-} -returnCodes error -result {missing: op_vg is missing}
+} -returnCodes error -result {missing: measure op_vg is missing}
 
 # Tables
 
@@ -486,7 +493,7 @@ test walk-standin-4 {LLCR at tt: both bits kept, and each figure a number} -body
     set bad {}
     dict for {name values} $figures {
         foreach value $values {
-            if {![walk::is_number $value]} {
+            if {![char::is_number $value]} {
                 lappend bad $name
             }
         }

@@ -129,73 +129,34 @@ proc case_job {name names} {
 # Runs JOBS with $workers ngspice processes at most, each on one thread in
 # its own folder, and keeps each one's values and table, or its error
 proc run_jobs {jobs} {
-    global queue running
-    set ::env(OMP_NUM_THREADS) 1
+    global queue workers
     set queue $jobs
-    set running {}
-    start_jobs
-    if {[dict size $running] > 0} {
-        vwait ::jobs_done
-    }
+    ::pool::run $workers next_job job_ended
 }
 
-proc start_jobs {} {
-    global queue running workers
-    while {[llength $queue] > 0 && [dict size $running] < $workers} {
-        set job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set folder [dict get $job folder]
-        file delete -force $folder
-        walk::write_text [file join $folder deck.sp] [dict get $job text]
-        walk::write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-        set command [list sh -c {cd "$1" || exit 1; ngspice -b deck.sp >run.log 2>&1; echo "ngspice status $?"} \
-            sh $folder]
-        set channel [open |$command r]
-        fconfigure $channel -blocking 0
-        dict set running $channel [list $job [clock milliseconds] ""]
-        fileevent $channel readable [list job_ended $channel]
+proc next_job {} {
+    global queue
+    if {[llength $queue] == 0} {
+        return ""
     }
-    if {[dict size $running] == 0} {
-        set ::jobs_done 1
-    }
+    set job [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    walk::write_run [dict get $job folder] [dict get $job text]
+    return [list $job [dict get $job folder]]
 }
 
-proc job_ended {channel} {
-    global running outcomes seconds
-    lassign [dict get $running $channel] job started output
-    append output [read $channel]
-    if {![eof $channel]} {
-        dict set running $channel [list $job $started $output]
-        return
-    }
-    dict unset running $channel
-    fconfigure $channel -blocking 1
-    catch {close $channel}
+proc job_ended {job folder problem time} {
+    global outcomes seconds
     set name [dict get $job name]
-    dict set seconds $name [expr {([clock milliseconds] - $started) / 1000.0}]
-    set log [file join [dict get $job folder] run.log]
-    if {![regexp {ngspice status ([0-9]+)} $output -> status]} {
-        dict set outcomes $name [list error "$name: the run ended with no status"]
-    } elseif {$status != 0} {
-        dict set outcomes $name [list error "$name: ngspice ended with status $status, see $log"]
-    } elseif {[catch {read_job $job} result]} {
+    dict set seconds $name $time
+    if {$problem ne ""} {
+        dict set outcomes $name [list error "$name: $problem"]
+    } elseif {[catch {walk::read_results $folder [dict get $job names] [dict get $job columns] \
+            [dict get $job stop]} result]} {
         dict set outcomes $name [list error "$name: $result"]
     } else {
         dict set outcomes $name [list ok $result]
     }
-    start_jobs
-}
-
-proc read_job {job} {
-    set folder [dict get $job folder]
-    set log [file join $folder run.log]
-    set values [walk::parse_log [walk::read_text $log] [dict get $job names] "see $log"]
-    set table {}
-    if {[dict get $job stop] > 0} {
-        set path [file join $folder table.txt]
-        set table [walk::parse_table [walk::read_text $path] [dict get $job columns] [dict get $job stop] $path]
-    }
-    dict create values $values table $table
 }
 
 # Every run of the file, once and side by side, the RC decks first because
@@ -325,7 +286,7 @@ proc logic_states {value} {
     set levels {}
     foreach port {CI EN GA GB} {
         set node [dict get $walk::nodes $port]
-        if {![regexp -line "^V\\S+ $node 0 (\\S+)\$" $text -> level] || ![walk::is_number $level]} {
+        if {![regexp -line "^V\\S+ $node 0 (\\S+)\$" $text -> level] || ![char::is_number $level]} {
             error "the active_$value deck does not hold $port steady"
         }
         dict set levels $port [expr {$level > $vdd / 2}]
@@ -464,7 +425,7 @@ proc net_capacitance {path net} {
         if {$first ne $net && $second ne $net} {
             continue
         }
-        if {![walk::is_number $value]} {
+        if {![char::is_number $value]} {
             error "$path: '$line' has no value"
         }
         set total [expr {$total + $value}]
@@ -596,7 +557,7 @@ proc stage_load {output} {
     global island
     set text [walk::deck_text [planned c ideal]]
     set node [string tolower $output]
-    if {![regexp -line "^CLOAD_$output $node \\S+ (\\S+)f\$" $text -> load] || ![walk::is_number $load]} {
+    if {![regexp -line "^CLOAD_$output $node \\S+ (\\S+)f\$" $text -> load] || ![char::is_number $load]} {
         error "the ideal deck has no load on $output"
     }
     set wiring [expr {[net_capacitance [netlist c $island] $output]

@@ -29,6 +29,6 @@ op
 let ron_vss_ohm = v(vvss) / 100u
 let ron_vdd_ohm = (v(vdd) - v(vvdd)) / 100u
 print ron_vss_ohm ron_vdd_ohm
-echo walk_deck_done
+echo icdr_deck_done
 .endc
 .end

@@ -17,6 +17,6 @@ optran 1 1 1 0 10u 0
 op
 let switch_vdd_pa = -i(vdd) * 1e12
 print switch_vdd_pa
-echo walk_deck_done
+echo icdr_deck_done
 .endc
 .end

@@ -160,7 +160,7 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | layout/ | the row template, the switch columns, the islands, the batch driver and the lvtn.9 check |
 | benches/ | the switch benches and the islands' mode walk |
 | signoff/ | the configuration, the specification limits and the pending list |
-| char/ | the characteriser, its cell table and the Verilog delay writer |
+| char/ | the characteriser, its cell table, the Verilog delay writer, and the ngspice worker pool and log parser that the mode walk shares |
 | lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
 | doc/ | the design review table, the switches, the islands, the release-1 results, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases |
