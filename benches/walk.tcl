@@ -537,9 +537,14 @@ proc walk::expected_names {island deck} {
 # Reading the runs
 
 # Values of NAMES printed as "name = number" in an ngspice log, read by the
-# characteriser's parser, which also refuses an Error line, an aborted
-# analysis and a log with no end marker; WHERE names the run in its errors
+# characteriser's parser, which refuses an Error line and a log with no end
+# marker; WHERE names the run in its errors. A transient that gives up
+# leaves the control block running on, and the walk refuses that too, even
+# where the table has reached its end.
 proc walk::parse_log {text names where} {
+    if {[regexp -line {^.*simulation\(s\) aborted.*$} $text line]} {
+        error "$where: ngspice reported '[string trim $line]'"
+    }
     char::parse_log $text $names [list apply {{where name} {return $where}} $where]
 }
 

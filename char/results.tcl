@@ -25,9 +25,7 @@ proc char::parse_log {text names describe} {
     set values {}
     foreach line [split $text \n] {
         set line [string trimright $line]
-        # An analysis that gives up leaves the control block running on,
-        # so its message counts as an error too.
-        if {$first_error eq "" && ([regexp {^Error\M} $line] || [regexp {simulation\(s\) aborted} $line])} {
+        if {$first_error eq "" && [regexp {^Error\M} $line]} {
             set first_error $line
         }
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {

@@ -204,7 +204,7 @@ test walk-log-2 {an Error line or an aborted analysis fails the deck} -body {
             $log_names error} message] $message \
         [catch {walk::parse_log [string map [list icdr_deck_done "$aborted\nicdr_deck_done"] $good] \
             $log_names aborted} message] $message
-} -result {1 {error: measure op_i_vdd is missing} 1 {ngspice reported: Error: The operating point could not be simulated successfully.} 1 {ngspice reported: tran simulation(s) aborted}}
+} -result {1 {error: ngspice reported 'op simulation(s) aborted'} 1 {ngspice reported: Error: The operating point could not be simulated successfully.} 1 {aborted: ngspice reported 'tran simulation(s) aborted'}}
 
 test walk-log-3 {a log that stops before the deck's end fails} -body {
     walk::parse_log [read_case log_unfinished.log] $log_names unfinished
