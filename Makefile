@@ -12,9 +12,9 @@ LOGIC := icdr_inv_1 icdr_nand2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SPECIFY_LIB := lib/icdrowse__tt_025C_1v80.lib
 
-.PHONY: all views extract lib verilog update-views update-lib signoff lvtn9 bench-char compare test clean
+.PHONY: all views extract lib verilog block block-look update-views update-lib signoff lvtn9 bench-char compare test clean
 
-all: views lib verilog signoff
+all: views lib verilog block signoff
 
 # every .mag and LEF, drawn afresh into build/views
 views: $(foreach cell,$(CELLS),$(VIEWS)/$(cell)/$(cell).mag)
@@ -40,6 +40,28 @@ verilog: $(foreach cell,$(LOGIC),$(VIEWS)/$(cell)/$(cell).v)
 $(VIEWS)/%.v: $(SPECIFY_LIB) char/specify.tcl cells/$$(notdir $$*)/$$(notdir $$*).v
 	@mkdir -p $(dir $@)
 	tclsh char/specify.tcl $(SPECIFY_LIB) cells/$(notdir $*)/$(notdir $*).v $@
+
+# the routed block: OpenROAD places and routes it on one thread, our own
+# check holds its DEF to the island plan, and Magic streams the GDS
+BLOCK := build/block
+block: $(BLOCK)/6_final.gds
+
+$(BLOCK)/6_final.odb: block/block.tcl block/rails.tcl block/plan.tcl block/defcheck.tcl \
+    block/icdr_block.v $(foreach cell,$(PARTS),cells/$(cell)/$(cell).lef)
+	@mkdir -p $(BLOCK)
+	openroad -exit -no_init -threads 1 block/block.tcl >$(BLOCK)/openroad.log 2>&1 \
+	    || { tail -n 40 $(BLOCK)/openroad.log; exit 1; }
+	@grep '^block:' $(BLOCK)/openroad.log
+	tclsh block/defcheck.tcl $(BLOCK)/6_final.def
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb block/gds.tcl $(foreach cell,$(PARTS),cells/$(cell)/$(cell).mag)
+	$(MAGIC) block/gds.tcl </dev/null >$(BLOCK)/gds.log 2>&1 || { tail -n 40 $(BLOCK)/gds.log; exit 1; }
+
+# second look: the block's LLCR island extracted from its GDS, whose sleep
+# current must match the cell-level island's within 10%
+block-look: block
+	signoff extract signoff/icdrowse.toml icdr_isl_llcr
+	tclsh block/look.tcl
 
 # the netlists that signoff simulates, and that the characteriser runs
 extract:

@@ -29,9 +29,17 @@ the part that will carry it, and the part stands in signoff/pending.
        VGND rails connect to nothing, with the wells on VDD and VSS (0
        devices, 4 ports), and drc passes, in the signoff 1.6c run of `make`
        on 2026-12-19. A rail that touched a well tie would join two ports and
-       fail that lvs. The rest is not built: lvs of the routed block with one
-       net for each island rail and a sleep operating point on the
-       block-extracted LLCR island.
+       fail that lvs. The block part: signoff's routed check of block/
+       (doc/block.rst) passed lvs with 294 devices matched, with llcr_vvdd,
+       llcr_vvss, cr_vvss and foot_vvss as nets of their own, and Magic's
+       and KLayout's drc, in ``signoff run signoff/icdrowse.toml`` (signoff
+       1.6c, 2026-12-20). block/defcheck.tcl holds the DEF to the halo rules
+       in every ``make block`` (tests/block.test, 34 cases), and
+       ``make block-look`` on 2026-12-20 extracted the block's LLCR island
+       from its GDS with its four supply ports apart and gave a sleep
+       operating point at tt of 0.2046 pA against 0.2045 pA on the
+       cell-level island, with VVDD at 0.675 V (tests/look.test, 18
+       cases).
    * - R2
      - ngspice starts the latch at its symmetric DC solution, where crowbar
        current through the diode-connected footer lifts V_cr to 0.5 to 0.65 V.
@@ -73,7 +81,10 @@ the part that will carry it, and the part stands in signoff/pending.
        ``signoff run signoff/icdrowse.toml --only drc,lvs,pex,lef,original``
        (signoff 1.6c, 2026-12-19). Their taps lie at most 26.68 um apart
        (doc/islands.rst), and the drawing script refuses more than 28 um
-       (tests/island.test, island-taps-1 to 5).
+       (tests/island.test, island-taps-1 to 5). In the routed block
+       (doc/block.rst) each island is one row with its own switch, and the
+       rail procedures and block/defcheck.tcl refuse an island row with no
+       switch or two (tests/block.test, block-nets-2 and 3, block-def-6).
    * - R5
      - The old walk had no sleep-to-active change, and its wake threshold could
        be missed when V_cr sits at its floor.

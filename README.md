@@ -53,12 +53,12 @@ the cell's height on the met2 tracks, with via1 as Magic draws it.
 
 | Cell | Function | Sites | Area (um2) | Kit area (um2) | Checks that pass |
 | --- | --- | --- | --- | --- | --- |
-| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
-| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
-| icdr_foot_sw_4 | footer switch | 16 | 20.019 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
-| icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
-| icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, liberty, switch bench, rebuilt |
-| icdr_tap_aon | always-on well tap | 2 | 2.5024 | 2.5024 (tap_2) | drc, abutment, lvs, pex, lef, liberty, rebuilt |
+| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt |
+| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt |
+| icdr_foot_sw_4 | footer switch | 16 | 20.019 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
+| icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
+| icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
+| icdr_tap_aon | always-on well tap | 2 | 2.5024 | 2.5024 (tap_2) | drc, abutment, lvs, pex, lef, routed, liberty, rebuilt |
 | icdr_isl_llcr | LLCR test island | 134 | 198.46 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 | icdr_isl_cr | CR test island | 111 | 164.61 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 | icdr_isl_foot | footer-only test island | 110 | 163.14 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
@@ -81,11 +81,22 @@ sleep, active, sleep, drowsy and active at tt and ss with the package model,
 and prints the release-1 figures. Every release-1 row is met at both
 corners; doc/release1.rst gives the figures and the run that made them.
 
+The routed block (doc/block.rst) places and routes one island of each
+switch kind, with the cells of the drawn islands, and the drivers of their
+inputs on the true rails, in OpenROAD (block/block.tcl, `make block`). Each
+island is one whole row between empty halo rows, and its rails, the
+islands' supply straps and the always-on taps' ties are special wires of
+our own (block/rails.tcl), held to the halo rules by block/defcheck.tcl.
+signoff's routed check passes it for every drawn row cell. The block's
+LLCR island, extracted from the block GDS, sleeps at 0.2046 pA at tt against
+0.2045 pA on the cell-level island (`make block-look`, 2026-12-20).
+
 Areas are the lvs figures CELL.area_um2. For a row cell that is its place
 in the row, and for an island its drawn extent, which comes to (W + 0.38)
 by 3.2 um for each of the three. The check results are those of
 `signoff run signoff/icdrowse.toml` (signoff 1.6c, in `make` on 2026-12-19,
-and for the islands on 2026-12-20), which ends in SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn
+and for the islands and the routed check on 2026-12-20), which ends in
+SIGNOFF OPEN. The same run gives 0.4787 um as the smallest lvtn
 to hvtp distance on its abutment array (`make lvtn9`), which is the hand figure
 for icdr_inv_1: its lvtn corner lies 0.435 um in from the edge and 0.20 um
 below a neighbour's hvtp, and hypot(0.435, 0.20) is 0.4787 um. Every cell,
@@ -136,16 +147,18 @@ gate 0.18 um below it, so the pfet gates now run from y 1.485 to 2.16.
 ## Set-up and use
 
     make test    # the tcltest suites
-    make         # every view from source, Liberty from ngspice, then signoff run
+    make         # every view from source, Liberty from ngspice, the routed block, then signoff run
 
 `make update-views` copies freshly drawn views and Verilog models over the
 committed ones, `make update-lib` does the same for the Liberty, and
-`make lvtn9` runs the lvtn.9 check after a sign-off run. The characteriser
+`make lvtn9` runs the lvtn.9 check after a sign-off run. `make block`
+places and routes the block alone, and `make block-look` compares its LLCR
+island with the cell-level one. The characteriser
 runs ICDR_JOBS ngspice workers at once (default: `nproc`). `make bench-char`
 times a whole characterisation and runs our cells and the kit's through the
 same decks, and `make compare` writes doc/kit_comparison.rst from that run.
-CI runs `.ci/run`, which installs what it needs and runs `make test` and
-`make`.
+CI runs `.ci/run`, which installs what it needs and runs `make test`,
+`make`, `make lvtn9` and `make block-look`.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
@@ -159,8 +172,9 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
 | layout/ | the row template, the switch columns, the islands, the batch driver and the lvtn.9 check |
 | benches/ | the switch benches and the islands' mode walk |
+| block/ | the routed block: netlist, floorplan, OpenROAD flow, island rails, DEF check, GDS writer and the second look at its LLCR island |
 | signoff/ | the configuration, the specification limits and the pending list |
 | char/ | the characteriser, its cell table, the Verilog delay writer, and the ngspice worker pool and log parser that the mode walk shares |
 | lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
-| doc/ | the design review table, the switches, the islands, the release-1 results, the characterisation notes and the kit comparison |
+| doc/ | the design review table, the switches, the islands, the routed block, the release-1 results, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases |
