@@ -82,8 +82,9 @@ proc look::magic_script {gds cell box ports} {
 }
 
 # The extracted subcircuit has the cell-level island's ports in order, and
-# every supply port reaches a device terminal, so that no two of them are
-# one net.
+# every supply port reaches a device terminal. Magic leaves one of two
+# shorted ports off the subcircuit's line, so a rail joined to a true
+# supply fails the first test.
 proc look::check_netlist {text cell ports} {
     variable supplies
     set found [walk::subckt_ports $text $cell "the block island's netlist"]
@@ -100,7 +101,7 @@ proc look::check_netlist {text cell ports} {
     }
     foreach supply $supplies {
         if {![dict exists $used $supply]} {
-            fail "no device of the block island reaches $supply, which is joined to another port"
+            fail "no device of the block island reaches $supply"
         }
     }
 }

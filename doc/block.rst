@@ -89,7 +89,9 @@ LLCR switch (18.4 um) fits between two. Each island's cells are then put
 into the free sites of its row from the left, the switch first and the
 others in the order of their names, and fixed there. With the island and
 halo rows blocked, OpenROAD places the twelve drivers in rows 0 and 8 (seven
-and five).
+and five). Its global placement runs the initial quadratic placement only,
+because the Nesterov placement diverged (GPL-0305) with a dozen movable
+cells among the fixed islands; detailed placement then legalises it.
 Kit fill cells (sky130_fd_sc_hd__fill_1 to fill_8) close every gap, in the
 islands too, where their VPWR and VGND join the island's rails.
 
@@ -198,7 +200,10 @@ labels the island's 18 ports on the pins of its own cells (CI on A of
 llcr_c0, VVDD on VVDD of llcr_sw, and so on), and extracts it without
 capacitance. The extracted subcircuit must have the cell-level island's
 ports in order, and each of VDD, VSS, VVDD and VVSS must reach a device
-terminal of its own, which fails when two of them are one net.
+terminal. Where two port labels sit on one net, Magic warns that the ports
+are electrically shorted and leaves one of them off the subcircuit's line,
+which fails the port check; that was tried by labelling VVDD on a cell's
+well, which is on VDD.
 
 ngspice then takes a sleep operating point at tt (1.8 V, 25 C) of this
 netlist and of the cell-level island's (``signoff extract`` of
@@ -237,8 +242,8 @@ From ``make block-look`` on 2026-12-20:
 The block island sleeps 0.06% above the cell-level island, inside the 10%
 that block/look.tcl allows, and its VVDD sits 1.13 V below VDD and its VVSS
 0.157 V above VSS. A strap of either rail to its true supply would join two
-ports of the extracted island, which the port check refuses; that case is
-tested on a made-up netlist (tests/look.test, look-netlist-3), and no
-strapped block was routed. tests/look.test (18 cases) covers the clip, the
-labels, the port check, both references, the balance and the 10% bar on
-made-up values. The look runs in CI after ``make``.
+ports of the extracted island, which the port check refuses (tests/look.test,
+look-netlist-5, on a made-up netlist); no strapped block was routed.
+tests/look.test (19 cases) covers the clip, the labels, the port check,
+both references, the balance and the 10% bar on made-up values. The look
+runs in CI after ``make``.

@@ -38,7 +38,7 @@ the part that will carry it, and the part stands in signoff/pending.
        ``make block-look`` on 2026-12-20 extracted the block's LLCR island
        from its GDS with its four supply ports apart and gave a sleep
        operating point at tt of 0.2046 pA against 0.2045 pA on the
-       cell-level island, with VVDD at 0.675 V (tests/look.test, 18
+       cell-level island, with VVDD at 0.675 V (tests/look.test, 19
        cases).
    * - R2
      - ngspice starts the latch at its symmetric DC solution, where crowbar

@@ -70,12 +70,16 @@ test look-netlist-2 {ports in another order fail} -body {
     refusal {look::check_netlist [netlist [lreplace $ports end-1 end VVSS VVDD]] blk_isl_llcr $ports}
 } -result {look: the block island has ports {CI EN GA GB DROWSY SLEEPB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVSS VVDD}, not {CI EN GA GB DROWSY SLEEPB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVDD VVSS}}
 
-test look-netlist-3 {a supply port that no device reaches, as when it is joined to another, fails} -body {
+test look-netlist-3 {a supply port that no device reaches fails} -body {
     refusal {look::check_netlist [netlist $ports {
         "X0 VDD Q QB VDD sky130_fd_pr__pfet_01v8 w=0.675 l=0.15"
         "X1 VVSS Q QB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15"
     }] blk_isl_llcr $ports}
-} -result {look: no device of the block island reaches VVDD, which is joined to another port}
+} -result {look: no device of the block island reaches VVDD}
+
+test look-netlist-5 {a rail shorted to a true supply, which Magic leaves off the line, fails} -body {
+    refusal {look::check_netlist [netlist [lsearch -all -inline -not $ports VVDD]] blk_isl_llcr $ports}
+} -result {look: the block island has ports {CI EN GA GB DROWSY SLEEPB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVSS}, not {CI EN GA GB DROWSY SLEEPB VG CO Y0 Y1 Y2 Y3 Q QB VDD VSS VVDD VVSS}}
 
 test look-netlist-4 {a netlist without the subcircuit fails} -body {
     refusal {look::check_netlist "* nothing\n" blk_isl_llcr $ports}
