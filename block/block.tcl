@@ -55,14 +55,10 @@ set unit [$block getDbUnitsPerMicron]
 if {$unit != 1000} {
     fail "the database has $unit units a micron, not 1000"
 }
-proc um {value} {
-    return [expr {$value / 1000.0}]
-}
-lassign $die dx0 dy0 dx1 dy1
 lassign [dict get $plan core] cx0 cy0 cx1 cy1
 initialize_floorplan -site unithd \
-    -die_area [list [um $dx0] [um $dy0] [um $dx1] [um $dy1]] \
-    -core_area [list [um $cx0] [um $cy0] [um $cx1] [um $cy1]]
+    -die_area [lmap value $die {::icdr::rails::um $value}] \
+    -core_area [lmap value [dict get $plan core] {::icdr::rails::um $value}]
 foreach row [$block getRows] {
     odb::dbRow_destroy $row
 }
@@ -131,15 +127,9 @@ proc free_runs {segment} {
 }
 
 proc pack_island {island prefix} {
-    global block
+    global block island_rows
     set name [dict get $island name]
-    set row [dict get $island row]
-    set segment ""
-    foreach candidate [::icdr::rails::segments $::plan] {
-        if {[lindex $candidate 0] == $row} {
-            set segment $candidate
-        }
-    }
+    set segment [lsearch -inline -index 0 $island_rows [dict get $island row]]
     lassign $segment row y orient
     set switches {}
     set logic {}
@@ -150,17 +140,10 @@ proc pack_island {island prefix} {
         if {[[$inst getMaster] getName] in $::icdr::rails::switches} {
             lappend switches $inst
         } else {
-            lappend logic $inst
+            lappend logic [list [$inst getName] $inst]
         }
     }
-    set names {}
-    foreach inst $logic {
-        dict set names [$inst getName] $inst
-    }
-    set logic {}
-    foreach name [lsort -dictionary [dict keys $names]] {
-        lappend logic [dict get $names $name]
-    }
+    set logic [lmap entry [lsort -dictionary -index 0 $logic] {lindex $entry 1}]
     foreach inst [concat $switches $logic] {
         set width [[$inst getMaster] getWidth]
         set spot ""
