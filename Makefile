@@ -16,10 +16,12 @@ SPECIFY_LIB := lib/icdrowse__tt_025C_1v80.lib
 
 all: views lib verilog block signoff
 
-# every .mag and LEF, drawn afresh into build/views
+# every .mag and LEF, drawn afresh into build/views, each from its cell's
+# drawing script
 views: $(foreach cell,$(CELLS),$(VIEWS)/$(cell)/$(cell).mag)
 
-$(VIEWS)/%.mag: layout/template.tcl layout/switch.tcl layout/draw.tcl
+.SECONDEXPANSION:
+$(VIEWS)/%.mag: layout/template.tcl layout/switch.tcl layout/draw.tcl cells/$$(notdir $$*)/$$(notdir $$*).tcl
 	@mkdir -p $(VIEWS)
 	ICDR_DRAW=cells/$(notdir $*)/$(notdir $*).tcl ICDR_OUT=$(VIEWS) \
 	    $(MAGIC) layout/draw.tcl </dev/null >$(VIEWS)/$(notdir $*).log 2>&1 \
@@ -30,9 +32,6 @@ ISLANDS := $(filter icdr_isl_%,$(CELLS))
 PARTS := $(filter-out $(ISLANDS),$(CELLS))
 $(foreach island,$(ISLANDS),$(VIEWS)/$(island)/$(island).mag): layout/island.tcl \
     $(foreach cell,$(PARTS),$(VIEWS)/$(cell)/$(cell).mag)
-
-.SECONDEXPANSION:
-$(VIEWS)/%.mag: cells/$$(notdir $$*)/$$(notdir $$*).tcl
 
 # Verilog models with specify delays from the committed Liberty
 verilog: $(foreach cell,$(LOGIC),$(VIEWS)/$(cell)/$(cell).v)

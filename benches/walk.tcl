@@ -4,7 +4,10 @@
 # before it, and a fixed number of workers run the decks as soon as the
 # decks they start from have ended. The figures are printed as "name = value"
 # lines, and any failed run, missing value or rejected solution stops the
-# walk with a non-zero exit.
+# walk with a non-zero exit. An operating point that disagrees with the end
+# of its transient does not stop it: the largest difference is printed as
+# settle_mv, which the specification judges, and the largest change of a
+# leakage reading from gmin 1e-18 to 1e-20 is printed as gmin_off_pct.
 
 package require Tcl 8.6
 package require cmdline
@@ -52,8 +55,7 @@ namespace eval walk {
         metastable 0.8
         wake_fall 0.9
         wake_rail 0.1
-        settled_v 5e-3
-        gmin_fraction 0.01
+        rail_still 1e-3
         bounce_low 0.5
         bounce_high 1.6
         bounce_floor_mv 1.0
@@ -92,7 +94,7 @@ namespace eval walk {
     variable headline {
         vcr_v vvdd_v vvdd_drop_mv retain0 retain1 wake_drowsy_ns wake_sleep_ns drop_mv drop_pct
         delay_penalty_pct enable_bump_mv sleep_leak_pa active_leak_pa sleep_ratio driver_ratio
-        bounce_mv bounce_sleep_drowsy_mv sleep_vvdd_v sleep_vvss_v walk_wall_s
+        bounce_mv bounce_sleep_drowsy_mv settle_mv sleep_vvdd_v sleep_vvss_v walk_wall_s
     }
 
     variable setup
@@ -708,7 +710,9 @@ proc walk::from_chip_vss {table} {
 # Wake time in ns: from CHANGE until VVSS has fallen by 90% of its
 # excursion, VVDD is above 90% of VDD, and one latch node is within 10% of
 # VDD and the other within 10% of 0, all holding to the end of the table,
-# every voltage taken from chip-side VSS
+# every voltage taken from chip-side VSS. A VVSS that ends within 1 mV of
+# its level at the change never left it, and counts as settled throughout;
+# one that ends higher than that is an error.
 proc walk::wake {table change vdd} {
     variable limits
     set table [from_chip_vss $table]
@@ -716,10 +720,13 @@ proc walk::wake {table change vdd} {
     set rail [expr {[dict get $limits wake_rail] * $vdd}]
     set start [value_at $table vvss $change]
     set final [lindex [dict get $table vvss] end]
-    if {$start <= $final} {
-        error "VVSS does not fall after the change ($start V at the change, $final V at the end)"
+    if {abs($start - $final) <= [dict get $limits rail_still]} {
+        set vvss_level Inf
+    } elseif {$start < $final} {
+        error "VVSS rises after the change ($start V at the change, $final V at the end)"
+    } else {
+        set vvss_level [expr {$start - $fall * ($start - $final)}]
     }
-    set vvss_level [expr {$start - $fall * ($start - $final)}]
     set vvdd_level [expr {$fall * $vdd}]
     set high [expr {$vdd - $rail}]
 
@@ -814,14 +821,64 @@ proc walk::retained {value q qb vvdd vvss} {
     expr {$high > $middle && $low < $middle}
 }
 
-# Two looks at one figure agree within ABSOLUTE or within FRACTION of the
-# first; otherwise the walk stops
-proc walk::agree {what first second {absolute 0} {fraction 0}} {
-    set off [expr {abs($second - $first)}]
-    if {$off <= $absolute || $off <= $fraction * abs($first)} {
-        return $off
+# The largest departure over PAIRS, a list of {what first second}, as
+# {departure what}, with DEPARTURE a lambda of what, first and second; KIND
+# names the figure in errors
+proc walk::largest {kind pairs departure} {
+    set worst -1.0
+    set name ""
+    foreach pair $pairs {
+        if {[llength $pair] != 3} {
+            error "$kind: '$pair' is not a name and two values"
+        }
+        lassign $pair what first second
+        if {![char::is_number $first] || ![char::is_number $second]} {
+            error "$kind: $what has '$first' against '$second', not two numbers"
+        }
+        set off [apply $departure $what $first $second]
+        if {$off > $worst} {
+            set worst $off
+            set name $what
+        }
     }
-    error [format "%s: the two looks disagree, %.6g against %.6g" $what $first $second]
+    if {$name eq ""} {
+        error "$kind: nothing to compare"
+    }
+    list $worst $name
+}
+
+# Each sleep and active leakage read at gmin 1e-18 and again at 1e-20: the
+# largest change in percent, which the rows gmin_* of signoff/icdrowse.toml
+# judge
+proc walk::off_pct {pairs} {
+    largest gmin $pairs {{what first second} {
+        if {$first == 0} {
+            error "gmin: $what reads 0 at gmin 1e-18"
+        }
+        expr {abs($second / $first - 1) * 100}
+    }}
+}
+
+# Settle pairs for the latch nodes of OP against END, the last state of the
+# hold before it: none where both keep the bit apart or both meet, and Q and
+# QB where one does and the other does not
+proc walk::latch_settle {what op end} {
+    variable limits
+    set limit [dict get $limits metastable]
+    set op_meets [expr {[latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]] > $limit}]
+    set end_meets [expr {[latch_ratio [dict get $end q] [dict get $end qb] [dict get $end vvss]] > $limit}]
+    if {$op_meets == $end_meets} {
+        return {}
+    }
+    list [list "$what, Q" [dict get $op op_q] [dict get $end q]] \
+        [list "$what, QB" [dict get $op op_qb] [dict get $end qb]]
+}
+
+# Each settled figure's operating point against the end of the transient
+# before it, in volts: the largest difference in mV, which the locked rows
+# settle_* judge
+proc walk::settle {pairs} {
+    largest settle $pairs {{what first second} {expr {abs($second - $first) * 1e3}}}
 }
 
 # Workers
@@ -1016,27 +1073,37 @@ proc walk::figures {results} {
     set change [dict get $timing change]
     set middle [expr {$change + [dict get $timing edge] / 2}]
     set window [dict get $timing window]
-    set settled [dict get $limits settled_v]
     set figures {}
+    set settles {}
 
-    # every op in a mode that keeps the bit
+    # Every op in a mode that keeps the bit. One that starts from a hold's
+    # end must hold the latch as that end does, or its latch nodes count in
+    # settle_mv; one with no transient before it must not sit on the
+    # metastable point (design review R2).
     foreach deck [plan $island] {
-        if {[dict get $deck from] ne "sleep"} {
-            set op [dict get $results [dict get $deck name] values]
+        if {[dict get $deck from] eq "sleep"} {
+            continue
+        }
+        set name [dict get $deck name]
+        set op [dict get $results $name values]
+        if {[llength [dict get $deck after]]} {
+            set end [last_state [dict get $results [lindex [dict get $deck after] 0] table]]
+            lappend settles {*}[latch_settle "latch after [lindex [dict get $deck after] 0]" $op $end]
+        } else {
             check_latch [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]] \
-                "[dict get $deck name], op in [dict get $deck from]"
+                "$name, op in [dict get $deck from]"
         }
     }
 
     # Sleep: rails and leakage from the op of each sleep, against the hold's
     # end and against gmin 1e-20
+    set gmin_off {}
     set sleep_leak {}
     set active_leak {}
     foreach value {0 1} {
         set hold [dict get $results sleep_$value]
         set op [dict get $results wake_sleep_$value values]
         set end [last_state [dict get $hold table]]
-        set where "sleep op, stored $value"
         set rails {vvss}
         if {[dict get $info vvdd]} {
             set rails {vvss vvdd}
@@ -1045,21 +1112,17 @@ proc walk::figures {results} {
             dict lappend figures sleep_${rail}_v [dict get $op op_$rail]
             dict set figures sleep${value}_${rail}_v [dict get $op op_$rail]
             dict set figures sleep${value}_${rail}_tran_v [dict get $end $rail]
-            agree "sleep $rail, stored $value, op against the hold's end" \
-                [dict get $op op_$rail] [dict get $end $rail] $settled
+            lappend settles [list "sleep $rail, stored $value" [dict get $op op_$rail] [dict get $end $rail]]
         }
-        # A sleeping latch may lose its bit, and then its nodes rightly meet.
-        # Only where the hold ended with the bit still apart is the op held
-        # to the metastable rule.
+        # A sleeping latch may lose its bit, and then its nodes rightly meet;
+        # an op that meets where the hold's end is apart, or the other way
+        # round, counts in settle_mv.
         set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
-        if {[latch_ratio [dict get $end q] [dict get $end qb] [dict get $end vvss]] <= [dict get $limits metastable]} {
-            check_latch $ratio $where
-        }
+        lappend settles {*}[latch_settle "latch after sleep_$value" $op $end]
         dict set figures sleep${value}_latch_ratio $ratio
         set leak [expr {[dict get $op op_i_vdd] * 1e12}]
         set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
-        agree "sleep leakage, stored $value, gmin 1e-18 against 1e-20" $leak $leak20 0 \
-            [dict get $limits gmin_fraction]
+        lappend gmin_off [list "sleep leakage, stored $value" $leak $leak20]
         dict set figures sleep${value}_leak_pa $leak
         dict set figures sleep${value}_leak_gmin20_pa $leak20
         lappend sleep_leak $leak
@@ -1068,13 +1131,15 @@ proc walk::figures {results} {
         set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
         set leak [expr {[dict get $op op_i_vdd] * 1e12}]
         set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
-        agree "active leakage, stored $value, gmin 1e-18 against 1e-20" $leak $leak20 0 \
-            [dict get $limits gmin_fraction]
+        lappend gmin_off [list "active leakage, stored $value" $leak $leak20]
         dict set figures active${value}_latch_ratio $ratio
         dict set figures active${value}_leak_pa $leak
         dict set figures active${value}_leak_gmin20_pa $leak20
         lappend active_leak $leak
     }
+    lassign [off_pct $gmin_off] pct what
+    dict set figures gmin_off_pct $pct
+    say [format "walk: gmin_off_pct %.4g is set by %s" $pct $what]
     # the worst pairing for the ratio: the leakier sleep, the less leaky active
     set sleep_worst [tcl::mathfunc::max {*}$sleep_leak]
     set active_least [tcl::mathfunc::min {*}$active_leak]
@@ -1154,14 +1219,14 @@ proc walk::figures {results} {
                 dict lappend figures vcr_v [dict get $op op_vvss]
                 dict set figures vcr_${tag}_v [dict get $op op_vvss]
                 dict set figures vcr_${tag}_tran_v [dict get $end vvss]
-                agree "V_cr after drowsy_${entry}_$value, op against the hold's end" \
-                    [dict get $op op_vvss] [dict get $end vvss] $settled
+                lappend settles [list "V_cr after drowsy_${entry}_$value" [dict get $op op_vvss] \
+                    [dict get $end vvss]]
                 if {[dict get $info vvdd]} {
                     dict lappend figures vvdd_v [dict get $op op_vvdd]
                     dict lappend figures vvdd_drop_mv [expr {([dict get $op op_vdd_chip] - [dict get $op op_vvdd]) * 1e3}]
                     dict set figures vvdd_${tag}_tran_v [dict get $end vvdd]
-                    agree "VVDD after drowsy_${entry}_$value, op against the hold's end" \
-                        [dict get $op op_vvdd] [dict get $end vvdd] $settled
+                    lappend settles [list "VVDD after drowsy_${entry}_$value" [dict get $op op_vvdd] \
+                        [dict get $end vvdd]]
                 }
 
                 # Either stack of the driver alone can carry its leakage into
@@ -1201,6 +1266,11 @@ proc walk::figures {results} {
 
     set enable [bump $load [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]]
     dict set figures enable_bump_mv [dict get $enable worst_mv]
+
+    # every settled figure's op against its transient's end
+    lassign [settle $settles] mv what
+    dict set figures settle_mv $mv
+    say [format "walk: settle_mv %.4g is set by %s" $mv $what]
 
     return [dict merge $figures [delays $load $ideal $start [expr {$start + $step}] $vdd]]
 }

@@ -2,8 +2,9 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 and P2) and by the second review (S1 and S2), with the fix and the
-test or run that covers each. Where that test is not built yet, the row names
+by our own runs (P1 to P6), by the second review (S1 and S2) and by the review
+of the release-1 measurements (T3 so far), with the fix and the test or run
+that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
 
 .. list-table::
@@ -46,7 +47,10 @@ the part that will carry it, and the part stands in signoff/pending.
      - high
      - Every operating point sets .nodeset on both latch nodes from the
        transient, and a solution with the two nodes within 80% of each other is
-       an error.
+       an error. Since T3, an operating point that ends a hold and meets where
+       the hold's end keeps the bit apart puts its latch nodes into
+       settle_mv, which the locked rows settle_* judge, instead of stopping
+       the walk.
      - The mode walk (benches/walk.tcl) on each extracted island at tt and
        ss, stored 0 and stored 1, in the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst). Every operating point's V_cr and
        sleep rails agreed with the transient within 0.5 mV (LLCR at tt
@@ -150,9 +154,15 @@ the part that will carry it, and the part stands in signoff/pending.
        equal.
      - medium
      - Each strap is planted twice: in the layout alone, failing lvs, and in
-       layout and schematic, failing the LLCR over CR goal at tt.
-     - Not built. The faults check of ``signoff run`` with all four entries
-       (pending rows fault:vvdd_strap_layout and the three others).
+       layout and schematic, failing the LLCR over CR goal at tt. That fix
+       could not work, because a goal is no item that a fault can name, and
+       T3 replaced it: the straps in layout and schematic now fail the locked
+       row sleep_ratio_llcr_tt.
+     - The faults check of the whole ``signoff run signoff/icdrowse.toml``
+       (signoff 1.6c, 2026-12-20) caught all four: vvdd_strap_layout and
+       vvss_strap_layout by lvs:icdr_isl_llcr, vvdd_strap_both and
+       vvss_strap_both by sleep_ratio_llcr_tt (0.0102 and 0.0298 against
+       at most 0.005; doc/release1.rst, Planted faults).
    * - P1
      - The plan's lvtn band from y 0 over the lvt gates touches the rail. A
        flipped row meets it at every site offset, and two of our cells placed
@@ -211,6 +221,68 @@ the part that will carry it, and the part stands in signoff/pending.
        the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst). The worst bounce of every island is on sleep to active (LLCR
        32.7 mV at tt, against 26.8 mV on sleep to drowsy), so the finding
        held.
+   * - T3
+     - Three planted faults end in errors, and a goal cannot be a fault's
+       target. With PT deleted, VG has no DC path in drowsy, so the walk's
+       op-against-transient check stops the run; with VVSS strapped, the
+       wake measurement stops. signoff counts only a passing item turned
+       failing, and a crash is no catch.
+     - high
+     - The walk prints settle_mv, the largest difference between an
+       operating point and its transient's end, instead of stopping, and the
+       locked rows settle_* bound it at 5 mV. A VVSS that stays within 1 mV
+       of its level after a wake counts as settled. The strap faults name
+       the locked row sleep_ratio_llcr_tt (at most 0.005).
+     - The faults check of the whole ``signoff run signoff/icdrowse.toml``
+       (signoff 1.6c, 2026-12-20): pt_deleted_llcr and pt_deleted_cr caught
+       by vcr_llcr and vcr_cr, the four straps as in R10; the clean islands
+       met settle_* (2.00 mV at most, LLCR at tt) in the same run.
+       tests/walk.test walk-settle-1 to 3 and walk-wake-7, 10 to 12.
+   * - P3
+     - A cell's drawing script was no prerequisite of its view in the
+       Makefile (a second pattern rule with no recipe only named it), so
+       with build/views in place an edited script redrew nothing. A copy of
+       the project with PT deleted kept its old .mag after
+       ``make update-views``.
+     - medium
+     - The one pattern rule for views names the cell's script.
+     - ``make update-views`` redrew icdr_llcr_sw_4 and both PT faults were
+       caught, in the run of T3.
+   * - P4
+     - A strap in layout and schematic still gave no netlist. signoff's
+       extraction refused the island, "the ports VSS and VVSS are shorted",
+       with the strap in the CDL as well, since a CDL cannot join two ports
+       without a device.
+     - medium
+     - The strap's middle, 0.26 by 0.12 um of met1, carries the kit's met1
+       resistor marker, so that Magic extracts it as
+       sky130_fd_pr__res_generic_m1 and the CDL names the same resistor; the
+       layout-alone straps are the same shapes without the marker.
+     - vvdd_strap_both and vvss_strap_both extracted, matched and were
+       caught in the run of T3.
+   * - P5
+     - With PT deleted, the walk first stopped not on the op-against-transient
+       check but on the 80% latch rule: a drowsy operating point whose VG
+       only the driver's leakage sets met on the latch while its hold kept
+       the bit (CR island at tt, ``signoff sim`` of walk_cr on 2026-12-20).
+     - high
+     - An operating point that ends a hold and disagrees with the hold's end
+       on the latch, one meeting and the other apart, puts Q and QB into
+       settle_mv. The operating points with no hold before them still stop
+       the walk on the 80% rule.
+     - tests/walk.test walk-latch-3 and 4; in the run of T3 the latch set
+       settle_mv under pt_deleted_llcr (1239 mV at tt).
+   * - P6
+     - With VVDD strapped in layout and schematic, the walk stopped on its
+       gmin look: the sleep reading moved 4.03% from gmin 1e-18 to 1e-20,
+       with VVSS floating at 1.595 V (``signoff sim`` of walk_llcr at tt on
+       2026-12-20).
+     - medium
+     - The walk prints gmin_off_pct, the largest such change, and the
+       project's rows gmin_llcr, gmin_cr and gmin_foot in
+       signoff/icdrowse.toml bound it at 1%, the walk's old tolerance.
+     - tests/walk.test walk-gmin-1 to 3; in the run of T3 the clean islands
+       gave at most 0.107% and vvdd_strap_both 4.03%.
 
 Runs
 ----

@@ -59,17 +59,35 @@ operating point after 50 us, creeping up with a time constant of about
 
 Every settled figure is taken twice. The operating point at the end of each
 mode sets .nodeset on Q, QB, VVSS, VVDD and VG from the last values of the
-transient before it, and its V_cr and sleep rails must lie within 5 mV of
-the transient's end. An operating point whose latch nodes, taken from VVSS,
-lie within 80% of each other is the latch's metastable solution and stops
-the walk (design review R2). Only the CR and footer-only islands lose their
-bit in sleep (their latch nodes meet at about 1.6 V at tt), and there the
-rule is not applied to the sleep operating point. Every leakage is read at
-gmin 1e-18 and again at 1e-20, and the two must agree within 1%. Wake is
-measured from the mode change until VVSS has fallen by 90% of its excursion,
-VVDD is above 90% of VDD and both latch nodes are within 10% of the rails,
-all holding to the end of the deck, with every voltage taken from chip-side
-VSS. The package rings for tens of ns after a wake (15 mV on the LLCR
+transient before it. The largest difference between the two, over V_cr, the
+sleep rails and VVDD in drowsy, is printed as settle_mv and judged by the
+locked rows settle_llcr, settle_cr and settle_foot (at most 5 mV). The walk
+does not stop on it, so that a walk under a planted fault finishes and fails
+a row.
+
+Where an operating point's latch nodes, taken from VVSS, lie within 80% of
+each other and the transient's end keeps them apart, or the other way round,
+its Q and QB count in settle_mv as well: that is the latch's metastable
+solution (design review R2), or a mode whose true DC state is not the one
+its transient reached. The operating points with no transient before them,
+active leakage after a write and the start of the rated-load decks, still
+stop the walk on the 80% rule. Only the CR and footer-only islands lose their
+bit in sleep (their latch nodes meet at about 1.6 V at tt), and there both
+looks agree that they meet.
+
+Every leakage is read at gmin 1e-18 and again at 1e-20. The largest change
+is printed as gmin_off_pct and judged by the project's rows gmin_llcr,
+gmin_cr and gmin_foot in signoff/icdrowse.toml (at most 1%). A failed
+simulation, an aborted analysis or a missing value still stops the walk
+with a non-zero exit, as does a bounce outside 0.5 to 1.6 times its
+charge-sharing estimate.
+
+Wake is measured from the mode change until VVSS has fallen by 90% of its
+excursion, VVDD is above 90% of VDD and both latch nodes are within 10% of
+the rails, all holding to the end of the deck, with every voltage taken from
+chip-side VSS. A VVSS that ends within 1 mV of its level at the change never
+left it and counts as settled throughout; one that rises by more stops the
+walk. The package rings for tens of ns after a wake (15 mV on the LLCR
 island at tt), and against the board's ground the first version of the walk
 read that ringing as a wake of 15 ns.
 
@@ -262,6 +280,17 @@ The enable bump, all 16 chain stages falling at once, is 151 mV at tt and
 172 mV at ss, 8.4% and 10.7% of VDD. It has no specification row; the chain
 is the island's ripple load, and the group of four is its rated load.
 
+settle_mv and gmin_off_pct came with the planted faults and are not in the
+table above. In the whole ``signoff run signoff/icdrowse.toml`` (signoff
+1.6c) of 2026-12-20, settle_mv was 2.00 mV on the LLCR island at tt (sleep
+VVDD, stored 1), 0.27 mV on the CR island at tt, and under 0.03 mV
+elsewhere; gmin_off_pct was at most 0.107% (LLCR sleep at tt). Every other
+row figure of that run equals the table's to the digits shown. Recomputed
+from the same run's printed figures, the LLCR settle_mv at tt is sleep VVDD with
+stored 1, 0.674860 V at the operating point against 0.676862 V at the end of
+the 1 s hold, 2.002 mV; its gmin_off_pct is the sleep reading with stored 0,
+0.236051 pA at gmin 1e-20 over 0.235798 pA at 1e-18, 0.107%.
+
 Second looks
 ------------
 
@@ -273,14 +302,17 @@ Second looks
      - Second look
      - Agreement at tt, LLCR
    * - vcr_v, sleep rails
-     - operating point against the transient's end, within 5 mV
+     - operating point against the transient's end, printed as settle_mv
+       and judged by the rows settle_* (at most 5 mV)
      - V_cr 0.22356 V against 0.22309 V after the drowsy hold from active;
        sleep VVSS 0.15668 against 0.15696 V
    * - latch state
-     - the 80% rule on every operating point that holds the bit
+     - the 80% rule on every operating point that holds the bit, against
+       the hold's end where there is one
      - latch ratios of 1e-7 in active and drowsy, 7e-8 in sleep
    * - sleep_leak_pa, active_leak_pa
-     - gmin 1e-18 against 1e-20, within 1%
+     - gmin 1e-18 against 1e-20, printed as gmin_off_pct and judged by the
+       rows gmin_* (at most 1%)
      - 0.2358 against 0.2361 pA in sleep, 147.26 against 147.26 pA active
    * - bounce_mv
      - the charge that the island draws after the change over 5.32 pF,
@@ -388,6 +420,85 @@ taken during mode transitions, ours is the settled V_cr.
 We did not simulate static noise margins. Our islands' drowsy retention is
 judged by the stored bit read back after the hold, at both values and both
 corners.
+
+Planted faults
+--------------
+
+Six faults are planted by signoff's faults check, each a patch in
+tests/faults applied with ``patch -p1`` to a copy of the project, remade by
+``make update-views`` and judged on the row its [[fault]] entry in
+signoff/icdrowse.toml names. All six were caught in the whole
+``signoff run signoff/icdrowse.toml`` (signoff 1.6c) of 2026-12-20. The
+faults check took 393 s of that run's 697 s on 8 cores; signoff ran the six
+copies side by side, the PT faults at both corners (310 and 388 s each),
+the two strap faults in layout and schematic at tt only (270 and 272 s),
+the two in the layout alone through lvs only (14 and 16 s). The figures
+below are read from each fault's own run under
+build/signoff/icdrowse/faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 16 40
+
+   * - Fault
+     - Planted
+     - Row named
+     - In the fault's own run
+   * - pt_deleted_llcr
+     - PT left out of icdr_llcr_sw_4's drawing script and CDL
+     - vcr_llcr
+     - V_cr 66 uV to 0.649 V at tt and 0.255 to 1.069 V at ss, 7 of the 8
+       values outside 0.15 to 0.45 V; settle_mv 1239 mV at tt, 1485 mV at
+       ss. Clean: 0.2236 V and 0.2098 V, settle_mv 2.00 mV at tt.
+   * - pt_deleted_cr
+     - the same in icdr_cr_sw_4
+     - vcr_cr
+     - V_cr 66 uV to 0.649 V at tt and 1.069 V at ss, all 8 outside;
+       settle_mv 1608 mV at tt; both bits lost at both corners (retain0
+       and retain1 0).
+   * - vvdd_strap_layout
+     - VVDD joined to VDD by plain metal in layout/island.tcl
+     - lvs:icdr_isl_llcr
+     - "the ports VDD and VVDD are shorted"
+   * - vvss_strap_layout
+     - VVSS joined to VSS the same way
+     - lvs:icdr_isl_llcr
+     - "the ports VSS and VVSS are shorted"
+   * - vvdd_strap_both
+     - VVDD strapped to VDD in layout and CDL
+     - sleep_ratio_llcr_tt
+     - 0.0102 against at most 0.005: sleep current 1.503 pA, with VVSS
+       floating at 1.595 V. Clean: 0.0016 (0.2362 pA).
+   * - vvss_strap_both
+     - VVSS strapped to VSS in layout and CDL
+     - sleep_ratio_llcr_tt
+     - 0.0298: sleep current 4.394 pA through the header alone, with VVDD
+       at 0.350 V.
+
+With PT gone, VG has no path to VVSS in drowsy and both stacks of the
+driver are off, so in the transient VG keeps what the mode before left it.
+From active it is high, NST stays on and VVSS ends the hold under 0.2 uV;
+from sleep it is low and VVSS climbs through the hold, at tt to 0.49 V on the
+LLCR island and 1.61 V on the CR island after 100 us. The operating point,
+where the driver's leakage alone sets VG, agrees with neither: on the LLCR
+island it gave 66 uV on three holds and 0.649 V on one at tt, and 1.069 V on
+three and 0.255 V on one at ss. Where it gave the higher figures its latch
+nodes met while the hold's end kept the bit, and those nodes set settle_mv.
+
+With VVDD strapped the header is shorted and the LLCR island sleeps as the
+CR island does: 1.503 pA against the CR island's 1.403 pA. With VVSS
+strapped only the header cuts the current, 4.394 pA against the plan's
+estimate of about 7 pA. The planted VVDD strap also moved the sleep reading
+by 4.03% from gmin 1e-18 to 1e-20, so its run fails gmin_llcr as well,
+which the fault does not name.
+
+A strap in layout and schematic cannot be plain metal: signoff's extraction
+refuses an island whose two ports lie on one net, and a CDL cannot join two
+ports without a device. The strap's middle, 0.26 by 0.12 um of met1, carries
+the kit's met1 resistor marker, so that Magic extracts it as
+sky130_fd_pr__res_generic_m1 and the CDL names the same resistor; the island
+then extracts and matches, and only the walk sees the strap. The layout-alone
+straps are the same shapes without the marker.
 
 What is not covered
 -------------------

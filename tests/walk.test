@@ -288,9 +288,30 @@ test walk-wake-6 {a latch node that ends 1 mV inside 10% of its rail is awake} -
     near [walk::wake $table 1e-9 1.8] 0.27
 } -result 1
 
-test walk-wake-7 {VVSS that does not fall is an error} -body {
+# A strapped VVSS stays on chip VSS: within 1 mV it never left its level,
+# and QB alone sets the wake, under 0.18 V from 1.12 ns
+proc vvss_column {table values} {
+    dict set table vvss $values
+}
+
+test walk-wake-7 {VVSS that moves 0.9 mV counts as settled, and QB sets the wake} -body {
+    set table [vvss_column [case_table wake.txt] {0.0009 0.0009 0.0009 0.0009 0 0}]
+    near [walk::wake $table 1e-9 1.8] 0.12
+} -result 1
+
+test walk-wake-10 {VVSS that falls 1.1 mV is a fall, and its 90% crossing sets the wake} -body {
+    # 0.0011 V to 1.2 ns, 0 at 1.3 ns: 90% of the fall at 1.29 ns
+    set table [vvss_column [case_table wake.txt] {0.0011 0.0011 0.0011 0.0011 0 0}]
+    near [walk::wake $table 1e-9 1.8] 0.29
+} -result 1
+
+test walk-wake-11 {VVSS that rises 1.1 mV after the change is an error} -body {
+    walk::wake [vvss_column [case_table wake.txt] {0 0 0 0 0 0.0011}] 1e-9 1.8
+} -returnCodes error -match glob -result {VVSS rises after the change*}
+
+test walk-wake-12 {VVSS that ends at 0.4 V, over its 0.3 V at the change, is an error} -body {
     walk::wake [with_value [case_table wake.txt] vvss 5 0.4] 1e-9 1.8
-} -returnCodes error -match glob -result {VVSS does not fall after the change*}
+} -returnCodes error -match glob -result {VVSS rises after the change*}
 
 test walk-wake-8 {package ringing that moves chip VSS and the island together leaves the wake alone} -body {
     # 50 mV on chip VSS and on every island node from 1.3 ns: against the
@@ -436,14 +457,83 @@ test walk-retain-2 {a stored 0 reads back, and a flipped latch does not} -body {
     list [walk::retained 0 0.2 1.8 1.8 0.2] [walk::retained 0 1.8 0.2 1.8 0.2]
 } -result {1 0}
 
-test walk-agree-1 {op against the transient's end: 4.9 mV passes, 5.1 mV fails} -body {
-    list [catch {walk::agree "V_cr" 0.2234 0.2283 5e-3}] \
-        [catch {walk::agree "V_cr" 0.2234 0.2285 5e-3} message] $message
-} -result {0 1 {V_cr: the two looks disagree, 0.2234 against 0.2285}}
+# Settling: the largest op-against-transient difference, which the locked
+# rows settle_* bound at 5 mV
 
-test walk-agree-2 {gmin 1e-18 against 1e-20: 0.99% passes, 1.01% fails} -body {
-    list [catch {walk::agree "leakage" 100.0 100.99 0 0.01}] [catch {walk::agree "leakage" 100.0 98.99 0 0.01}]
-} -result {0 1}
+# the max of row NAME in FILE of signoff/
+proc row_max {file name} {
+    set text [walk::read_text [file join $::root signoff $file]]
+    if {![regexp "name = \"$name\"\n(?:\[^\n\]*\n)*?max = (\\S+)" $text -> max]} {
+        error "no max for $name in $file"
+    }
+    return $max
+}
+
+test walk-settle-1 {the larger difference is picked in either order} -body {
+    set pairs {{"V_cr" 0.2234 0.2283} {"sleep vvss" 0.15 0.151}}
+    lassign [walk::settle $pairs] first first_name
+    lassign [walk::settle [lreverse $pairs]] second second_name
+    list [format %.3f $first] $first_name [format %.3f $second] $second_name
+} -result {4.900 V_cr 4.900 V_cr}
+
+test walk-settle-2 {4.9 mV lies under every locked settle row, 5.1 mV past it} -body {
+    lassign [walk::settle {{"V_cr" 0.2234 0.2283}}] under
+    lassign [walk::settle {{"V_cr" 0.2285 0.2234}}] past
+    lmap row {settle_llcr settle_cr settle_foot} {
+        set max [row_max icdrowse.limits.toml $row]
+        list [expr {$under <= $max}] [expr {$past <= $max}]
+    }
+} -result {{1 0} {1 0} {1 0}}
+
+test walk-settle-3 {no pair, a garbled voltage or a short pair fails} -body {
+    list [catch {walk::settle {}} one] $one \
+        [catch {walk::settle {{"V_cr" 0.2234 nan}}} two] $two \
+        [catch {walk::settle {{"V_cr" 0.2234}}} three] $three
+} -result {1 {settle: nothing to compare} 1 {settle: V_cr has '0.2234' against 'nan', not two numbers} 1 {settle: '"V_cr" 0.2234' is not a name and two values}}
+
+# gmin: the largest change of a leakage reading, which the rows gmin_* of
+# signoff/icdrowse.toml bound at 1%
+
+test walk-gmin-1 {the larger change is picked in either order} -body {
+    set pairs {{"sleep leakage" 100.0 101.2} {"active leakage" 147.0 147.1}}
+    lassign [walk::off_pct $pairs] first first_name
+    lassign [walk::off_pct [lreverse $pairs]] second second_name
+    list [format %.3f $first] $first_name [format %.3f $second] $second_name
+} -result {1.200 {sleep leakage} 1.200 {sleep leakage}}
+
+test walk-gmin-2 {0.99% lies under every gmin row, 1.01% past it, either way} -body {
+    lassign [walk::off_pct {{"sleep" 100.0 100.99}}] under
+    lassign [walk::off_pct {{"sleep" 100.0 98.99}}] past
+    lmap row {gmin_llcr gmin_cr gmin_foot} {
+        set max [row_max icdrowse.toml $row]
+        list [expr {$under <= $max}] [expr {$past <= $max}]
+    }
+} -result {{1 0} {1 0} {1 0}}
+
+test walk-gmin-3 {no pair, a garbled or a zero reading fails} -body {
+    list [catch {walk::off_pct {}} one] $one \
+        [catch {walk::off_pct {{"sleep" 0.2358 garbled}}} two] $two \
+        [catch {walk::off_pct {{"sleep" 0 0.2358}}} three] $three
+} -result {1 {gmin: nothing to compare} 1 {gmin: sleep has '0.2358' against 'garbled', not two numbers} 1 {gmin: sleep reads 0 at gmin 1e-18}}
+
+# An op against the end of its hold, latch nodes taken from VVSS at 0 V
+proc latch_op {q qb} {
+    dict create op_q $q op_qb $qb op_vvss 0.0
+}
+proc latch_end {q qb} {
+    dict create q $q qb $qb vvss 0.0
+}
+
+test walk-latch-3 {an op and a hold's end that agree on the latch add nothing} -body {
+    list [walk::latch_settle held [latch_op 1.02 1.3] [latch_end 1.3 0.0]] \
+        [walk::latch_settle lost [latch_op 1.054 1.3] [latch_end 1.3 1.3]]
+} -result {{} {}}
+
+test walk-latch-4 {an op 81% apart where the end is apart adds Q and QB, and the other way round} -body {
+    set meets [walk::latch_settle here [latch_op 1.054 1.3] [latch_end 1.3 0.0]]
+    set apart [walk::latch_settle here [latch_op 1.02 1.3] [latch_end 1.3 1.3]]
+    list $meets [lindex [walk::settle $meets] 0] $apart [format %.1f [lindex [walk::settle $apart] 0]]
+} -result {{{{here, Q} 1.054 1.3} {{here, QB} 1.3 0.0}} 1300.0 {{{here, Q} 1.02 1.3} {{here, QB} 1.3 1.3}} 280.0}
 
 # The schematic stand-in
 
@@ -512,8 +602,9 @@ test walk-standin-5 {LLCR at tt: the figures add up} -body {
         [llength [figure $figures vcr_v]] [llength [figure $figures vvdd_drop_mv]]
 } -result {1 1 1 4 4}
 
-# The walk stops when a second look disagrees; these are its figures read
-# back against the same tolerances
+# The second looks are printed beside the figures, with settle_mv and
+# gmin_off_pct over them all, which the rows judge; on the stand-in they
+# agree within the rows' 5 mV and 1%
 test walk-standin-6 {LLCR at tt: the second looks are printed beside the figures, and agree} -body {
     lassign [walk_run llcr icdr_isl_llcr tt_025C_1v80 {} \
         {icdr_isl_llcr icdr_nand2_1 icdr_inv_1 icdr_tap_aon icdr_llcr_sw_4}] status output figures
@@ -528,7 +619,8 @@ test walk-standin-6 {LLCR at tt: the second looks are printed beside the figures
     set ratio [expr {[figure $figures drowsy_sleep_0_bounce_vdd_mv]
         / [figure $figures drowsy_sleep_0_bounce_vdd_estimate_mv]}]
     lappend looks [expr {$ratio >= 0.5 && $ratio <= 1.6}]
-} -result {1 1 1 1 1 1 1}
+    lappend looks [expr {[figure $figures settle_mv] <= 5}] [expr {[figure $figures gmin_off_pct] <= 1}]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test walk-standin-7 {the footer walk prints its figures and none of drowsy} -body {
     lassign [walk_run foot icdr_isl_foot tt_025C_1v80 {} \

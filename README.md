@@ -81,6 +81,14 @@ sleep, active, sleep, drowsy and active at tt and ss with the package model,
 and prints the release-1 figures. Every release-1 row is met at both
 corners; doc/release1.rst gives the figures and the run that made them.
 
+Six planted faults, each a patch in tests/faults named by a [[fault]] entry
+in signoff/icdrowse.toml, run in signoff's faults check on every sign-off:
+PT deleted from the LLCR and from the CR switch, and VVDD and VVSS of the
+LLCR island strapped to the true rails, once in the layout alone and once in
+layout and schematic. In the whole `signoff run` of 2026-12-20 each failed
+the row it names (vcr, lvs or sleep_ratio_llcr_tt), and the check took
+393 s of the run's 697 s on 8 cores (doc/release1.rst, Planted faults).
+
 The routed block (doc/block.rst) places and routes one island of each
 switch kind, with the cells of the drawn islands, and the drivers of their
 inputs on the true rails, in OpenROAD (block/block.tcl, `make block`). Each
@@ -177,4 +185,4 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | char/ | the characteriser, its cell table, the Verilog delay writer, and the ngspice worker pool and log parser that the mode walk shares |
 | lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
 | doc/ | the design review table, the switches, the islands, the routed block, the release-1 results, the characterisation notes and the kit comparison |
-| tests/ | tcltest suites, with their inputs in tests/cases |
+| tests/ | tcltest suites, with their inputs in tests/cases, and the planted faults' patches in tests/faults |
