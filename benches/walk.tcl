@@ -813,12 +813,15 @@ proc walk::check_latch {ratio where} {
 }
 
 # 1 if stored VALUE reads back: the node that holds it is above the middle
-# of the island's rails, and its complement below
+# of the island's rails, its complement below, and the two not within 80%
+# of each other from VVSS, where the latch sits near its metastable point
 proc walk::retained {value q qb vvdd vvss} {
+    variable limits
     set middle [expr {($vvdd + $vvss) / 2.0}]
     set high [expr {$value ? $q : $qb}]
     set low [expr {$value ? $qb : $q}]
-    expr {$high > $middle && $low < $middle}
+    expr {$high > $middle && $low < $middle
+        && [latch_ratio $q $qb $vvss] <= [dict get $limits metastable]}
 }
 
 # The largest departure over PAIRS, a list of {what first second}, as

@@ -269,8 +269,10 @@ the part that will carry it, and the part stands in signoff/pending.
      - An operating point that ends a hold and disagrees with the hold's end
        on the latch, one meeting and the other apart, puts Q and QB into
        settle_mv. The operating points with no hold before them still stop
-       the walk on the 80% rule.
-     - tests/walk.test walk-latch-3 and 4; in the run of T3 the latch set
+       the walk on the 80% rule. Where both looks meet, the drowsy bit does
+       not read back: retain0 and retain1 need the nodes at the hold's end
+       more than 80% apart as well as either side of the rails' middle.
+     - tests/walk.test walk-latch-3 and 4 and walk-retain-3; in the run of T3 the latch set
        settle_mv under pt_deleted_llcr (1239 mV at tt).
    * - P6
      - With VVDD strapped in layout and schematic, the walk stopped on its

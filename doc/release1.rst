@@ -21,7 +21,9 @@ its end. The walk runs once with the stored bit at 0 and once at 1. The bit
 is written before each drowsy hold that starts from active and after the
 change of each sleep-to-drowsy hold, through the bench's own switches on Q
 and QB, which pull each node to the island's own rail and are released
-before the hold. The footer-only island has no drowsy mode, so its walk is
+before the hold. The bit reads back at the end of the hold when its node is
+above the middle of the island's rails, its complement below, and the two
+are not within 80% of each other taken from VVSS. The footer-only island has no drowsy mode, so its walk is
 active, sleep, active, sleep, active, and it prints no drowsy figure.
 
 .. list-table::
@@ -71,9 +73,11 @@ its Q and QB count in settle_mv as well: that is the latch's metastable
 solution (design review R2), or a mode whose true DC state is not the one
 its transient reached. The operating points with no transient before them,
 active leakage after a write and the start of the rated-load decks, still
-stop the walk on the 80% rule. Only the CR and footer-only islands lose their
-bit in sleep (their latch nodes meet at about 1.6 V at tt), and there both
-looks agree that they meet.
+stop the walk on the 80% rule. Where both looks agree that the nodes meet,
+nothing enters settle_mv: in drowsy the lost bit fails retain0 or retain1,
+which read the hold's end, and in sleep no row asks for the bit. Only the
+CR and footer-only islands lose their bit in sleep (their latch nodes meet
+at about 1.6 V at tt).
 
 Every leakage is read at gmin 1e-18 and again at 1e-20. The largest change
 is printed as gmin_off_pct and judged by the project's rows gmin_llcr,

@@ -457,6 +457,12 @@ test walk-retain-2 {a stored 0 reads back, and a flipped latch does not} -body {
     list [walk::retained 0 0.2 1.8 1.8 0.2] [walk::retained 0 1.8 0.2 1.8 0.2]
 } -result {1 0}
 
+test walk-retain-3 {nodes either side of the middle read back 79% apart from VVSS, not 81%} -body {
+    # rails 1.8 and 0.2: Q 0.9 V over VVSS, QB 0.711 V or 0.729 V over it
+    list [walk::retained 1 1.1 0.911 1.8 0.2] [walk::retained 1 1.1 0.929 1.8 0.2] \
+        [walk::retained 0 0.929 1.1 1.8 0.2]
+} -result {1 0 0}
+
 # Settling: the largest op-against-transient difference, which the locked
 # rows settle_* bound at 5 mV
 
@@ -524,12 +530,12 @@ proc latch_end {q qb} {
     dict create q $q qb $qb vvss 0.0
 }
 
-test walk-latch-3 {an op and a hold's end that agree on the latch add nothing} -body {
+test walk-latch-3 {an op and a hold's end that agree on the latch add nothing, at 79% and 81%} -body {
     list [walk::latch_settle held [latch_op 1.02 1.3] [latch_end 1.3 0.0]] \
         [walk::latch_settle lost [latch_op 1.054 1.3] [latch_end 1.3 1.3]]
 } -result {{} {}}
 
-test walk-latch-4 {an op 81% apart where the end is apart adds Q and QB, and the other way round} -body {
+test walk-latch-4 {an op whose nodes lie within 81% of each other, where the end keeps them apart, adds Q and QB, and the other way round} -body {
     set meets [walk::latch_settle here [latch_op 1.054 1.3] [latch_end 1.3 0.0]]
     set apart [walk::latch_settle here [latch_op 1.02 1.3] [latch_end 1.3 1.3]]
     list $meets [lindex [walk::settle $meets] 0] $apart [format %.1f [lindex [walk::settle $apart] 0]]
