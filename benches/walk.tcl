@@ -6,8 +6,12 @@
 # lines, and any failed run, missing value or rejected solution stops the
 # walk with a non-zero exit. An operating point that disagrees with the end
 # of its transient does not stop it: the largest difference is printed as
-# settle_mv, which the specification judges, and the largest change of a
-# leakage reading from gmin 1e-18 to 1e-20 is printed as gmin_off_pct.
+# settle_mv, which the specification judges, the largest change of a
+# leakage reading from gmin 1e-18 to 1e-20 as gmin_off_pct, and the largest
+# imbalance of the current in from VDD against the current out by VSS as
+# kcl_off_pct. The rated load runs on signoff's RC netlist and every other
+# deck on a netlist that the walk reduces from it; at one corner the two are
+# compared, and the differences printed as reduced_*.
 
 package require Tcl 8.6
 package require cmdline
@@ -26,12 +30,17 @@ namespace eval walk {
     # extracted LLCR island at tt, VVSS was still 7.6 mV under its drowsy
     # operating point after 50 us, creeping up with a time constant of about
     # 20 us, so a drowsy hold runs for 100 us and the bit is read at its end.
-    # Every transient caps its step at 1/10000 of its length (10 ns on a
-    # drowsy hold); the sleep hold's active-to-sleep bounce came out within 1% on
-    # VDD and 5% on VSS of a run capped at 20 ps. At ss the sleeping latch
-    # lost its bit after 1 ms, and steps of 100 us held it on its metastable
-    # point where steps of 10 us let it fall to one side by 10 ms, so the
-    # sleep hold takes a time point every 10 us for its first 0.1 s.
+    # A wake and the rated load cap their step at 1/10000 of their length
+    # (20 ps on a wake): a cap twice as long moved a wake by 3% and the
+    # delay penalty by 1.2 points, one half as long by up to 2.5% and 0.014
+    # points (LLCR and CR islands at tt).
+    # A hold caps it at 1/1000 (100 ns on a drowsy hold): against 1/10000,
+    # the holds' ends moved by at most 0.08 mV and their bounce by 0.002 mV
+    # on the LLCR island at tt and the CR island at ss. At ss the sleeping
+    # latch lost its bit after 1 ms, and steps of 100 us held it on its
+    # metastable point where steps of 10 us let it fall to one side by 10 ms,
+    # so the sleep hold takes a time point every 10 us for its first 20 ms;
+    # against 0.1 s of such points, the same two holds ended within 7 uV.
     variable timing {
         change 5e-9
         edge 100e-12
@@ -41,11 +50,15 @@ namespace eval walk {
         write_length 10e-9
         drowsy 100e-6
         sleep 1.0
-        sleep_fine 0.1
+        sleep_fine 0.02
         sleep_fine_step 10e-6
         wake 200e-9
         window 200e-9
         steps 10000
+        hold_steps 1000
+        read_ramp 1e-6
+        read_stop 3e-6
+        read_step 10e-9
         load_start 5e-9
         load_step 20e-9
     }
@@ -94,8 +107,12 @@ namespace eval walk {
     variable headline {
         vcr_v vvdd_v vvdd_drop_mv retain0 retain1 wake_drowsy_ns wake_sleep_ns drop_mv drop_pct
         delay_penalty_pct enable_bump_mv sleep_leak_pa active_leak_pa sleep_ratio driver_ratio
-        bounce_mv bounce_sleep_drowsy_mv settle_mv sleep_vvdd_v sleep_vvss_v walk_wall_s
+        bounce_mv bounce_sleep_drowsy_mv settle_mv gmin_off_pct kcl_off_pct reduced_vcr_pct
+        reduced_leak_pct reduced_wake_pct sleep_vvdd_v sleep_vvss_v walk_wall_s
     }
+
+    # the corner at which the reduced netlist is compared with the full one
+    variable compare_corner tt_025C_1v80
 
     variable setup
     variable pool
@@ -199,31 +216,440 @@ proc walk::check_netlist {island netlist} {
     }
 }
 
+# The island's kit devices
+
+# Every kit device (a subcircuit sky130_fd_pr__*) under subcircuit ISLAND of
+# netlist TEXT, as a list of dicts: its ngspice path below the deck's
+# XISLAND, its model, its nodes taken up to the island's ports where they
+# reach one, and its multiplier
+proc walk::devices {text island where} {
+    set joined [regsub -all {\n\+} $text " "]
+    set subckts {}
+    set name ""
+    foreach line [split $joined \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $fields 0]]
+        if {$word eq ".subckt"} {
+            set name [string tolower [lindex $fields 1]]
+            set ports {}
+            foreach field [lrange $fields 2 end] {
+                if {[string first = $field] >= 0} {
+                    break
+                }
+                lappend ports $field
+            }
+            dict set subckts $name [dict create ports $ports body {}]
+        } elseif {$word eq ".ends"} {
+            set name ""
+        } elseif {$name ne "" && [string toupper [string index $word 0]] eq "X"} {
+            dict with subckts $name {
+                lappend body $fields
+            }
+        }
+    }
+    set top [string tolower $island]
+    if {![dict exists $subckts $top]} {
+        error "$where holds no subcircuit $island"
+    }
+    set map {}
+    foreach port [dict get $subckts $top ports] {
+        dict set map $port [string toupper $port]
+    }
+    set found [expand_devices $subckts $top $map "xisland" 1 $where]
+    if {[llength $found] == 0} {
+        error "$where: $island holds no kit device"
+    }
+    return $found
+}
+
+proc walk::expand_devices {subckts name map path count where} {
+    set found {}
+    foreach fields [dict get $subckts $name body] {
+        set nodes_count [node_fields $fields $where]
+        set instance [string tolower [lindex $fields 0]]
+        set model [string tolower [lindex $fields [expr {$nodes_count + 1}]]]
+        set multiplier 1
+        foreach field [lrange $fields [expr {$nodes_count + 2}] end] {
+            if {[regexp -nocase {^m=(\S+)$} $field -> value]} {
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$where: $instance has m=$value, not a whole number"
+                }
+                set multiplier $value
+            }
+        }
+        set nodes {}
+        foreach node [lrange $fields 1 $nodes_count] {
+            lappend nodes [expr {[dict exists $map $node] ? [dict get $map $node] : "$path.$node"}]
+        }
+        if {[string match sky130_fd_pr__* $model]} {
+            lappend found [dict create path "m.$path.$instance.m$model" model $model nodes $nodes \
+                count [expr {$count * $multiplier}]]
+        } elseif {[dict exists $subckts $model]} {
+            set ports [dict get $subckts $model ports]
+            if {[llength $ports] != [llength $nodes]} {
+                error "$where: $instance gives $model [llength $nodes] nodes, not [llength $ports]"
+            }
+            set inner {}
+            foreach port $ports node $nodes {
+                dict set inner $port $node
+            }
+            lappend found {*}[expand_devices $subckts $model $inner "$path.$instance" \
+                [expr {$count * $multiplier}] $where]
+        } else {
+            error "$where: $instance is a $model, which the netlist does not define"
+        }
+    }
+    return $found
+}
+
+# NST's fingers among DEVICES, as ngspice paths: each nfet_01v8 with its
+# gate on VG, one side on VVSS and the other on VSS. ngspice's channel
+# current of a device already counts its instance's m.
+proc walk::nst_fingers {devices where} {
+    set fingers {}
+    foreach device $devices {
+        lassign [dict get $device nodes] drain gate source
+        if {[dict get $device model] eq "sky130_fd_pr__nfet_01v8" && $gate eq "VG"
+                && [lsort [list $drain $source]] eq {VSS VVSS}} {
+            lappend fingers [dict get $device path]
+        }
+    }
+    if {[llength $fingers] == 0} {
+        error "$where: no nfet_01v8 joins VVSS to VSS with its gate on VG"
+    }
+    return $fingers
+}
+
+# Every pfet's body is on VDD, so that the island's n-well is one diode from
+# VDD to VSS
+proc walk::check_wells {devices where} {
+    foreach device $devices {
+        if {[string match sky130_fd_pr__pfet* [dict get $device model]]
+                && [lindex [dict get $device nodes] 3] ne "VDD"} {
+            error "$where: [dict get $device path] has its body on [lindex [dict get $device nodes] 3], not VDD"
+        }
+    }
+}
+
+# The well diode
+
+# Rectangles of LAYER in cell CELL's .mag under ROOT/cells, with its subcells
+# placed, in um, as {x0 y0 x1 y1}
+proc walk::mag_rects {root cell layer} {
+    set path [file join $root cells $cell $cell.mag]
+    set text [read_text $path]
+    if {![regexp -line {^magscale ([0-9]+) ([0-9]+)$} $text -> numerator denominator]} {
+        error "$path has no magscale line"
+    }
+    set unit [expr {0.01 * $numerator / $denominator}]
+    set rects {}
+    set section ""
+    set use ""
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        switch -- [lindex $fields 0] {
+            rect {
+                if {$section eq $layer} {
+                    if {[llength $fields] != 5} {
+                        error "$path: '$line' is not a rectangle"
+                    }
+                    lappend rects [lmap value [lrange $fields 1 4] {expr {$value * $unit}}]
+                }
+            }
+            use {
+                set use [lindex $fields 1]
+            }
+            transform {
+                if {$use eq "" || [llength $fields] != 7} {
+                    error "$path: '$line' follows no use line"
+                }
+                lassign [lrange $fields 1 6] a b c d e f
+                foreach rect [mag_rects $root $use $layer] {
+                    lassign $rect x0 y0 x1 y1
+                    set xs {}
+                    set ys {}
+                    foreach {x y} [list $x0 $y0 $x1 $y1] {
+                        lappend xs [expr {$a * $x + $b * $y + $c * $unit}]
+                        lappend ys [expr {$d * $x + $e * $y + $f * $unit}]
+                    }
+                    lappend rects [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+                }
+                set use ""
+            }
+        }
+    }
+    return $rects
+}
+
+# Area and perimeter of the union of RECTS, on the grid of their edges
+proc walk::union_figures {rects} {
+    if {[llength $rects] == 0} {
+        error "no rectangle to measure"
+    }
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        if {!($x1 > $x0 && $y1 > $y0)} {
+            error "rectangle {$rect} has no area"
+        }
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+            set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+            set inside($i,$j) 0
+            foreach rect $rects {
+                lassign $rect x0 y0 x1 y1
+                if {$x > $x0 && $x < $x1 && $y > $y0 && $y < $y1} {
+                    set inside($i,$j) 1
+                    break
+                }
+            }
+        }
+    }
+    set area 0.0
+    set perimeter 0.0
+    for {set i 0} {$i < $columns} {incr i} {
+        set width [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+        for {set j 0} {$j < $rows} {incr j} {
+            if {!$inside($i,$j)} {
+                continue
+            }
+            set height [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
+            set area [expr {$area + $width * $height}]
+            foreach {di dj length} [list -1 0 $height 1 0 $height 0 -1 $width 0 1 $width] {
+                set neighbour "[expr {$i + $di}],[expr {$j + $dj}]"
+                if {![info exists inside($neighbour)] || !$inside($neighbour)} {
+                    set perimeter [expr {$perimeter + $length}]
+                }
+            }
+        }
+    }
+    list $area $perimeter
+}
+
+# The kit's n-well to substrate diode for PROCESS, which the combined models
+# lack: its parameters from the kit's corner file, and its model, as a file
+# in FOLDER
+proc walk::well_models {process folder} {
+    global env
+    set kit [file join $env(PDK_ROOT) sky130A libs.tech ngspice]
+    set corner [file join $kit corners $process nonfet.spice]
+    set text [read_text $corner]
+    set lines [list "* the kit's n-well to substrate diode at process $process, for the walk"]
+    foreach part {ajunction pjunction} {
+        set name sky130_fd_pr__model__parasitic__diode_ps2nw__${part}_mult
+        if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![char::is_number $value]} {
+            error "$corner gives no number for $name"
+        }
+        lappend lines ".param $name=$value"
+    }
+    set model [file join $kit parasitics sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice]
+    read_text $model
+    lappend lines ".include \"$model\""
+    set path [file join $folder well.spice]
+    write_text $path [join $lines \n]\n
+    return $path
+}
+
+# The walk's set-up for ISLAND at CORNER: the header, the full netlist and
+# the reduced one written into FOLDER, NST's fingers, the well diode from
+# the island's layout under ROOT, and whether this corner compares the two
+# netlists
+proc walk::prepare {island corner vdd header netlist folder root} {
+    variable compare_corner
+    check_netlist $island $netlist
+    set text [read_text $netlist]
+    set reduced [file join $folder reduced.spice]
+    write_text $reduced [reduce $text $island $netlist]
+    set devices [devices [read_text $reduced] $island $reduced]
+    check_wells $devices $reduced
+    lassign [union_figures [mag_rects $root $island nwell]] area perimeter
+    set process [dict get [corner_figures $corner] process]
+    dict create island $island corner $corner vdd $vdd header $header full $netlist reduced $reduced \
+        nst [nst_fingers $devices $reduced] \
+        well [dict create area [format %.4f $area] perimeter [format %.4f $perimeter] \
+            models [well_models $process $folder]] \
+        compare [expr {$corner eq $compare_corner}]
+}
+
+# The reduced netlist
+
+# Node fields of an element line's fields, by its letter: an X line's nodes
+# run up to its subcircuit, the last field without "="
+proc walk::node_fields {fields where} {
+    set letter [string toupper [string index [lindex $fields 0] 0]]
+    switch -- $letter {
+        R - C - D - L - V - I {set count 2}
+        M {set count 4}
+        X {
+            set last [expr {[llength $fields] - 1}]
+            while {$last > 0 && [string first = [lindex $fields $last]] >= 0} {
+                incr last -1
+            }
+            set count [expr {$last - 1}]
+        }
+        default {error "$where: element '[lindex $fields 0]' is of no kind the reduction knows"}
+    }
+    if {$count < 1 || [llength $fields] < $count + 2} {
+        error "$where: '[join $fields]' has too few fields"
+    }
+    return $count
+}
+
+# A parasitic resistor or capacitor: a name, two nodes and a number, no model
+proc walk::parasitic {fields letter} {
+    expr {[llength $fields] == 4 && [string toupper [string index [lindex $fields 0] 0]] eq $letter
+        && [char::is_number [lindex $fields 3]]}
+}
+
+# The net of piece NAME in the forest of array PARENTS
+proc walk::piece_root {parents name} {
+    upvar 1 $parents parent
+    while {[info exists parent($name)] && $parent($name) ne $name} {
+        set name $parent($name)
+    }
+    return $name
+}
+
+# Subcircuit ISLAND of netlist TEXT with the pieces of each net merged: every
+# parasitic resistor becomes a short, a net takes its port's name or else
+# its least piece's, capacitors between two pieces of one net go, and those
+# between two nets are summed. Devices, ports and other subcircuits stay as
+# they are. Two ports joined by wiring are an error.
+proc walk::reduce {text island where} {
+    set joined [regsub -all {\n\+} $text " "]
+    set lines [split $joined \n]
+    set start -1
+    set end -1
+    for {set row 0} {$row < [llength $lines]} {incr row} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $row]]
+        set word [string tolower [lindex $fields 0]]
+        if {$start < 0 && $word eq ".subckt" && [string equal -nocase [lindex $fields 1] $island]} {
+            set start $row
+        } elseif {$start >= 0 && $word eq ".ends"} {
+            set end $row
+            break
+        }
+    }
+    if {$start < 0 || $end < 0} {
+        error "$where holds no whole subcircuit $island"
+    }
+    set ports [subckt_ports $joined $island $where]
+    set body [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]
+
+    # pieces joined by parasitic resistors, as a forest of parents
+    array set parent {}
+    set resistors 0
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[parasitic $fields R]} {
+            set a [piece_root parent [lindex $fields 1]]
+            set b [piece_root parent [lindex $fields 2]]
+            incr resistors
+            if {$a eq $b} {
+                continue
+            }
+            # a port keeps its name; otherwise the shorter, then the lesser
+            set a_port [expr {[string toupper $a] in $ports}]
+            set b_port [expr {[string toupper $b] in $ports}]
+            if {$a_port && $b_port} {
+                error "$where: wiring joins ports $a and $b of $island"
+            }
+            set keep [expr {$a_port || (!$b_port && ([string length $a] < [string length $b]
+                || ([string length $a] == [string length $b] && [string compare $a $b] < 0)))}]
+            if {$keep} {
+                set parent($b) $a
+                set parent($a) $a
+            } else {
+                set parent($a) $b
+                set parent($b) $b
+            }
+        }
+    }
+
+    set out [list "* $island reduced by benches/walk.tcl: $resistors parasitic resistors shorted" \
+        [lindex $lines $start]]
+    set caps {}
+    set order {}
+    set dropped 0
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
+            continue
+        }
+        if {[string index [lindex $fields 0] 0] eq "."} {
+            error "$where: '[lindex $fields 0]' inside $island is not reduced"
+        }
+        if {[parasitic $fields R]} {
+            continue
+        }
+        set count [node_fields $fields $where]
+        for {set i 1} {$i <= $count} {incr i} {
+            lset fields $i [piece_root parent [lindex $fields $i]]
+        }
+        if {[parasitic $fields C]} {
+            lassign $fields - a b value
+            if {$a eq $b} {
+                incr dropped
+                continue
+            }
+            set key [lsort [list $a $b]]
+            if {![dict exists $caps $key]} {
+                lappend order $key
+                dict set caps $key 0.0
+            }
+            dict set caps $key [expr {[dict get $caps $key] + $value}]
+            continue
+        }
+        lappend out [join $fields]
+    }
+    set number 0
+    foreach key $order {
+        lappend out "Cr[incr number] [join $key] [format %.6g [dict get $caps $key]]"
+    }
+    lappend out [lindex $lines $end]
+    set before [join [lrange $lines 0 [expr {$start - 1}]] \n]
+    set after [join [lrange $lines [expr {$end + 1}] end] \n]
+    return "$before\n[join $out \n]\n$after"
+}
+
 # Decks
 
 # A source that holds mode FROM's level of SIGNAL and moves to TO's at the
 # change, or a steady one
-proc walk::mode_source {name node signal from to vdd} {
+proc walk::mode_source {name node signal from to vdd {ground 0}} {
     variable modes
     variable timing
     set before [expr {[dict get $modes $from $signal] * $vdd}]
     set after [expr {[dict get $modes $to $signal] * $vdd}]
     if {$before == $after} {
-        return "$name $node 0 [num $before]"
+        return "$name $node $ground [num $before]"
     }
     set start [dict get $timing change]
     set end [expr {$start + [dict get $timing edge]}]
-    return "$name $node 0 PWL(0 [num $before] [num $start] [num $before] [num $end] [num $after])"
+    return "$name $node $ground PWL(0 [num $before] [num $start] [num $before] [num $end] [num $after])"
 }
 
 # A source that is low, and high from each pair of start and end in PULSES
-proc walk::pulse_source {name node pulses vdd edge} {
+proc walk::pulse_source {name node pulses vdd edge {ground 0}} {
     set points [list 0 0]
     foreach {start end} $pulses {
         lappend points [num $start] 0 [num [expr {$start + $edge}]] [num $vdd] \
             [num $end] [num $vdd] [num [expr {$end + $edge}]] 0
     }
-    return "$name $node 0 PWL([join $points])"
+    return "$name $node $ground PWL([join $points])"
 }
 
 # The tables' columns for an island: node voltages, and the currents that
@@ -260,24 +686,42 @@ proc walk::deck_text {deck} {
     set to [dict get $deck to]
     set info [dict get $islands $island]
 
+    # A source's current is read to the solver's tolerance on the voltages
+    # beside it, which is fine only near ground. Every deck starts with
+    # ground on the board's VSS and reads the currents that leave there. A
+    # read deck then moves ground to the board's VDD in a transient in which
+    # the whole circuit rides on VREFERENCE, and reads the currents from VDD
+    # at its end. An op with ground on VDD from the start fell onto the
+    # latch's metastable point, and could not be given a nodeset on the
+    # devices' inner nodes.
+    set reference [dict get $deck reference]
+    set g [expr {$reference eq "vdd" ? "board" : "0"}]
+    set well [dict get $setup well]
     set lines [list "* walk of $island at [dict get $setup corner]: [dict get $deck name]" \
         ".include \"[dict get $setup header]\"" \
-        ".include \"[dict get $setup netlist]\"" \
+        ".include \"[dict get $well models]\"" \
+        ".include \"[dict get $setup [dict get $deck netlist]]\"" \
         "" \
         "* Leakage decides V_cr and the sleep rails, so every analysis runs at" \
         "* gmin 1e-18. Gear integration, because the trapezoidal rule let the" \
-        "* drowsy transient drift off its operating point on long steps." \
-        ".option gmin=1e-18 method=gear" \
+        "* drowsy transient drift off its operating point on long steps. KLU," \
+        "* which took half the time of ngspice's default solver on the RC" \
+        "* netlist's rated load, with the same table to nine digits." \
+        ".option gmin=1e-18 method=gear klu" \
         "" \
-        "* package" \
-        "VBOARD_VDD vdd_board 0 [num $vdd]" \
+        "* package, with ground on the board's [string toupper $reference]"]
+    if {$reference eq "vdd"} {
+        lappend lines "VREFERENCE 0 board PWL(0 0 [num [dict get $timing read_ramp]] [num $vdd])"
+    }
+    lappend lines \
+        "VBOARD_VDD vdd_board $g [num $vdd]" \
         "RPACKAGE_VDD vdd_board vdd_package [dict get $package r]" \
         "LPACKAGE_VDD vdd_package vdd_chip [dict get $package l]" \
-        "CPACKAGE_VDD vdd_chip 0 [dict get $package c]" \
-        "VBOARD_VSS vss_board 0 0" \
+        "CPACKAGE_VDD vdd_chip $g [dict get $package c]" \
+        "VBOARD_VSS vss_board $g 0" \
         "RPACKAGE_VSS vss_board vss_package [dict get $package r]" \
         "LPACKAGE_VSS vss_package vss_chip [dict get $package l]" \
-        "CPACKAGE_VSS vss_chip 0 [dict get $package c]" \
+        "CPACKAGE_VSS vss_chip $g [dict get $package c]" \
         "VSENSE_VDD vdd_chip vdd_island 0" \
         "VSENSE_VSS vss_island vss_chip 0" \
         "" \
@@ -288,7 +732,11 @@ proc walk::deck_text {deck} {
         "VSENSE_DOWN vg vg_down 0" \
         "XDOWN_CLOCK vg_down clock down_middle vss_chip sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
         "XDOWN_DATA down_middle down vss_chip vss_chip sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
-        ""]
+        "" \
+        "* the n-well to substrate diode of the island's wells, which the" \
+        "* extraction leaves out: [dict get $well area] um2 and [dict get $well perimeter] um" \
+        "DWELL vss_island vdd_island sky130_fd_pr__model__parasitic__diode_ps2nw area=[dict get $well area] pj=[dict get $well perimeter]" \
+        ""
 
     set connections {}
     foreach port [dict get $info ports] {
@@ -299,9 +747,9 @@ proc walk::deck_text {deck} {
         lappend lines "CLOAD_[string toupper $output] $output vss_island 10f"
     }
     if {$kind eq "ideal"} {
-        lappend lines "VIDEAL_VVSS vvss 0 0"
+        lappend lines "VIDEAL_VVSS vvss $g 0"
         if {[dict get $info vvdd]} {
-            lappend lines "VIDEAL_VVDD vvdd 0 [num $vdd]"
+            lappend lines "VIDEAL_VVDD vvdd $g [num $vdd]"
         }
     }
     set rails {vvss vg}
@@ -310,32 +758,32 @@ proc walk::deck_text {deck} {
     }
     if {[dict get $deck ac]} {
         foreach rail $rails {
-            lappend lines "IAC_[string toupper $rail] 0 $rail 0 AC 0"
+            lappend lines "IAC_[string toupper $rail] $g $rail 0 AC 0"
         }
     }
 
     # inputs, idle in the walk: the chain's enable low, the group's A low
-    lappend lines "" "* inputs" "VCI ci 0 [num $vdd]" "VGB gb 0 [num $vdd]"
+    lappend lines "" "* inputs" "VCI ci $g [num $vdd]" "VGB gb $g [num $vdd]"
     if {$kind in {load ideal}} {
         set start [dict get $timing load_start]
         set step [dict get $timing load_step]
         set ramp [dict get $timing ramp]
-        lappend lines [pulse_source VGA ga [list $start [expr {$start + $step}]] $vdd $ramp]
+        lappend lines [pulse_source VGA ga [list $start [expr {$start + $step}]] $vdd $ramp $g]
         lappend lines [pulse_source VEN en [list [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]] \
-            $vdd $ramp]
+            $vdd $ramp $g]
     } else {
-        lappend lines "VGA ga 0 0" "VEN en 0 0"
+        lappend lines "VGA ga $g 0" "VEN en $g 0"
     }
 
     lappend lines "" "* mode"
     if {[dict get $info drowsy]} {
-        lappend lines [mode_source VDROWSY drowsy drowsy $from $to $vdd]
+        lappend lines [mode_source VDROWSY drowsy drowsy $from $to $vdd $g]
     }
     if {[dict get $info vvdd]} {
-        lappend lines [mode_source VSLEEPB sleepb sleepb $from $to $vdd]
+        lappend lines [mode_source VSLEEPB sleepb sleepb $from $to $vdd $g]
     }
     foreach signal {up_b clock_b down clock} {
-        lappend lines [mode_source V[string toupper $signal] $signal $signal $from $to $vdd]
+        lappend lines [mode_source V[string toupper $signal] $signal $signal $from $to $vdd $g]
     }
 
     # The bench's own write switches, on the latch nodes
@@ -346,17 +794,17 @@ proc walk::deck_text {deck} {
         set top [expr {[dict get $info vvdd] ? "vvdd" : "vdd_island"}]
         set rails [expr {[dict get $deck value] ? [list $top vvss] : [list vvss $top]}]
         lappend lines "" "* write switches" \
-            "SWRITE_Q q [lindex $rails 0] write 0 writer" \
-            "SWRITE_QB qb [lindex $rails 1] write 0 writer" \
+            "SWRITE_Q q [lindex $rails 0] write $g writer" \
+            "SWRITE_QB qb [lindex $rails 1] write $g writer" \
             ".model writer sw vt=[num [expr {$vdd / 2}]] vh=0 ron=1k roff=1e20"
         set edge [dict get $timing edge]
         if {$write eq "before"} {
             set end [dict get $timing write_end]
-            lappend lines "VWRITE write 0 PWL(0 [num $vdd] [num $end] [num $vdd] [num [expr {$end + $edge}]] 0)"
+            lappend lines "VWRITE write $g PWL(0 [num $vdd] [num $end] [num $vdd] [num [expr {$end + $edge}]] 0)"
         } else {
             set start [expr {[dict get $timing change] + [dict get $timing write_after]}]
             lappend lines [pulse_source VWRITE write [list $start [expr {$start + [dict get $timing write_length]}]] \
-                $vdd $edge]
+                $vdd $edge $g]
         }
     }
 
@@ -365,22 +813,32 @@ proc walk::deck_text {deck} {
         set step [dict get $timing sleep_fine_step]
         set count [expr {int(ceil([dict get $timing sleep_fine] / (4 * $step)))}]
         lappend lines "" "* time points every [num [expr {$step * 1e6}]] us" \
-            "VFINE fine 0 PULSE(0 1 0 [num $step] [num $step] [num $step] [num [expr {4 * $step}]] $count)" \
-            "RFINE fine 0 1k"
+            "VFINE fine $g PULSE(0 1 0 [num $step] [num $step] [num $step] [num [expr {4 * $step}]] $count)" \
+            "RFINE fine $g 1k"
     }
 
     set nodeset {}
     dict for {node value} [dict get $deck nodeset] {
         lappend nodeset "v($node)=[num $value]"
     }
-    lappend lines "" ".nodeset [join $nodeset]"
+    lappend lines ""
+    for {set i 0} {$i < [llength $nodeset]} {incr i 6} {
+        lappend lines "[expr {$i ? "+" : ".nodeset"}] [join [lrange $nodeset $i [expr {$i + 5}]]]"
+    }
 
     lappend lines "" ".control" "set numdgt=10" \
         "* An op that fails to converge would fall back on a transient of fixed" \
         "* length, whose end need not be a DC solution. A step of 0 turns that off." \
-        "optran 1 1 1 0 10u 0" "op"
+        "optran 1 1 1 0 10u 0" \
+        "* Currents of a few pA are read at the operating point: abstol 1e-15" \
+        "* keeps the solver from ending while they still move by its default of" \
+        "* 1 pA. The transient keeps the default." \
+        "option abstol=1e-15" "op"
+    if {[dict get $deck save]} {
+        lappend lines "print all > nodes.txt"
+    }
     set printed {}
-    foreach {name expression} [op_values $island] {
+    foreach {name expression} [op_values $island [dict get $deck nst]] {
         lappend lines "let op_$name = $expression"
         lappend printed op_$name
     }
@@ -388,8 +846,32 @@ proc walk::deck_text {deck} {
 
     if {[dict get $deck gmin]} {
         lappend lines "option gmin=1e-20" "op" "let gmin20_i_vdd = i(vsense_vdd)" \
-            "print gmin20_i_vdd" "option gmin=1e-18"
+            "let gmin20_i_up = i(vsense_up)" "print gmin20_i_vdd gmin20_i_up" "option gmin=1e-18"
     }
+
+    # the currents from VDD and the latch at the end of the move of ground,
+    # at gmin 1e-18 and again at 1e-20
+    if {$reference eq "vdd"} {
+        set step [num [dict get $timing read_step]]
+        foreach prefix {in in20} gmin {1e-18 1e-20} {
+            if {$gmin ne "1e-18"} {
+                lappend lines "option gmin=$gmin"
+            }
+            lappend lines "tran $step [num [dict get $timing read_stop]] 0 $step" "let last = length(time) - 1"
+            set names {}
+            foreach {name expression} {i_vdd i(vsense_vdd) i_up i(vsense_up) q v(q)-v(board)
+                    qb v(qb)-v(board) vvss v(vvss)-v(board)} {
+                if {$prefix eq "in20" && $name ni {i_vdd i_up}} {
+                    continue
+                }
+                lappend lines "let ${prefix}_$name = ($expression)\[last\]"
+                lappend names ${prefix}_$name
+            }
+            lappend lines "print [join $names]"
+        }
+        lappend lines "option gmin=1e-18"
+    }
+    lappend lines "option abstol=1e-12"
 
     # A current into one node at a time, at the sleep op where the rails
     # float, so the admittance's imaginary part is the node's capacitance
@@ -403,7 +885,8 @@ proc walk::deck_text {deck} {
 
     set stop [dict get $deck stop]
     if {$stop > 0} {
-        set maximum [expr {$stop / [dict get $timing steps]}]
+        set steps [dict get $timing [expr {$kind eq "hold" ? "hold_steps" : "steps"}]]
+        set maximum [expr {[dict exists $deck maximum] ? [dict get $deck maximum] : $stop / $steps}]
         set vectors {}
         foreach column [lrange [dict get $deck columns] 1 end] {
             lappend vectors [vector $column]
@@ -415,19 +898,29 @@ proc walk::deck_text {deck} {
     return [join $lines \n]\n
 }
 
-# Names and expressions of what every operating point prints
-proc walk::op_values {island} {
+# Names and expressions of what every operating point prints: the island's
+# nodes, the currents of the sense sources, the well diode's current from
+# VDD to VSS, and where NST is given, the sum of its fingers' channel currents
+proc walk::op_values {island {nst {}}} {
     variable islands
-    set values {vvss v(vvss) vg v(vg) q v(q) qb v(qb) vdd_chip v(vdd_chip) vss_chip v(vss_chip)
-        i_vdd i(vsense_vdd) i_vss i(vsense_vss) i_up i(vsense_up) i_down i(vsense_down)}
+    set values {vvss v(vvss) vg v(vg) q v(q) qb v(qb) vdd_chip v(vdd_chip) vss_chip v(vss_chip)}
     if {[dict get $islands $island vvdd]} {
         lappend values vvdd v(vvdd)
+    }
+    lappend values i_vdd i(vsense_vdd) i_vss i(vsense_vss) i_up i(vsense_up) i_down i(vsense_down) \
+        i_well -@dwell\[id\]
+    if {[llength $nst]} {
+        set terms {}
+        foreach device $nst {
+            lappend terms "abs(@$device\[id\])"
+        }
+        lappend values i_nst [join $terms " + "]
     }
     return $values
 }
 
-proc walk::op_names {island} {
-    lmap {name expression} [op_values $island] {string cat op_ $name}
+proc walk::op_names {island {nst {}}} {
+    lmap {name expression} [op_values $island $nst] {string cat op_ $name}
 }
 
 # The last values of a table as a nodeset on the latch, the rails and VG.
@@ -450,35 +943,54 @@ proc walk::last_state {table} {
 # the sleep-to-active wake and the sleep-to-drowsy hold start from its end.
 # The footer island has no drowsy mode, so its walk is active, sleep,
 # active, sleep, active, and it prints none of the drowsy figures.
+# Each sleep operating point is taken twice: in a deck with ground on the
+# board's VSS, and in a read deck that moves ground to the board's VDD. The
+# rated load and the wakes from sleep run on the full RC netlist, every
+# other deck on the reduced one; at the comparison corner the first wake
+# from drowsy runs on the full netlist as well.
 proc walk::plan {island} {
     variable islands
     variable timing
+    variable setup
     set drowsy [dict get $islands $island drowsy]
-    set vdd [dict get $walk::setup vdd]
+    set vdd [dict get $setup vdd]
+    set nst [dict get $setup nst]
     set decks {}
     set change [dict get $timing change]
+    set read [dict create kind read reference vdd stop 0 columns {}]
 
     foreach value {0 1} {
         set written [dict create q [expr {$value * $vdd}] qb [expr {(1 - $value) * $vdd}]]
-        set base [dict create value $value gmin 0 ac 0 write "" after {} nodeset $written \
-            columns [columns $island]]
+        set base [dict create value $value ac 0 write "" after {} nodeset $written \
+            columns [columns $island] reference vss netlist reduced nst {} save 0 gmin 0]
 
         # active to sleep, held until the rails settle
         lappend decks [dict merge $base [dict create name sleep_$value kind hold from active to sleep \
             stop [expr {$change + [dict get $timing sleep]}]]]
 
-        # the sleep operating point and the sleep-to-active wake
+        # The sleep operating point, the sleep current read from VDD, and the
+        # sleep-to-active wake. From sleep the whole rail discharges through
+        # its wiring, and the wake took 6% longer on the full netlist than on
+        # the reduced one (CR island at tt), so that wake runs on the full one.
+        lappend decks [dict merge $base [dict create name op_sleep_$value kind active from sleep to sleep \
+            after [list sleep_$value] ac 1 save 1 stop 0 columns {}]]
+        lappend decks [dict merge $base $read [dict create name read_sleep_$value from sleep to sleep \
+            after [list op_sleep_$value]]]
         lappend decks [dict merge $base [dict create name wake_sleep_$value kind wake from sleep to active \
-            after [list sleep_$value] gmin 1 ac 1 stop [expr {$change + [dict get $timing wake]}]]]
+            after [list sleep_$value] netlist full stop [expr {$change + [dict get $timing wake]}]]]
 
         if {$drowsy} {
             # active to drowsy, written beforehand
             lappend decks [dict merge $base [dict create name drowsy_active_$value kind hold \
                 from active to drowsy write before \
                 stop [expr {$change + [dict get $timing drowsy]}]]]
-            lappend decks [dict merge $base [dict create name wake_drowsy_active_$value kind wake \
-                from drowsy to active after [list drowsy_active_$value] \
+            set wake [dict merge $base [dict create name wake_drowsy_active_$value kind wake \
+                from drowsy to active after [list drowsy_active_$value] nst $nst \
                 stop [expr {$change + [dict get $timing wake]}]]]
+            lappend decks $wake
+            if {$value == 0 && [dict get $setup compare]} {
+                lappend decks [dict merge $wake [dict create name full_wake_drowsy_active_0 netlist full]]
+            }
 
             # sleep to drowsy, written after the change
             set written_end [expr {$change + [dict get $timing write_after] + [dict get $timing write_length]}]
@@ -486,27 +998,34 @@ proc walk::plan {island} {
                 from sleep to drowsy write after after [list sleep_$value] \
                 stop [expr {$written_end + [dict get $timing drowsy]}]]]
             lappend decks [dict merge $base [dict create name wake_drowsy_sleep_$value kind wake \
-                from drowsy to active after [list drowsy_sleep_$value] \
+                from drowsy to active after [list drowsy_sleep_$value] nst $nst \
                 stop [expr {$change + [dict get $timing wake]}]]]
         }
 
-        # active leakage at two gmin values
+        # active leakage, in from VDD and out by VSS, at two gmin values
         lappend decks [dict merge $base [dict create name active_$value kind active from active to active \
             gmin 1 stop 0 columns {}]]
     }
 
-    # the group of four and the chain's enable, on the switch and on ideal rails
+    # The group of four and the chain's enable, on the switch, and the group
+    # alone on ideal rails, which ends after the group's two edges with the
+    # same longest step
     set stop [expr {[dict get $timing load_start] + 5 * [dict get $timing load_step]}]
+    set maximum [expr {$stop / [dict get $timing steps]}]
     set extra {ga en y0 y1 y2 y3}
-    foreach kind {load ideal} {
-        lappend decks [dict create name $kind kind $kind value 0 from active to active gmin 0 ac 0 write "" \
-            after {} nodeset [dict create q 0 qb $vdd] stop $stop columns [columns $island $extra]]
+    foreach kind {load ideal} length [list $stop [expr {[dict get $timing load_start] + 2 * [dict get $timing load_step]}]] {
+        lappend decks [dict create name $kind kind $kind value 0 from active to active ac 0 \
+            write "" after {} nodeset [dict create q 0 qb $vdd] stop $length maximum $maximum \
+            columns [columns $island $extra] reference vss netlist full nst {} save 0 gmin 0]
     }
 
-    # Longest chains first, so that the sleep holds start at once
-    set order {sleep_0 sleep_1 drowsy_sleep_0 drowsy_sleep_1 drowsy_active_0 drowsy_active_1
+    # Longest chains first, so that the sleep holds start at once, then the
+    # decks on the full netlist
+    set order {sleep_0 sleep_1 load ideal wake_sleep_0 wake_sleep_1 drowsy_active_0 drowsy_active_1
+        full_wake_drowsy_active_0 drowsy_sleep_0 drowsy_sleep_1
         wake_drowsy_sleep_0 wake_drowsy_sleep_1 wake_drowsy_active_0 wake_drowsy_active_1
-        wake_sleep_0 wake_sleep_1 load ideal active_0 active_1}
+        op_sleep_0 op_sleep_1 active_0 active_1
+        read_sleep_0 read_sleep_1}
     set sorted {}
     foreach name $order {
         foreach deck $decks {
@@ -523,9 +1042,12 @@ proc walk::plan {island} {
 
 # What a deck must print, besides its table
 proc walk::expected_names {island deck} {
-    set names [op_names $island]
+    set names [op_names $island [dict get $deck nst]]
     if {[dict get $deck gmin]} {
-        lappend names gmin20_i_vdd
+        lappend names gmin20_i_vdd gmin20_i_up
+    }
+    if {[dict get $deck reference] eq "vdd"} {
+        lappend names in_i_vdd in_i_up in_q in_qb in_vvss in20_i_vdd in20_i_up
     }
     if {[dict get $deck ac]} {
         lappend names c_vvss c_vg
@@ -862,6 +1384,29 @@ proc walk::off_pct {pairs} {
     }}
 }
 
+# Each leakage read from VDD against what leaves by VSS at the same point
+# (Kirchhoff): the largest difference in percent of what leaves, which the
+# rows kcl_* of signoff/icdrowse.toml judge
+proc walk::kcl_pct {pairs} {
+    largest kcl $pairs {{what first second} {
+        if {$second <= 0} {
+            error "kcl: $what: [format %.4g $second] pA leaves, not a leakage"
+        }
+        expr {abs($first / $second - 1) * 100}
+    }}
+}
+
+# A figure of the reduced netlist against the full one: the largest
+# difference in percent of the full netlist's
+proc walk::compare {kind pairs} {
+    largest $kind $pairs {{what first second} {
+        if {$second == 0} {
+            error "$what reads 0 on the full netlist"
+        }
+        expr {abs($first / $second - 1) * 100}
+    }}
+}
+
 # Settle pairs for the latch nodes of OP against END, the last state of the
 # hold before it: none where both keep the bit apart or both meet, and Q and
 # QB where one does and the other does not
@@ -931,8 +1476,15 @@ proc walk::next_deck {} {
         if {!$ready} {
             continue
         }
+        # A read deck starts from every node of the op that it reads again:
+        # from a nodeset on the latch alone its op, whose circuit holds
+        # VREFERENCE as well, fell onto the latch's metastable point.
         foreach before [dict get $deck after] {
-            dict set deck nodeset [last_state [dict get $pool results $before table]]
+            if {[dict get $deck kind] eq "read"} {
+                dict set deck nodeset [dict get $pool results $before nodes]
+            } else {
+                dict set deck nodeset [last_state [dict get $pool results $before table]]
+            }
         }
         dict set pool waiting [lsearch -all -inline -not -exact [dict get $pool waiting] $name]
         set run [file join [dict get $pool folder] $name]
@@ -978,8 +1530,13 @@ proc walk::fail {message} {
 # A deck's printed values and table
 proc walk::read_run {deck run} {
     variable setup
-    read_results $run [expected_names [dict get $setup island] $deck] [dict get $deck columns] \
-        [dict get $deck stop]
+    set results [read_results $run [expected_names [dict get $setup island] $deck] [dict get $deck columns] \
+        [dict get $deck stop]]
+    if {[dict get $deck save]} {
+        set path [file join $run nodes.txt]
+        dict set results nodes [parse_nodes [read_text $path] $path]
+    }
+    return $results
 }
 
 # Values NAMES of the run in folder RUN, and its table of COLUMNS to STOP
@@ -993,6 +1550,27 @@ proc walk::read_results {run names columns stop} {
         set table [parse_table [read_text $path] $columns $stop $path]
     }
     dict create values $values table $table
+}
+
+# The node voltages of an op as ngspice's "print all" writes them, as a dict
+# of node to volts: branch currents and nodes inside a device, whose names
+# hold "#", are left out. Every line must be "name = number".
+proc walk::parse_nodes {text where} {
+    set nodes {}
+    set count 0
+    foreach line [split [string trim $text] \n] {
+        incr count
+        if {![regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] || ![char::is_number $value]} {
+            error "$where: line $count is '$line', not a name and a number"
+        }
+        if {[string first # $name] < 0} {
+            dict set nodes $name $value
+        }
+    }
+    if {[dict size $nodes] == 0} {
+        error "$where holds no node voltage"
+    }
+    return $nodes
 }
 
 # Figures
@@ -1083,12 +1661,23 @@ proc walk::figures {results} {
     # end must hold the latch as that end does, or its latch nodes count in
     # settle_mv; one with no transient before it must not sit on the
     # metastable point (design review R2).
+    # A read deck's latch must end the move of ground as its op held it.
     foreach deck [plan $island] {
+        set name [dict get $deck name]
+        set op [dict get $results $name values]
+        if {[dict get $deck kind] eq "read"} {
+            set partner [lindex [dict get $deck after] 0]
+            set values [dict get $results $partner values]
+            set moved [dict create op_q [dict get $op in_q] op_qb [dict get $op in_qb] op_vvss [dict get $op in_vvss]]
+            foreach end [list $op $values] against [list "its op" $partner] {
+                set end [dict create q [dict get $end op_q] qb [dict get $end op_qb] vvss [dict get $end op_vvss]]
+                lappend settles {*}[latch_settle "latch of $name with ground on VDD, against $against" $moved $end]
+            }
+            continue
+        }
         if {[dict get $deck from] eq "sleep"} {
             continue
         }
-        set name [dict get $deck name]
-        set op [dict get $results $name values]
         if {[llength [dict get $deck after]]} {
             set end [last_state [dict get $results [lindex [dict get $deck after] 0] table]]
             lappend settles {*}[latch_settle "latch after [lindex [dict get $deck after] 0]" $op $end]
@@ -1098,14 +1687,16 @@ proc walk::figures {results} {
         }
     }
 
-    # Sleep: rails and leakage from the op of each sleep, against the hold's
-    # end and against gmin 1e-20
+    # Sleep: rails from the op of each sleep against the hold's end, and
+    # leakage from its read with ground on VDD, against gmin 1e-20 and
+    # against what leaves by VSS in the op with ground on VSS
     set gmin_off {}
+    set balance {}
     set sleep_leak {}
     set active_leak {}
     foreach value {0 1} {
         set hold [dict get $results sleep_$value]
-        set op [dict get $results wake_sleep_$value values]
+        set op [dict get $results op_sleep_$value values]
         set end [last_state [dict get $hold table]]
         set rails {vvss}
         if {[dict get $info vvdd]} {
@@ -1121,28 +1712,25 @@ proc walk::figures {results} {
         # an op that meets where the hold's end is apart, or the other way
         # round, counts in settle_mv.
         set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
-        lappend settles {*}[latch_settle "latch after sleep_$value" $op $end]
+        set read [dict get $results read_sleep_$value values]
+        lappend settles {*}[latch_settle "latch after sleep_$value" $op $end] \
+            {*}[latch_settle "latch of wake_sleep_$value" [dict get $results wake_sleep_$value values] $end]
         dict set figures sleep${value}_latch_ratio $ratio
-        set leak [expr {[dict get $op op_i_vdd] * 1e12}]
-        set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
-        lappend gmin_off [list "sleep leakage, stored $value" $leak $leak20]
-        dict set figures sleep${value}_leak_pa $leak
-        dict set figures sleep${value}_leak_gmin20_pa $leak20
-        lappend sleep_leak $leak
+        set leak [leakage "sleep, stored $value" [currents $read] gmin_off balance]
+        foreach {name figure} $leak {
+            dict set figures sleep${value}_$name $figure
+        }
+        lappend sleep_leak [dict get $leak leak_pa]
 
         set op [dict get $results active_$value values]
-        set ratio [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
-        set leak [expr {[dict get $op op_i_vdd] * 1e12}]
-        set leak20 [expr {[dict get $op gmin20_i_vdd] * 1e12}]
-        lappend gmin_off [list "active leakage, stored $value" $leak $leak20]
-        dict set figures active${value}_latch_ratio $ratio
-        dict set figures active${value}_leak_pa $leak
-        dict set figures active${value}_leak_gmin20_pa $leak20
-        lappend active_leak $leak
+        dict set figures active${value}_latch_ratio \
+            [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
+        set leak [leakage "active, stored $value" [currents $op] gmin_off balance]
+        foreach {name figure} $leak {
+            dict set figures active${value}_$name $figure
+        }
+        lappend active_leak [dict get $leak leak_pa]
     }
-    lassign [off_pct $gmin_off] pct what
-    dict set figures gmin_off_pct $pct
-    say [format "walk: gmin_off_pct %.4g is set by %s" $pct $what]
     # the worst pairing for the ratio: the leakier sleep, the less leaky active
     set sleep_worst [tcl::mathfunc::max {*}$sleep_leak]
     set active_least [tcl::mathfunc::min {*}$active_leak]
@@ -1157,8 +1745,8 @@ proc walk::figures {results} {
         set value [string index $name end]
         set capacitances {}
         foreach rail {vvss vg vvdd} {
-            if {[dict exists $results wake_sleep_$value values c_$rail]} {
-                dict set capacitances $rail [dict get $results wake_sleep_$value values c_$rail]
+            if {[dict exists $results op_sleep_$value values c_$rail]} {
+                dict set capacitances $rail [dict get $results op_sleep_$value values c_$rail]
             }
         }
         set bounce [bounce $table $change [expr {$change + $window}] $vdd]
@@ -1178,10 +1766,10 @@ proc walk::figures {results} {
         dict set figures bounce_sleep_drowsy_mv [tcl::mathfunc::max {*}$bounce_sleep_drowsy]
     }
     foreach value {0 1} {
-        dict set figures c${value}_vvss_ff [expr {[dict get $results wake_sleep_$value values c_vvss] * 1e15}]
-        dict set figures c${value}_vg_ff [expr {[dict get $results wake_sleep_$value values c_vg] * 1e15}]
+        dict set figures c${value}_vvss_ff [expr {[dict get $results op_sleep_$value values c_vvss] * 1e15}]
+        dict set figures c${value}_vg_ff [expr {[dict get $results op_sleep_$value values c_vg] * 1e15}]
         if {[dict get $info vvdd]} {
-            dict set figures c${value}_vvdd_ff [expr {[dict get $results wake_sleep_$value values c_vvdd] * 1e15}]
+            dict set figures c${value}_vvdd_ff [expr {[dict get $results op_sleep_$value values c_vvdd] * 1e15}]
         }
     }
 
@@ -1233,13 +1821,18 @@ proc walk::figures {results} {
                 }
 
                 # Either stack of the driver alone can carry its leakage into
-                # or out of VG, so the larger is its off current. NST carries
-                # the island's current into true VSS.
+                # or out of VG, so the larger is its off current, over NST's
+                # own channel current. Both are read near ground.
                 set off [expr {max(abs([dict get $op op_i_up]), abs([dict get $op op_i_down])) * 1e12}]
-                set nst [expr {[dict get $op op_i_vss] * 1e12}]
+                set nst [expr {[dict get $op op_i_nst] * 1e12}]
                 dict set figures driver_${tag}_off_pa $off
                 dict set figures nst_${tag}_drowsy_pa $nst
+                dict set figures island_vss_${tag}_drowsy_pa [expr {[dict get $op op_i_vss] * 1e12}]
                 lappend driver [expr {$off / $nst}]
+
+                # the drowsy current from VDD balances what leaves
+                set leak [leakage "drowsy from $entry, stored $value" [currents $op] gmin_off balance]
+                dict set figures drowsy_${tag}_leak_pa [dict get $leak leak_pa]
 
                 set time [wake [dict get $results wake_drowsy_${entry}_$value table] $middle $vdd]
                 dict set figures wake_drowsy_${tag}_ns $time
@@ -1270,12 +1863,88 @@ proc walk::figures {results} {
     set enable [bump $load [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]]
     dict set figures enable_bump_mv [dict get $enable worst_mv]
 
-    # every settled figure's op against its transient's end
-    lassign [settle $settles] mv what
-    dict set figures settle_mv $mv
-    say [format "walk: settle_mv %.4g is set by %s" $mv $what]
+    set figures [dict merge $figures [delays $load $ideal $start [expr {$start + $step}] $vdd]]
 
-    return [dict merge $figures [delays $load $ideal $start [expr {$start + $step}] $vdd]]
+    # the reduced netlist against the full one, at the comparison corner
+    if {[dict get $setup compare]} {
+        # The sleep current out by VSS, read near ground on both netlists;
+        # the full netlist's op is the one that starts its wake. On the full
+        # netlist the current from VDD read 0.7 to 1.5% off the current out
+        # (LLCR island at tt), by an op with ground on VDD or by the move of
+        # ground, where the reduced netlist read 0.1 to 0.2% off.
+        set full [dict get $results wake_sleep_0 values]
+        set out [expr {([dict get $full op_i_vss] + [dict get $full op_i_down]) * 1e12}]
+        dict set figures full_sleep0_out_pa $out
+        set compared [dict create leak [list [list "sleep current out by VSS, stored 0" \
+            [dict get $figures sleep0_out_pa] $out]]]
+        if {[dict get $info drowsy]} {
+            set op [dict get $results full_wake_drowsy_active_0 values]
+            dict set figures full_vcr_active0_v [dict get $op op_vvss]
+            dict lappend compared vcr [list "V_cr after drowsy_active_0" [dict get $figures vcr_active0_v] \
+                [dict get $op op_vvss]]
+            set time [wake [dict get $results full_wake_drowsy_active_0 table] $middle $vdd]
+            dict set figures full_wake_drowsy_active0_ns $time
+            dict lappend compared wake [list "wake from drowsy, stored 0" \
+                [dict get $figures wake_drowsy_active0_ns] $time]
+        }
+        foreach {kind name} {vcr reduced_vcr_pct leak reduced_leak_pct wake reduced_wake_pct} {
+            if {![dict exists $compared $kind]} {
+                continue
+            }
+            lassign [compare $kind [dict get $compared $kind]] off what
+            dict set figures $name $off
+            say [format "walk: %s %.4g is set by %s" $name $off $what]
+        }
+    }
+
+    # every leakage against gmin 1e-20 and against what leaves, and every
+    # settled figure's op against its transient's end
+    foreach {name pairs check} [list gmin_off_pct $gmin_off off_pct kcl_off_pct $balance kcl_pct \
+            settle_mv $settles settle] {
+        lassign [$check $pairs] figure what
+        dict set figures $name $figure
+        say [format "walk: %s %.4g is set by %s" $name $figure $what]
+    }
+    return $figures
+}
+
+# The currents of one operating point's VALUES, in pA: from VDD into the
+# island and the VG driver's pull-up (island, driver, and in, their sum)
+# and at gmin 1e-20 where it was read again (in20, else ""), out by VSS and
+# the pull-down (out), and the well diode's share (well). A read deck's
+# current from VDD is read with ground moved to VDD, any other op's with
+# ground on VSS: in drowsy and active the currents are tens of pA or more,
+# and the op with ground on VSS balanced them within 0.01%.
+proc walk::currents {values} {
+    set prefix [expr {[dict exists $values in_i_vdd] ? "in" : "op"}]
+    set island [expr {[dict get $values ${prefix}_i_vdd] * 1e12}]
+    set driver [expr {[dict get $values ${prefix}_i_up] * 1e12}]
+    set in20 ""
+    foreach again {in20 gmin20} {
+        if {[dict exists $values ${again}_i_vdd]} {
+            set in20 [expr {([dict get $values ${again}_i_vdd] + [dict get $values ${again}_i_up]) * 1e12}]
+        }
+    }
+    dict create island $island driver $driver in [expr {$island + $driver}] in20 $in20 \
+        out [expr {([dict get $values op_i_vss] + [dict get $values op_i_down]) * 1e12}] \
+        well [expr {[dict get $values op_i_well] * 1e12}]
+}
+
+# Leakage figures from CURRENTS, a dict of walk::currents. Adds the current
+# in at gmin 1e-18 and 1e-20 to the list GMIN where it was read twice, and
+# the current in against the current out to BALANCE.
+proc walk::leakage {what currents gmin balance} {
+    upvar 1 $gmin gmin_pairs $balance balance_pairs
+    set in [dict get $currents in]
+    set out [dict get $currents out]
+    set figures [dict create leak_pa $in out_pa $out island_pa [dict get $currents island] \
+        driver_pa [dict get $currents driver] well_pa [dict get $currents well]]
+    if {[dict get $currents in20] ne ""} {
+        lappend gmin_pairs [list "$what, leakage" $in [dict get $currents in20]]
+        dict set figures leak_gmin20_pa [dict get $currents in20]
+    }
+    lappend balance_pairs [list "$what, in from VDD against out by VSS" $in $out]
+    return $figures
 }
 
 # Stage delays GA to each of Y0 to Y3 at 50% of VDD, for the outputs'
@@ -1392,8 +2061,10 @@ proc walk::main {arguments} {
             : [file join $root build walk $island $option(corner)]}]
         set folder [file normalize $folder]
         set found [schematic $island $option(corner) $root $folder]
-        set setup [dict create corner $option(corner) vdd [dict get $found vdd] \
-            header [dict get $found header] netlist [dict get $found netlist]]
+        set corner $option(corner)
+        set vdd [dict get $found vdd]
+        set header [dict get $found header]
+        set netlist [dict get $found netlist]
     } else {
         foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR} {
             if {![info exists env($name)] || $env($name) eq ""} {
@@ -1404,12 +2075,16 @@ proc walk::main {arguments} {
             error "SIGNOFF_VDD is '$env(SIGNOFF_VDD)', not a number"
         }
         set folder [file normalize [expr {$option(out) ne "" ? $option(out) : $env(SIGNOFF_DIR)}]]
-        set setup [dict create corner $env(SIGNOFF_CORNER) vdd $env(SIGNOFF_VDD) \
-            header [file normalize $env(SIGNOFF_HEADER)] netlist [file normalize $env(SIGNOFF_NETLIST)]]
+        set corner $env(SIGNOFF_CORNER)
+        set vdd $env(SIGNOFF_VDD)
+        set header [file normalize $env(SIGNOFF_HEADER)]
+        set netlist [file normalize $env(SIGNOFF_NETLIST)]
     }
-    dict set setup island $island
-    read_text [dict get $setup header]
-    check_netlist $island [dict get $setup netlist]
+    read_text $header
+    set setup [prepare $island $corner $vdd $header $netlist $folder $root]
+    say [format "walk: well %s um2 and %s um, NST %d fingers, %s" [dict get $setup well area] \
+        [dict get $setup well perimeter] [llength [dict get $setup nst]] \
+        [expr {[dict get $setup compare] ? "reduced and full netlists compared" : "no comparison here"}]]
 
     set decks [plan $island]
     say "walk: $island at [dict get $setup corner], [llength $decks] decks on $option(jobs) workers in $folder"

@@ -469,7 +469,9 @@ test walk-retain-3 {nodes either side of the middle read back 79% apart from VVS
 # the max of row NAME in FILE of signoff/
 proc row_max {file name} {
     set text [walk::read_text [file join $::root signoff $file]]
-    if {![regexp "name = \"$name\"\n(?:\[^\n\]*\n)*?max = (\\S+)" $text -> max]} {
+    # a row's lines end in a newline; without it, the non-greedy start would
+    # make the value one character long
+    if {![regexp "name = \"$name\"\n(?:\[^\n\]*\n)*?max = (\\S+)\n" $text -> max]} {
         error "no max for $name in $file"
     }
     return $max
@@ -541,6 +543,207 @@ test walk-latch-4 {an op whose nodes lie within 81% of each other, where the end
     list $meets [lindex [walk::settle $meets] 0] $apart [format %.1f [lindex [walk::settle $apart] 0]]
 } -result {{{{here, Q} 1.054 1.3} {{here, QB} 1.3 0.0}} 1300.0 {{{here, Q} 1.02 1.3} {{here, QB} 1.3 1.3}} 280.0}
 
+# Kirchhoff: the current in from VDD against the current out by VSS at one
+# operating point, which the rows kcl_* of signoff/icdrowse.toml bound at 1%
+
+test walk-kcl-1 {the larger imbalance is picked in either order} -body {
+    set pairs {{"sleep" 0.2890 0.2880} {"active" 147.0 148.5}}
+    lassign [walk::kcl_pct $pairs] first first_name
+    lassign [walk::kcl_pct [lreverse $pairs]] second second_name
+    list [format %.3f $first] $first_name [format %.3f $second] $second_name
+} -result {1.010 active 1.010 active}
+
+test walk-kcl-2 {0.99% lies under every kcl row, 1.01% past it, either way} -body {
+    lassign [walk::kcl_pct {{"sleep" 100.99 100.0}}] under
+    lassign [walk::kcl_pct {{"sleep" 98.99 100.0}}] past
+    lmap row {kcl_llcr kcl_cr kcl_foot} {
+        set max [row_max icdrowse.toml $row]
+        list [expr {$under <= $max}] [expr {$past <= $max}]
+    }
+} -result {{1 0} {1 0} {1 0}}
+
+# The LLCR island at tt in sleep, read from VDD with ground on VSS as the
+# walk read it before: 0.2464 pA in against 0.1993 + 0.0059 pA out
+test walk-kcl-3 {the reading that ground on VSS rounds fails the row} -body {
+    lassign [walk::kcl_pct {{"sleep, ground on VSS" 0.2464 0.2052}}] off
+    list [format %.1f $off] [expr {$off <= [row_max icdrowse.toml kcl_llcr]}]
+} -result {20.1 0}
+
+test walk-kcl-4 {no pair, a garbled reading or nothing out fails} -body {
+    list [catch {walk::kcl_pct {}} one] $one \
+        [catch {walk::kcl_pct {{"sleep" 0.2890 garbled}}} two] $two \
+        [catch {walk::kcl_pct {{"sleep" 0.2890 0}}} three] $three
+} -result {1 {kcl: nothing to compare} 1 {kcl: sleep has '0.2890' against 'garbled', not two numbers} 1 {kcl: sleep: 0 pA leaves, not a leakage}}
+
+# The currents of an op: the island and the VG driver from VDD, in pA,
+# read with ground moved to VDD where a read deck gives them
+
+test walk-leakage-1 {the driver's current from VDD is counted, and the pairs are kept} -body {
+    set gmin {}
+    set balance {}
+    set read {op_i_vdd 1.899e-13 op_i_up 8.32e-14 op_i_vss 1.998e-13 op_i_down 8.91e-14 op_i_well 5e-16
+        in_i_vdd 2.049e-13 in_i_up 8.32e-14 in20_i_vdd 2.048e-13 in20_i_up 8.32e-14}
+    set leak [walk::leakage "sleep" [walk::currents $read] gmin balance]
+    list [format %.4f [dict get $leak leak_pa]] [format %.4f [dict get $leak island_pa]] \
+        [format %.4f [dict get $leak driver_pa]] [format %.4f [dict get $leak out_pa]] \
+        [format %.4f [dict get $leak leak_gmin20_pa]] [llength $gmin] \
+        [format %.3f [lindex [walk::kcl_pct $balance] 0]]
+} -result {0.2881 0.2049 0.0832 0.2889 0.2880 1 0.277}
+
+test walk-leakage-2 {an op with ground on VSS gives its own reading; left out, the driver fails Kirchhoff} -body {
+    set gmin {}
+    set balance {}
+    set op {op_i_vdd 1.4770e-10 op_i_up 2.55e-13 op_i_vss 1.4779e-10 op_i_down 1.86e-13 op_i_well 5e-16
+        gmin20_i_vdd 1.4771e-10 gmin20_i_up 2.55e-13}
+    set leak [walk::leakage "active" [walk::currents $op] gmin balance]
+    set apart {}
+    walk::leakage "sleep" [walk::currents {op_i_vdd 2.049e-13 op_i_up 0 op_i_vss 1.998e-13 op_i_down 8.91e-14
+        op_i_well 0}] gmin apart
+    list [format %.3f [dict get $leak leak_pa]] [format %.3f [dict get $leak leak_gmin20_pa]] \
+        [expr {[lindex [walk::kcl_pct $apart] 0] > [row_max icdrowse.toml kcl_llcr]}]
+} -result {147.955 147.965 1}
+
+test walk-leakage-3 {a reading missing from the log fails} -body {
+    walk::currents {op_i_vdd 1e-13 op_i_vss 1e-13 op_i_down 0 op_i_well 0}
+} -returnCodes error -match glob -result {*op_i_up*}
+
+# The reduced netlist against the full one, which the rows reduced_* of
+# signoff/icdrowse.toml judge at tt, in percent of the full one's figure
+
+test walk-compare-1 {the larger difference is picked in either order} -body {
+    set pairs {{"wake from drowsy, stored 0" 0.2265 0.2320} {"wake from drowsy, stored 1" 0.1688 0.1740}}
+    lassign [walk::compare wake $pairs] first first_name
+    lassign [walk::compare wake [lreverse $pairs]] second second_name
+    list [format %.2f $first] $first_name [format %.2f $second] $second_name
+} -result {2.99 {wake from drowsy, stored 1} 2.99 {wake from drowsy, stored 1}}
+
+test walk-compare-2 {just under and just past each reduced row} -body {
+    set looks {}
+    foreach {kind row under past} {vcr reduced_vcr_llcr 0.9 1.1 leak reduced_leak_foot 0.9 1.1
+            wake reduced_wake_cr 4.9 5.1} {
+        lassign [walk::compare $kind [list [list x [expr {100 + $under}] 100.0]]] low
+        lassign [walk::compare $kind [list [list x [expr {100 - $past}] 100.0]]] high
+        set max [row_max icdrowse.toml $row]
+        lappend looks [list [expr {$low <= $max}] [expr {$high <= $max}]]
+    }
+    set looks
+} -result {{1 0} {1 0} {1 0}}
+
+test walk-compare-3 {no pair, a garbled figure or a zero on the full netlist fails} -body {
+    list [catch {walk::compare vcr {}} one] $one \
+        [catch {walk::compare vcr {{"V_cr" 0.2236 garbled}}} two] $two \
+        [catch {walk::compare leak {{"sleep" 0.29 0}}} three] $three
+} -result {1 {vcr: nothing to compare} 1 {vcr: V_cr has '0.2236' against 'garbled', not two numbers} 1 {sleep reads 0 on the full netlist}}
+
+# Reduction of an RC netlist
+
+proc reduced_case {name} {
+    walk::reduce [read_case $name] icdr_isl_foot $name
+}
+
+test walk-reduce-1 {pieces merge into their port or their least piece, and capacitors are summed} -body {
+    set text [reduced_case rc_island.spice]
+    set body [lrange [split [string trim $text] \n] [lsearch [split [string trim $text] \n] ".subckt icdr_isl_foot*"] end]
+    set devices [lsearch -all -inline -regexp $body {^[XRC]}]
+    join $devices \n
+} -result {X0 VVSS VG VSS VSS sky130_fd_pr__nfet_01v8 ad=0.091 pd=0.93 as=0.091 ps=0.93 w=0.65 l=0.15
+X1 c1 CI VVSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+X2 c1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+R0 Y0 Y1 sky130_fd_pr__res_generic_m1 w=0.26 l=0.12
+Cr1 VSS c1 6e-17
+Cr2 CI VVSS 4e-18}
+
+test walk-reduce-2 {the other subcircuit stays, and the line before it} -body {
+    set text [reduced_case rc_island.spice]
+    list [string match "*.subckt other A B\nRw0 A B 10\n.ends other*" $text] \
+        [string match "*reduced by benches/walk.tcl: 4 parasitic resistors shorted*" $text]
+} -result {1 1}
+
+test walk-reduce-3 {wiring that joins two ports fails} -body {
+    reduced_case rc_ports_joined.spice
+} -returnCodes error -result {rc_ports_joined.spice: wiring joins ports VVSS and VSS of icdr_isl_foot}
+
+test walk-reduce-4 {an element of no known kind, or no island, fails} -body {
+    list [catch {reduced_case rc_unknown_element.spice} one] $one \
+        [catch {walk::reduce [read_case rc_island.spice] icdr_isl_cr here} two] $two
+} -result {1 {rc_unknown_element.spice: element 'BNST' is of no kind the reduction knows} 1 {here holds no whole subcircuit icdr_isl_cr}}
+
+# The island's devices, NST's fingers and the wells
+
+# The LLCR island's schematic holds 20 NAND2 of four devices, two inverters
+# of two and the switch's three, 87 device lines
+test walk-devices-1 {NST's fingers in a flat netlist and in the schematic's hierarchy} -body {
+    set flat [walk::nst_fingers [walk::devices [reduced_case rc_island.spice] icdr_isl_foot flat] flat]
+    set text ""
+    foreach cell {icdr_isl_llcr icdr_nand2_1 icdr_inv_1 icdr_tap_aon icdr_llcr_sw_4} {
+        append text [walk::read_text [file join $root cells $cell $cell.cdl]] \n
+    }
+    set devices [walk::devices $text icdr_isl_llcr schematic]
+    list $flat [walk::nst_fingers $devices schematic] [llength $devices]
+} -result {m.xisland.x0.msky130_fd_pr__nfet_01v8 m.xisland.xsw.xnst.msky130_fd_pr__nfet_01v8 87}
+
+test walk-devices-2 {no NST, an undefined cell, or a pfet body off VDD fails} -body {
+    set text [read_case rc_island.spice]
+    set no_nst [string map {"VG__x1 VSS VSS" "EN VSS VSS"} $text]
+    set body [string map {"EN VDD VDD sky130" "EN VDD VVSS sky130"} $text]
+    list [catch {walk::nst_fingers [walk::devices $no_nst icdr_isl_foot here] here} one] $one \
+        [catch {walk::devices "[read_case island_unknown_cell.spice]" icdr_isl_foot here} two] $two \
+        [catch {walk::check_wells [walk::devices [walk::reduce $body icdr_isl_foot here] icdr_isl_foot here] \
+            here} three] $three
+} -result {1 {here: no nfet_01v8 joins VVSS to VSS with its gate on VG} 1 {here: xsw is a icdr_foot_sw_9, which the netlist does not define} 1 {here: m.xisland.x2.msky130_fd_pr__pfet_01v8 has its body on VVSS, not VDD}}
+
+# The hand figure of the LLCR island's n-well: one strip over the island's
+# 134 sites of 0.46 um with the template's 0.19 um overhang at each end,
+# from y 1.305 to 2.91 um
+test walk-well-1 {the LLCR island's n-well against its hand figure} -body {
+    lassign [walk::union_figures [walk::mag_rects $root icdr_isl_llcr nwell]] area perimeter
+    set width [expr {134 * 0.46 + 2 * 0.19}]
+    set height [expr {2.91 - 1.305}]
+    list [near $area [expr {$width * $height}] 1e-9] [near $perimeter [expr {2 * ($width + $height)}] 1e-9] \
+        [format %.4f $area] [format %.4f $perimeter]
+} -result {1 1 99.5421 127.2500}
+
+# A well diode with the wrong area: the island with one tap left out has a
+# gap in its n-well and misses the hand figure
+test walk-well-2 {the island with a tap left out misses the hand figure} -body {
+    set text [walk::read_text [file join $root cells icdr_isl_llcr icdr_isl_llcr.mag]]
+    if {![regexp {\nuse icdr_tap_aon  XT1\n[^\n]*\n[^\n]*\n[^\n]*\n} $text block]} {
+        error "the island's .mag holds no tap XT1"
+    }
+    set folder [file join $work gap cells icdr_isl_llcr]
+    walk::write_text [file join $folder icdr_isl_llcr.mag] [string map [list $block \n] $text]
+    foreach cell {icdr_nand2_1 icdr_inv_1 icdr_tap_aon icdr_llcr_sw_4} {
+        file mkdir [file join $work gap cells $cell]
+        file copy -force [file join $root cells $cell $cell.mag] [file join $work gap cells $cell $cell.mag]
+    }
+    lassign [walk::union_figures [walk::mag_rects [file join $work gap] icdr_isl_llcr nwell]] area perimeter
+    list [expr {abs($area - 99.5421) > 0.1}] [expr {abs($perimeter - 127.25) > 0.1}]
+} -result {1 1}
+
+test walk-well-3 {overlapping and apart rectangles: area and perimeter of their union} -body {
+    set folder [file join $work wells cells wells]
+    walk::write_text [file join $folder wells.mag] [read_case wells.mag]
+    lassign [walk::union_figures [walk::mag_rects [file join $work wells] wells nwell]] area perimeter
+    list [format %.6f $area] [format %.6f $perimeter]
+} -result {1.125000 6.500000}
+
+test walk-well-4 {a .mag with no magscale, no rectangle or a flat one fails} -body {
+    set folder [file join $work wells_garbled cells wells_garbled]
+    walk::write_text [file join $folder wells_garbled.mag] [read_case wells_garbled.mag]
+    list [catch {walk::mag_rects [file join $work wells_garbled] wells_garbled nwell} one] \
+        [string match "*has no magscale line" $one] \
+        [catch {walk::union_figures {}} two] $two [catch {walk::union_figures {{0 0 1 0}}} three] $three
+} -result {1 1 1 {no rectangle to measure} 1 {rectangle {0 0 1 0} has no area}}
+
+test walk-well-5 {the diode's parameters come from the kit's corner, and a wrong process fails} -body {
+    set path [walk::well_models tt [file join $work well_tt]]
+    set text [walk::read_text $path]
+    list [regexp -line {^\.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=[0-9.e+-]+$} $text] \
+        [regexp {\.include ".*/sky130_fd_pr__model__parasitic__diode_ps2nw\.model\.spice"} $text] \
+        [catch {walk::well_models nokit [file join $work well_nokit]} message] \
+        [string match "no file */corners/nokit/nonfet.spice" $message]
+} -result {1 1 1 1}
+
 # The schematic stand-in
 
 # A drowsy operating point of the LLCR island at tt, with a nodeset on the
@@ -548,10 +751,10 @@ test walk-latch-4 {an op whose nodes lie within 81% of each other, where the end
 proc drowsy_op {name nodeset} {
     global work root
     set built [standin $name icdr_isl_llcr tt_025C_1v80 {} {}]
-    set walk::setup [dict create island icdr_isl_llcr corner tt_025C_1v80 vdd 1.8 \
-        header [dict get $built header] netlist [dict get $built netlist]]
+    set walk::setup [walk::prepare icdr_isl_llcr tt_025C_1v80 1.8 [dict get $built header] \
+        [dict get $built netlist] [file join $work $name] $root]
     set deck [dict create name $name kind wake value 0 from drowsy to drowsy gmin 0 ac 0 write "" \
-        after {} nodeset $nodeset stop 0 columns {}]
+        after {} nodeset $nodeset stop 0 columns {} reference vss netlist reduced nst {} save 0]
     set results [walk::run_decks [list $deck] 1 [file join $work $name runs]]
     set op [dict get $results $name values]
     walk::latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]
@@ -625,8 +828,29 @@ test walk-standin-6 {LLCR at tt: the second looks are printed beside the figures
     set ratio [expr {[figure $figures drowsy_sleep_0_bounce_vdd_mv]
         / [figure $figures drowsy_sleep_0_bounce_vdd_estimate_mv]}]
     lappend looks [expr {$ratio >= 0.5 && $ratio <= 1.6}]
-    lappend looks [expr {[figure $figures settle_mv] <= 5}] [expr {[figure $figures gmin_off_pct] <= 1}]
-} -result {1 1 1 1 1 1 1 1 1}
+    lappend looks [expr {[figure $figures settle_mv] <= 5}] [expr {[figure $figures gmin_off_pct] <= 1}] \
+        [expr {[figure $figures kcl_off_pct] <= 1}]
+    # The stand-in's full netlist is its reduced one. The sleep currents
+    # compared come from two decks whose ops differ only in the small-signal
+    # sources of one, and agree within 0.01%.
+    foreach name {reduced_vcr_pct reduced_leak_pct reduced_wake_pct} {
+        lappend looks [expr {[figure $figures $name] <= 0.01}]
+    }
+    set looks
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# The sleep and active currents hold the VG driver's stack and the well
+# diode, read from VDD; NST's own drowsy current is less than all that
+# leaves by VSS and most of it at tt
+test walk-standin-8 {LLCR at tt: the driver is counted, and NST carries most of the drowsy current} -body {
+    lassign [walk_run llcr icdr_isl_llcr tt_025C_1v80 {} \
+        {icdr_isl_llcr icdr_nand2_1 icdr_inv_1 icdr_tap_aon icdr_llcr_sw_4}] status output figures
+    set sum [expr {[figure $figures sleep0_island_pa] + [figure $figures sleep0_driver_pa]}]
+    set nst [figure $figures nst_active0_drowsy_pa]
+    set all [figure $figures island_vss_active0_drowsy_pa]
+    list [near [figure $figures sleep0_leak_pa] $sum 1e-5] [expr {[figure $figures sleep0_driver_pa] > 0.05}] \
+        [expr {[figure $figures sleep0_well_pa] > 0}] [expr {$nst < $all && $nst > 0.9 * $all}]
+} -result {1 1 1 1}
 
 test walk-standin-7 {the footer walk prints its figures and none of drowsy} -body {
     lassign [walk_run foot icdr_isl_foot tt_025C_1v80 {} \
@@ -652,10 +876,11 @@ test walk-standin-7 {the footer walk prints its figures and none of drowsy} -bod
 
 # Runs that must fail
 
-test walk-fail-1 {a switch cell that no netlist defines fails the walk, with no figure} -body {
+test walk-fail-1 {a switch cell that no netlist defines fails the walk before any run, with no figure} -body {
     lassign [walk_run unknown_cell icdr_isl_foot tt_025C_1v80 island_unknown_cell.spice \
         {icdr_nand2_1 icdr_inv_1 icdr_tap_aon}] status output figures
-    list $status [regexp {walk: \S+: ngspice (ended with status|reported)} $output] [dict size $figures]
+    list $status [string match "*xsw is a icdr_foot_sw_9, which the netlist does not define*" $output] \
+        [dict size $figures]
 } -result {1 1 0}
 
 test walk-fail-2 {a switch stand-in with no DC solution fails the walk, with no figure} -body {

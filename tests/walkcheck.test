@@ -25,42 +25,34 @@ set group {}
 
 # Extraction
 
-# The island as the configuration extracts it (C only), with the switch and
-# icdr_nand2_1, or the island alone with its wiring resistance added
-proc extract {kind} {
+# The island, the switch and icdr_nand2_1 as the configuration extracts
+# them, the island with its wiring resistance
+proc extract {} {
     global work island
-    set folder [file join $work $kind]
+    set folder [file join $work extraction]
     file delete -force $folder
     file mkdir $folder
-    if {$kind eq "c"} {
-        set config signoff/icdrowse.toml
-        set cells [list $island icdr_llcr_sw_4 icdr_nand2_1]
-    } else {
-        set text [walk::read_text signoff/icdrowse.toml]
-        set marker "name = \"$island\"\n"
-        set count [regexp -all -- $marker $text]
-        if {$count != 1} {
-            error "signoff/icdrowse.toml names $island $count times, not once"
-        }
-        set config [file join $folder icdrowse.toml]
-        walk::write_text $config [string map [list $marker "${marker}parasitics = \"rc\"\n"] $text]
-        set cells [list $island]
-    }
-    exec signoff extract $config {*}$cells \
+    exec signoff extract signoff/icdrowse.toml $island icdr_llcr_sw_4 icdr_nand2_1 \
         --out [file join $folder extract] --to [file join $folder extracted] 2>@1
 
     set netlist [file join $folder extracted $island.spice]
     walk::check_netlist $island $netlist
     set resistors [regexp -all -line {^R} [walk::read_text $netlist]]
-    if {($kind eq "c") != ($resistors == 0)} {
-        error "$netlist holds $resistors resistors, wrong for extraction $kind"
+    if {$resistors == 0} {
+        error "$netlist holds no wiring resistor"
     }
     return [file join $folder extracted]
 }
 
-proc netlist {kind cell} {
-    global extractions
-    set path [file join [dict get $extractions $kind] $cell.spice]
+# The walk's reduced netlist of the island, or the extracted netlist of
+# another cell
+proc netlist {cell} {
+    global extraction island
+    if {$cell eq $island} {
+        walk_setup
+        return [dict get $walk::setup reduced]
+    }
+    set path [file join $extraction $cell.spice]
     if {![file readable $path]} {
         error "signoff extract wrote no $path"
     }
@@ -69,35 +61,35 @@ proc netlist {kind cell} {
 
 # Decks
 
-# The walk's set-up on extraction KIND at tt, with the header that
-# benches/walk.tcl writes for its schematic stand-in
-proc walk_setup {kind} {
-    global work island corner root header
-    if {![info exists header]} {
-        set header [walk::schematic $island $corner $root [file join $work header]]
+# The walk's set-up at tt, with the header that benches/walk.tcl writes for
+# its schematic stand-in and the netlist that it reduces from the extraction
+proc walk_setup {} {
+    global work island corner root header extraction
+    if {[info exists header]} {
+        return
     }
-    set walk::setup [dict create island $island corner $corner vdd [dict get $header vdd] \
-        header [dict get $header header] netlist [netlist $kind $island]]
+    set header [walk::schematic $island $corner $root [file join $work header]]
+    set walk::setup [walk::prepare $island $corner [dict get $header vdd] [dict get $header header] \
+        [file join $extraction $island.spice] [file join $work setup] $root]
 }
 
-# The walk's deck NAME on extraction KIND
-proc planned {kind name} {
+# The walk's deck NAME, on the reduced netlist
+proc planned {name} {
     global island
-    walk_setup $kind
+    walk_setup
     foreach deck [walk::plan $island] {
         if {[dict get $deck name] eq $name} {
-            return $deck
+            return [dict set deck netlist reduced]
         }
     }
     error "the walk plans no deck $name"
 }
 
-# The walk's own deck NAME on extraction KIND, as a job for the runner. The
-# ammeter copy of a deck senses the current from VVSS through VIDEAL_VVSS as
-# column i_rail.
-proc walk_job {job kind name ammeter} {
+# The walk's own deck NAME, as a job for the runner. The ammeter copy of a
+# deck senses the current from VVSS through VIDEAL_VVSS as column i_rail.
+proc walk_job {job name ammeter} {
     global work island
-    set found [planned $kind $name]
+    set found [planned $name]
     if {$ammeter} {
         dict set found columns [walk::columns $island {ga en y0 y1 y2 y3 i_rail}]
     }
@@ -114,13 +106,13 @@ proc walk_job {job kind name ammeter} {
         stop [dict get $found stop]
 }
 
-# A deck of tests/cases/walkcheck on the C extraction, as a job
+# A deck of tests/cases/walkcheck on the reduced netlist, as a job
 proc case_job {name names} {
     global work cases island
-    walk_setup c
+    walk_setup
     set text [walk::read_text [file join $cases $name.sp]]
-    set text [string map [list @HEADER@ [dict get $walk::setup header] @ISLAND@ [netlist c $island] \
-        @SWITCH@ [netlist c icdr_llcr_sw_4]] $text]
+    set text [string map [list @HEADER@ [dict get $walk::setup header] @ISLAND@ [netlist $island] \
+        @SWITCH@ [netlist icdr_llcr_sw_4]] $text]
     dict create name $name folder [file join $work runs $name] text $text names $names columns {} stop 0
 }
 
@@ -159,45 +151,40 @@ proc job_ended {job folder problem time} {
     }
 }
 
-# Every run of the file, once and side by side, the RC decks first because
-# they take longest. A run whose extraction or deck fails keeps the error.
+# Every run of the file, once and side by side, the longest first. A run
+# whose extraction or deck fails keeps the error.
 proc run_all {} {
-    global outcomes extractions started
+    global outcomes extraction started
     if {[info exists started]} {
         return
     }
     set started [clock milliseconds]
-    set extractions {}
-    set failed {}
-    foreach kind {c rc} {
-        if {[catch {extract $kind} result]} {
-            dict set failed $kind "extraction $kind: $result"
-        } else {
-            dict set extractions $kind $result
-        }
+    set failed ""
+    if {[catch {extract} result]} {
+        set failed "extraction: $result"
+    } else {
+        set extraction $result
     }
 
     set jobs {}
-    foreach {name kind deck ammeter} {
-        rc_load rc load 0
-        rc_ideal rc ideal 0
-        c_load c load 0
-        c_ideal c ideal 0
-        c_ideal_ammeter c ideal 1
-        c_active_0 c active_0 0
-        c_active_1 c active_1 0
-        island_ron c {ron_vss_ohm ron_vdd_ohm} case
-        switch_share c {switch_vdd_pa} case
+    foreach {name deck ammeter} {
+        load load 0
+        ideal ideal 0
+        ideal_ammeter ideal 1
+        active_0 active_0 0
+        active_1 active_1 0
+        island_ron {ron_vss_ohm ron_vdd_ohm} case
+        switch_share {switch_vdd_pa} case
     } {
-        if {[dict exists $failed $kind]} {
-            dict set outcomes $name [list error [dict get $failed $kind]]
+        if {$failed ne ""} {
+            dict set outcomes $name [list error $failed]
             continue
         }
         set status [catch {
             if {$ammeter eq "case"} {
                 case_job $name $deck
             } else {
-                walk_job $name $kind $deck $ammeter
+                walk_job $name $deck $ammeter
             }
         } result]
         if {$status} {
@@ -259,18 +246,20 @@ proc group_figures {load ideal} {
     return $figures
 }
 
-proc walk_figure {kind name} {
+proc walk_figure {name} {
     global group
-    if {![dict exists $group $kind]} {
-        walk_setup $kind
-        dict set group $kind [group_figures [table ${kind}_load] [table ${kind}_ideal]]
+    if {[dict size $group] == 0} {
+        walk_setup
+        set group [group_figures [table load] [table ideal]]
     }
-    dict get $group $kind $name
+    dict get $group $name
 }
 
-# active_leak_pa: the less leaky of the two stored values
+# The island's own active leakage from VDD, without the VG driver, as the
+# walk reads it: the less leaky of the two stored values. It holds the well
+# diode's 0.0005 pA at tt.
 proc active_leak {} {
-    expr {min([value c_active_0 op_i_vdd], [value c_active_1 op_i_vdd]) * 1e12}
+    expr {min([value active_0 op_i_vdd], [value active_1 op_i_vdd]) * 1e12}
 }
 
 # Leakage
@@ -281,7 +270,7 @@ proc active_leak {} {
 proc logic_states {value} {
     global root island
     run_all
-    set text [walk::deck_text [planned c active_$value]]
+    set text [walk::deck_text [planned active_$value]]
     set vdd [dict get $walk::setup vdd]
     set levels {}
     foreach port {CI EN GA GB} {
@@ -291,7 +280,7 @@ proc logic_states {value} {
         }
         dict set levels $port [expr {$level > $vdd / 2}]
     }
-    set op [outcome c_active_$value]
+    set op [outcome active_$value]
     set q [dict get $op values op_q]
     set qb [dict get $op values op_qb]
     walk::check_latch [walk::latch_ratio $q $qb [dict get $op values op_vvss]] "active_$value op"
@@ -455,8 +444,9 @@ test walkcheck-leak-1 {active_leak_pa against the Liberty states of the active o
     compare "active leakage" [active_leak] [expr {[liberty_leak $states] + $switch}] pA 0.005 {walk Liberty}
 } -result agrees
 
-# The taps hold no device, and Magic extracts no well diode, so the island's
-# devices are those of its logic cells and switch and nothing else leaks.
+# The taps hold no device, and Magic extracts no well diode (the walk adds
+# it from the layout), so the island's devices are those of its logic cells
+# and switch.
 test walkcheck-leak-2 {the extracted island holds exactly the devices of its cells' schematics} -body {
     run_all
     set expected {}
@@ -470,7 +460,7 @@ test walkcheck-leak-2 {the extracted island holds exactly the devices of its cel
             dict incr expected $model $count
         }
     }
-    set extracted [device_count [netlist c $island]]
+    set extracted [device_count [netlist $island]]
     puts "extracted devices: $extracted"
     expr {[lsort -stride 2 $extracted] eq [lsort -stride 2 $expected]}
 } -result 1
@@ -492,7 +482,7 @@ test walkcheck-leak-3 {twice, half, or the group with GA high misses the Liberty
 # through NST and not the ammeter. That part is chip-side VSS over NST's
 # resistance.
 proc group_peak {start end} {
-    set table [table c_ideal_ammeter]
+    set table [table ideal_ammeter]
     set resistance [value island_ron ron_vss_ohm]
     set peak 0.0
     foreach time [dict get $table time] current [dict get $table i_rail] ground [dict get $table vss_chip] {
@@ -515,38 +505,38 @@ proc hand_drop {edge} {
 }
 
 test walkcheck-drop-1 {drop_mv is the rise of VVSS as the group falls} -body {
-    expr {[walk_figure c drop_mv] == [walk_figure c fall_vvss_mv]}
+    expr {[walk_figure drop_mv] == [walk_figure fall_vvss_mv]}
 } -result 1
 
 test walkcheck-drop-2 {the ammeter copy of the ideal deck gives the walk's own ideal delays} -body {
-    walk_setup c
-    set copy [group_figures [table c_load] [table c_ideal_ammeter]]
+    walk_setup
+    set copy [group_figures [table load] [table ideal_ammeter]]
     set apart {}
     foreach name [dict keys $copy *_ideal_ps] {
-        if {abs([dict get $copy $name] / [walk_figure c $name] - 1) > 1e-3} {
+        if {abs([dict get $copy $name] / [walk_figure $name] - 1) > 1e-3} {
             lappend apart $name
         }
     }
     set apart
 } -result {}
 
-# NST's resistance is taken in the island's own C extraction, which has no
+# NST's resistance is taken in the walk's reduced netlist, which has no
 # wiring resistance (95 Ohm at tt). VVSS carries about 40 fF, which NST
 # drains in about 4 ps, so the rail follows the current closely. The group
 # draws less once its sources rise, which lowers the bump, and chip-side VSS
 # moves under the rail with the package, which raises it. The walk came out
 # 2% over the hand figure at tt, and 20% still fails a factor of 2.
 test walkcheck-drop-3 {drop_mv against the group's peak current on ideal rails times NST's resistance} -body {
-    puts [format "NST on-resistance in the C extraction %.4g Ohm (PST %.4g Ohm); group peak %.4g mA" \
+    puts [format "NST on-resistance in the reduced netlist %.4g Ohm (PST %.4g Ohm); group peak %.4g mA" \
         [value island_ron ron_vss_ohm] [value island_ron ron_vdd_ohm] \
         [expr {[group_peak 5e-9 25e-9] * 1e3}]]
-    compare "rail drop" [walk_figure c drop_mv] [hand_drop fall] mV 0.2 {walk hand}
+    compare "rail drop" [walk_figure drop_mv] [hand_drop fall] mV 0.2 {walk hand}
 } -result agrees
 
 test walkcheck-drop-4 {twice, half, or the rising edge's current misses the hand figure} -body {
-    list [compare "twice drop_mv" [expr {2 * [walk_figure c drop_mv]}] [hand_drop fall] mV 0.2 {walk hand}] \
-        [compare "half drop_mv" [expr {[walk_figure c drop_mv] / 2}] [hand_drop fall] mV 0.2 {walk hand}] \
-        [compare "drop_mv against the rising edge" [walk_figure c drop_mv] [hand_drop rise] mV 0.2 {walk hand}]
+    list [compare "twice drop_mv" [expr {2 * [walk_figure drop_mv]}] [hand_drop fall] mV 0.2 {walk hand}] \
+        [compare "half drop_mv" [expr {[walk_figure drop_mv] / 2}] [hand_drop fall] mV 0.2 {walk hand}] \
+        [compare "drop_mv against the rising edge" [walk_figure drop_mv] [hand_drop rise] mV 0.2 {walk hand}]
 } -match glob -result {{off by *} {off by *} {off by *}}
 
 # Stage delay on ideal rails
@@ -555,13 +545,13 @@ test walkcheck-drop-4 {twice, half, or the rising edge's current misses the hand
 # beyond the cell's own, which the Liberty already holds (about 0.12 fF)
 proc stage_load {output} {
     global island
-    set text [walk::deck_text [planned c ideal]]
+    set text [walk::deck_text [planned ideal]]
     set node [string tolower $output]
     if {![regexp -line "^CLOAD_$output $node \\S+ (\\S+)f\$" $text -> load] || ![char::is_number $load]} {
         error "the ideal deck has no load on $output"
     }
-    set wiring [expr {[net_capacitance [netlist c $island] $output]
-        - [net_capacitance [netlist c icdr_nand2_1] Y]}]
+    set wiring [expr {[net_capacitance [netlist $island] $output]
+        - [net_capacitance [netlist icdr_nand2_1] Y]}]
     expr {$load * 1e-3 + $wiring * 1e12}
 }
 
@@ -595,7 +585,7 @@ proc delay_looks {edge pin {scale 1.0} {table_edge ""}} {
     foreach output {Y0 Y1 Y2 Y3} {
         set load [stage_load $output]
         lassign [liberty_delay $pin $load] rise fall
-        set delay [expr {$scale * [walk_figure c delay_${edge}_[string tolower $output]_ideal_ps]}]
+        set delay [expr {$scale * [walk_figure delay_${edge}_[string tolower $output]_ideal_ps]}]
         lappend looks [compare [format "GA to %s %s, %.4g fF" $output $edge [expr {$load * 1e3}]] \
             $delay [expr {$table_edge eq "rise" ? $rise : $fall}] ps 0.02 [list walk "$pin $table_edge"]]
     }
@@ -614,22 +604,6 @@ test walkcheck-delay-3 {twice, half, a swapped edge or pin B's rise misses the t
     list [delay_looks fall A 2.0] [delay_looks rise A 0.5] [delay_looks fall A 1.0 rise] \
         [delay_looks rise A 1.0 fall] [delay_looks rise B]
 } -match glob -result [lrepeat 5 [lrepeat 4 {off by *}]]
-
-# Wiring resistance
-
-# Wiring resistance only adds to the path from the group through the rails
-# and the switch, so the RC figures must not come out smaller. Twice the C
-# figure would take wiring as resistive as NST itself.
-test walkcheck-rc-1 {drop_mv and delay_penalty_pct with wiring resistance: no smaller, at most twice} -body {
-    set looks {}
-    foreach {figure unit} {drop_mv mV delay_penalty_pct %} {
-        set c [walk_figure c $figure]
-        set rc [walk_figure rc $figure]
-        puts [format "%s: C only %.4g %s, RC %.4g %s, ratio %.4f" $figure $c $unit $rc $unit [expr {$rc / $c}]]
-        lappend looks [expr {$rc >= $c && $rc <= 2 * $c}]
-    }
-    set looks
-} -result {1 1}
 
 run_all
 puts [format "walkcheck: %.1f s of wall time; runs %s" [expr {([clock milliseconds] - $started) / 1000.0}] \
