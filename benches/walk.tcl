@@ -1232,15 +1232,18 @@ proc walk::from_chip_vss {table} {
 # Wake time in ns: from CHANGE until VVSS has fallen by 90% of its
 # excursion, VVDD is above 90% of VDD, and one latch node is within 10% of
 # VDD and the other within 10% of 0, all holding to the end of the table,
-# every voltage taken from chip-side VSS. A VVSS that ends within 1 mV of
-# its level at the change never left it, and counts as settled throughout;
-# one that ends higher than that is an error.
-proc walk::wake {table change vdd} {
+# every voltage taken from chip-side VSS. VVSS's excursion starts from its
+# level at BEFORE (default CHANGE), which the walk takes as the edges of the
+# mode inputs begin: halfway up them, they had kicked a VVSS strapped to VSS
+# through 100 Ohm down by 4.5 mV. A VVSS that ends within 1 mV of that
+# level never left it, and counts as settled throughout; one that ends
+# higher than that is an error.
+proc walk::wake {table change vdd {before ""}} {
     variable limits
     set table [from_chip_vss $table]
     set fall [dict get $limits wake_fall]
     set rail [expr {[dict get $limits wake_rail] * $vdd}]
-    set start [value_at $table vvss $change]
+    set start [value_at $table vvss [expr {$before eq "" ? $change : $before}]]
     set final [lindex [dict get $table vvss] end]
     if {abs($start - $final) <= [dict get $limits rail_still]} {
         set vvss_level Inf
@@ -1397,11 +1400,13 @@ proc walk::kcl_pct {pairs} {
 }
 
 # A figure of the reduced netlist against the full one: the largest
-# difference in percent of the full netlist's
+# difference in percent of the full netlist's. A figure that is zero on both
+# agrees, as a wake that never left the rails does (PT deleted); one that is
+# zero on the full netlist alone counts as 100% apart.
 proc walk::compare {kind pairs} {
     largest $kind $pairs {{what first second} {
         if {$second == 0} {
-            error "$what reads 0 on the full netlist"
+            return [expr {$first == 0 ? 0.0 : 100.0}]
         }
         expr {abs($first / $second - 1) * 100}
     }}
@@ -1776,7 +1781,7 @@ proc walk::figures {results} {
     # Wakes
     set wake_sleep {}
     foreach value {0 1} {
-        set time [wake [dict get $results wake_sleep_$value table] $middle $vdd]
+        set time [wake [dict get $results wake_sleep_$value table] $middle $vdd $change]
         dict set figures wake_sleep${value}_ns $time
         lappend wake_sleep $time
     }
@@ -1834,7 +1839,7 @@ proc walk::figures {results} {
                 set leak [leakage "drowsy from $entry, stored $value" [currents $op] gmin_off balance]
                 dict set figures drowsy_${tag}_leak_pa [dict get $leak leak_pa]
 
-                set time [wake [dict get $results wake_drowsy_${entry}_$value table] $middle $vdd]
+                set time [wake [dict get $results wake_drowsy_${entry}_$value table] $middle $vdd $change]
                 dict set figures wake_drowsy_${tag}_ns $time
                 lappend wake_drowsy $time
             }
@@ -1882,7 +1887,7 @@ proc walk::figures {results} {
             dict set figures full_vcr_active0_v [dict get $op op_vvss]
             dict lappend compared vcr [list "V_cr after drowsy_active_0" [dict get $figures vcr_active0_v] \
                 [dict get $op op_vvss]]
-            set time [wake [dict get $results full_wake_drowsy_active_0 table] $middle $vdd]
+            set time [wake [dict get $results full_wake_drowsy_active_0 table] $middle $vdd $change]
             dict set figures full_wake_drowsy_active0_ns $time
             dict lappend compared wake [list "wake from drowsy, stored 0" \
                 [dict get $figures wake_drowsy_active0_ns] $time]

@@ -2,9 +2,9 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 to P6), by the second review (S1 and S2) and by the review
-of the release-1 measurements (T3 so far), with the fix and the test or run
-that covers each. Where that test is not built yet, the row names
+by our own runs (P1 to P10), by the second review (S1 and S2) and by the review
+of the release-1 measurements (T2, T3 and M1 to M4 so far), with the fix and
+the test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
 
 .. list-table::
@@ -259,7 +259,13 @@ the part that will carry it, and the part stands in signoff/pending.
        sky130_fd_pr__res_generic_m1 and the CDL names the same resistor; the
        layout-alone straps are the same shapes without the marker.
      - vvdd_strap_both and vvss_strap_both extracted, matched and were
-       caught in the run of T3.
+       caught in the run of T3. Once the islands were extracted with
+       resistance, Magic's resistance extraction (extresist, Magic 8.3.629)
+       stopped with a segmentation fault on the met1 resistor, and as well
+       on a li1 or met2 one in a two-port test cell, but not on a poly
+       resistor (sky130_fd_pr__res_generic_po). The layout-and-schematic
+       straps are now a poly resistor, 0.33 by 0.7 um, beside the row over
+       tap XT1, between the rail and the tap's met2 supply strip.
    * - P5
      - With PT deleted, the walk first stopped not on the op-against-transient
        check but on the 80% latch rule: a drowsy operating point whose VG
@@ -285,6 +291,110 @@ the part that will carry it, and the part stands in signoff/pending.
        signoff/icdrowse.toml bound it at 1%, the walk's old tolerance.
      - tests/walk.test walk-gmin-1 to 3; in the run of T3 the clean islands
        gave at most 0.107% and vvdd_strap_both 4.03%.
+
+   * - M1
+     - A sleep reading that does not balance. On the LLCR island at tt the
+       0 V source on VDD read 0.2464 pA where the devices add up to
+       0.2055 pA, the same at gmin 1e-18 and 1e-20, so the gmin look
+       compared a number with itself; sleep_leak_pa was 13 to 14% high.
+     - high
+     - A source's current is read to the solver's tolerance on the voltages
+       beside it, which is fine only near ground. The walk reads the sleep
+       current from VDD in a read deck that moves ground from the board's
+       VSS to its VDD in a transient, the whole circuit riding on one
+       source, and reads the currents that leave by VSS in the op before
+       the move. It prints kcl_off_pct, the largest difference of the two
+       at any op whose leakage it reads, and the project's rows kcl_llcr,
+       kcl_cr and kcl_foot bound it at 1%. In drowsy and active, where the
+       currents are tens of pA or more, the op with ground on VSS balances
+       within 0.07%. An op with ground on VDD from the start fell onto the
+       latch's metastable point, so the read deck starts from every node of
+       the sleep op it reads again.
+     - tests/walk.test walk-kcl-1 to 4 (walk-kcl-3 is the reading above,
+       20.1% apart) and walk-leakage-1 and 2; kcl_off_pct of every walk in
+       the run named in doc/release1.rst.
+   * - M2
+     - The VG driver is left out of the sleep leakage: its pull-up stack
+       leaks 0.083 pA at tt in sleep, 40% of the LLCR island's own current.
+     - medium
+     - sleep_leak_pa and active_leak_pa are the current from true VDD into
+       the island, the well diode and the driver's pull-up, printed with
+       their parts (sleep0_island_pa, sleep0_driver_pa, sleep0_well_pa).
+     - tests/walk.test walk-leakage-1 and 2 and walk-standin-8; the walk's
+       figures in doc/release1.rst.
+   * - M3
+     - No n-well to substrate diode in the extraction: about 11 pA (LLCR)
+       and 9 pA (CR) at ss.
+     - medium
+     - The walk reads the n-well's area and perimeter from the island's
+       .mag and its cells', puts the kit's sky130_fd_pr__model__parasitic__diode_ps2nw
+       (from libs.tech/ngspice, with the corner's parameters; the combined
+       models lack it) from VSS to VDD, and refuses an island with a pfet
+       body off VDD. Magic's extraction with the kit's technology file
+       extracts no well diode for any cell; we take that as the kit's
+       choice, not a fault of signoff, so no 'tool:' row stands for it.
+     - tests/walk.test walk-well-1 (99.5421 um2 and 127.25 um, the hand
+       figure of the LLCR island), walk-well-2 (a tap left out misses it),
+       walk-well-3 to 5 and walk-devices-2.
+   * - M4
+     - driver_ratio's denominator was the island's whole current into true
+       VSS in drowsy, not NST's (NST's channel was 90.7% of it at ss).
+     - low
+     - nst_*_drowsy_pa is now the sum of the channel currents (ngspice's id)
+       of NST's fingers, which the walk finds in the netlist as the
+       nfet_01v8 with its gate on VG between VVSS and VSS; the island's
+       whole current is printed as island_vss_*_drowsy_pa.
+     - tests/walk.test walk-devices-1 and 2 and walk-standin-8; the figures
+       in doc/release1.rst.
+   * - T2
+     - The two-core CI budget breaks once the islands go RC: an RC
+       switching deck took 164 s against 27 s C-only.
+     - high
+     - The islands are extracted RC. The rated load and the wakes from
+       sleep run on the full RC netlist; every other deck on a netlist that
+       the walk reduces from it by merging each net's pieces, compared with
+       the full one at tt (rows reduced_*). ngspice's KLU solver halves the
+       full netlist's time. A hold caps its step at 1/1000 of its length
+       and the sleep hold's fine steps end at 20 ms, each checked against
+       the old setting. The budget and the recorded runs are in
+       doc/release1.rst, CI budget.
+     - the recorded ``.ci/run`` under two cores (README, doc/release1.rst)
+   * - P7
+     - tests/walk.test read a row's limit with a regular expression whose
+       first quantifier was non-greedy, which in Tcl makes the whole
+       expression non-greedy, so a limit of 0.2 read as 0. The rows it had
+       read so far (5 and 1) were whole numbers and came out right.
+     - low
+     - The expression ends the value at its newline.
+     - tests/walk.test walk-compare-2, whose rows include fractions.
+   * - P8
+     - From sleep the wake took 6.0% longer on the full RC netlist than on
+       the reduced one (CR island at tt, 0.306 against 0.288 ns; 6.1% on
+       the footer-only island), past the 5% row on the reduced wakes.
+     - medium
+     - The wakes from sleep, where the whole rail discharges through its
+       wiring, run on the full netlist; the wakes from drowsy stay on the
+       reduced one and are compared at tt (3.0% LLCR, 4.5% CR).
+     - rows reduced_wake_llcr and reduced_wake_cr in the run named in
+       doc/release1.rst.
+   * - P9
+     - A step cap twice as long moved the delay penalty by 1.2 points and a
+       wake by 3%; the rated load's figures depend on the cap, not only on
+       ngspice's own step control.
+     - medium
+     - Wakes and the rated load keep 1/10000 of their length; a cap half
+       as long moved them by at most 0.014 points and 2.5%. The ideal-rail
+       deck ends after the group's two edges with the same cap.
+     - the comparison runs named in benches/walk.tcl's timing comment.
+   * - P10
+     - On the full RC netlist the sleep current from VDD could not be read
+       closer than 0.7 to 1.5% of the current out (LLCR island at tt), by
+       an op with ground on VDD or by moving ground, where the reduced
+       netlist read within 0.2%.
+     - low
+     - The reduced and full netlists' sleep currents are compared on the
+       current out by VSS, read near ground on both.
+     - row reduced_leak_* in the run named in doc/release1.rst.
 
 Runs
 ----

@@ -32,6 +32,12 @@ active, sleep, active, sleep, active, and it prints no drowsy figure.
 
    * - Part
      - Value
+   * - Netlists
+     - signoff's RC extraction of the island (``parasitics = "rc"``) for the
+       rated load and the wakes from sleep; for every other deck the same
+       netlist with the pieces of each net merged, which the walk writes
+       (every parasitic resistor shorted, a net named after its port or its
+       least piece, capacitors summed between nets and dropped within one)
    * - Package, on true VDD and on true VSS
      - 217 mOhm and 8.18 nH in series from the board to the chip-side node,
        5.32 pF from that node to the board's ground
@@ -39,25 +45,46 @@ active, sleep, active, sleep, active, and it prints no drowsy figure.
      - a clocked tri-state stage on the chip-side rails: two
        pfet_01v8_hvt W 2 um in series to VDD, two nfet_01v8 W 1 um in series
        to VSS; in drowsy both stacks are off
+   * - Well diode
+     - the kit's sky130_fd_pr__model__parasitic__diode_ps2nw (from
+       libs.tech/ngspice, with the corner's parameters; the combined models
+       lack it) from chip-side VSS to VDD, with the n-well's area and
+       perimeter read from the island's .mag and its cells': 99.54 um2 and
+       127.25 um (LLCR), 82.56 um2 and 106.09 um (CR), 81.82 um2 and
+       105.17 um (footer-only)
    * - Mode inputs
      - ideal sources with 100 ps edges, 5 ns into each deck
    * - Holds
-     - drowsy 100 us, sleep 1 s, wake 200 ns, each step capped at 1/10000 of
-       the deck's length; the sleep hold takes a point every 10 us for its
-       first 0.1 s
+     - drowsy 100 us, sleep 1 s, wake 200 ns. Wakes and the rated load cap
+       each step at 1/10000 of the deck's length, holds at 1/1000; the
+       sleep hold takes a point every 10 us for its first 20 ms
    * - Rated load
      - the group of four switching together on GA with 10 fF on each of Y0
-       to Y3, then EN rising with CI high, on the island and again with
-       VVSS and VVDD held on ideal rails
+       to Y3, then EN rising with CI high, on the island; the group alone
+       again with VVSS and VVDD held on ideal rails, in a deck that ends
+       after its two edges with the same longest step
    * - Analysis
-     - Gear integration, gmin 1e-18, ``optran 1 1 1 0 10u 0`` so that an
-       operating point that does not converge fails instead of falling back
-       on a transient
+     - Gear integration, gmin 1e-18, ngspice's KLU solver, abstol 1e-15 at
+       every operating point, ``optran 1 1 1 0 10u 0`` so that an operating
+       point that does not converge fails instead of falling back on a
+       transient
 
 The drowsy hold is longer than the 50 us that the retention rows name. On
 the extracted LLCR island at tt, VVSS was still 7.6 mV under its drowsy
 operating point after 50 us, creeping up with a time constant of about
 20 us, so the hold runs for 100 us and the bit is read at its end.
+
+The step caps were each compared with a finer run on the decks of one
+``signoff run --only spec`` of 2026-12-20 (the runs are named in the timing
+comment of benches/walk.tcl). A cap twice as long moved a wake by 3% and the
+delay penalty by 1.2 points, so wakes and the rated load keep 1/10000 of
+their length, against which half that cap moved them by at most 2.5% and
+0.014 points (LLCR and CR islands at tt). A hold capped at 1/1000 ended
+within 0.08 mV and bounced within 0.002 mV of the same hold at 1/10000, and
+a sleep hold with fine steps for 20 ms ended within 7 uV of one with fine
+steps for 0.1 s (LLCR island at tt, CR island at ss). KLU gave the rated
+load's table to nine digits in half the time of ngspice's default solver on
+the RC netlist.
 
 Every settled figure is taken twice. The operating point at the end of each
 mode sets .nodeset on Q, QB, VVSS, VVDD and VG from the last values of the
@@ -79,10 +106,7 @@ which read the hold's end, and in sleep no row asks for the bit. Only the
 CR and footer-only islands lose their bit in sleep (their latch nodes meet
 at about 1.6 V at tt).
 
-Every leakage is read at gmin 1e-18 and again at 1e-20. The largest change
-is printed as gmin_off_pct and judged by the project's rows gmin_llcr,
-gmin_cr and gmin_foot in signoff/icdrowse.toml (at most 1%). A failed
-simulation, an aborted analysis or a missing value still stops the walk
+A failed simulation, an aborted analysis or a missing value stops the walk
 with a non-zero exit, as does a bounce outside 0.5 to 1.6 times its
 charge-sharing estimate.
 
@@ -94,6 +118,70 @@ left it and counts as settled throughout; one that rises by more stops the
 walk. The package rings for tens of ns after a wake (15 mV on the LLCR
 island at tt), and against the board's ground the first version of the walk
 read that ringing as a wake of 15 ns.
+
+Leakage and its reading
+~~~~~~~~~~~~~~~~~~~~~~~
+
+sleep_leak_pa and active_leak_pa are the whole current from true VDD into
+the island, its well diode and the VG driver's pull-up stack, the circuit
+that controls the island (design review M2). The walk prints their parts
+as sleep0_island_pa, sleep0_driver_pa and sleep0_well_pa, and the same for
+active and stored 1.
+
+A source's current is read to the solver's tolerance on the voltages beside
+it, which is fine only near ground (design review M1). With ground on the
+board's VSS, the current from VDD of the sleeping LLCR island at tt read
+13 to 14% high. So each sleep operating point is taken twice: once with
+ground on the board's VSS, which gives the rails and the current out by VSS
+and the driver's pull-down, and once in a read deck that starts from every
+node of that op and moves ground to the board's VDD in a 1 us transient, in
+which the whole circuit rides on one source, VREFERENCE. The current from
+VDD is read at the end of that transient, at gmin 1e-18 and again at 1e-20.
+An op with ground on VDD from the start fell onto the latch's metastable
+point (design review P10 names what the full netlist allowed). In drowsy
+and active the currents are tens of pA or more, and one op with ground on
+VSS balanced them within 0.07%.
+
+At every operating point whose leakage it reads, the walk compares the
+current in from VDD with the current out by VSS and the pull-down, and
+prints the largest difference as kcl_off_pct, which the project's rows
+kcl_llcr, kcl_cr and kcl_foot bound at 1%. The largest change of a sleep
+or active reading from gmin 1e-18 to 1e-20 is printed as gmin_off_pct and
+judged by the rows gmin_llcr, gmin_cr and gmin_foot (at most 1%); with
+ground moved, the reading now moves with gmin where before it was the same
+number twice.
+
+The extraction carries no n-well to substrate diode (design review M3).
+The walk adds one from the layout, and refuses an island with a pfet body
+off VDD, so that the wells are one diode from VDD to VSS. The kit's model
+puts 11.0 pA on the LLCR island at ss and 0.0005 pA at tt. Magic extracts no
+well diode for any cell with the kit's technology file; we take that as the
+kit's choice, not a fault of signoff's extraction, and no 'tool:' row
+stands for it.
+
+driver_ratio is the VG driver's off current, the larger of its two stacks'
+in drowsy, over NST's own drowsy current (design review M4):
+nst_*_drowsy_pa is the sum of the channel currents (ngspice's id) of NST's
+fingers, which the walk finds in the netlist as each nfet_01v8 with its
+gate on VG between VVSS and VSS. The island's whole current into true VSS
+is printed beside it as island_vss_*_drowsy_pa.
+
+The reduced netlist
+~~~~~~~~~~~~~~~~~~~
+
+On the full RC netlist a deck took about five times as long as on the
+reduced one (130 against 26 s for the rated load, before KLU). The rated
+load runs on the full netlist at every corner. So do the wakes from sleep:
+the whole rail then discharges through its wiring, and on the reduced
+netlist the wake came out 6.0% short (CR island at tt, 0.288 against
+0.306 ns; design review P8). Everything else runs on the reduced netlist. At
+tt the walk runs the first drowsy op and wake on the full netlist as well,
+and prints reduced_vcr_pct (V_cr), reduced_wake_pct (the wake from drowsy)
+and reduced_leak_pct (the sleep current out by VSS), each the difference in
+percent of the full netlist's figure, which the project's rows reduced_*
+bound at 1%, 5% and 1%. The sleep currents are compared on the current out,
+because on the full netlist the current from VDD could not be read closer
+than 0.7 to 1.5% of it.
 
 Results
 -------
@@ -498,11 +586,15 @@ which the fault does not name.
 
 A strap in layout and schematic cannot be plain metal: signoff's extraction
 refuses an island whose two ports lie on one net, and a CDL cannot join two
-ports without a device. The strap's middle, 0.26 by 0.12 um of met1, carries
-the kit's met1 resistor marker, so that Magic extracts it as
-sky130_fd_pr__res_generic_m1 and the CDL names the same resistor; the island
-then extracts and matches, and only the walk sees the strap. The layout-alone
-straps are the same shapes without the marker.
+ports without a device. The strap was first a met1 link whose middle, 0.26
+by 0.12 um, carried the kit's met1 resistor marker. With the islands
+extracted with resistance, Magic's resistance extraction stopped with a
+segmentation fault on it, as it did on a li1 or met2 resistor in a two-port
+test cell (design review P4). The strap is now a poly resistor
+(sky130_fd_pr__res_generic_po, 0.33 by 0.7 um) beside the row over tap
+XT1, from the rail to the tap's met2 supply strip, and the CDL names the
+same resistor; the island then extracts, and only the walk sees the strap.
+The layout-alone straps are met1 links with no device.
 
 What is not covered
 -------------------

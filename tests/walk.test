@@ -313,6 +313,18 @@ test walk-wake-12 {VVSS that ends at 0.4 V, over its 0.3 V at the change, is an 
     walk::wake [with_value [case_table wake.txt] vvss 5 0.4] 1e-9 1.8
 } -returnCodes error -match glob -result {VVSS rises after the change*}
 
+# A VVSS strapped to VSS through 100 Ohm, kicked down 4.5 mV halfway up the
+# mode inputs' edges (1.1 ns here) and flat before and after them
+test walk-wake-13 {VVSS's level is read as the edges begin, so a kick halfway up them is no rise} -body {
+    set table [vvss_column [case_table wake.txt] {0 0 -0.0045 0 0 0}]
+    list [catch {walk::wake $table 1.1e-9 1.8 1e-9} before] [catch {walk::wake $table 1.1e-9 1.8} halfway] \
+        [string match "VVSS rises after the change*" $halfway]
+} -result {0 1 1}
+
+test walk-wake-14 {a VVSS that ends 1.1 mV over its level as the edges begin still fails} -body {
+    walk::wake [vvss_column [case_table wake.txt] {0 0 -0.0045 0 0 0.0011}] 1.1e-9 1.8 1e-9
+} -returnCodes error -match glob -result {VVSS rises after the change*}
+
 test walk-wake-8 {package ringing that moves chip VSS and the island together leaves the wake alone} -body {
     # 50 mV on chip VSS and on every island node from 1.3 ns: against the
     # board, VVSS would sit over its 0.03 V level to the end
@@ -629,11 +641,17 @@ test walk-compare-2 {just under and just past each reduced row} -body {
     set looks
 } -result {{1 0} {1 0} {1 0}}
 
-test walk-compare-3 {no pair, a garbled figure or a zero on the full netlist fails} -body {
+test walk-compare-3 {no pair or a garbled figure fails} -body {
     list [catch {walk::compare vcr {}} one] $one \
-        [catch {walk::compare vcr {{"V_cr" 0.2236 garbled}}} two] $two \
-        [catch {walk::compare leak {{"sleep" 0.29 0}}} three] $three
-} -result {1 {vcr: nothing to compare} 1 {vcr: V_cr has '0.2236' against 'garbled', not two numbers} 1 {sleep reads 0 on the full netlist}}
+        [catch {walk::compare vcr {{"V_cr" 0.2236 garbled}}} two] $two
+} -result {1 {vcr: nothing to compare} 1 {vcr: V_cr has '0.2236' against 'garbled', not two numbers}}
+
+# PT deleted: VG stays high in drowsy and the wake from drowsy is 0 ns on
+# both netlists
+test walk-compare-4 {zero on both netlists agrees; zero on the full one alone is 100% apart} -body {
+    list [lindex [walk::compare wake {{"wake" 0.0 0.0}}] 0] [lindex [walk::compare wake {{"wake" 0.1 0.0}}] 0] \
+        [lindex [walk::compare wake {{"wake" 0.0 0.0} {"wake 2" 0.1 0.0}}] 1]
+} -result {0.0 100.0 {wake 2}}
 
 # Reduction of an RC netlist
 
