@@ -119,9 +119,10 @@ the part that will carry it, and the part stands in signoff/pending.
      - Each hold is its own deck, run side by side. CI on 8 cores stays under
        40 minutes so that 2 cores stay inside the hard limit.
      - .ci/run prints the wall time of each stage, and each walk prints its
-       own (walk_wall_s). In the spec run of 2026-12-20 (``signoff run signoff/icdrowse.toml --only spec,goals``, signoff 1.6c, doc/release1.rst) the six walks ran at once and took 442 s
-       together. One run under two cores is not recorded yet (pending row
-       ci:two_cores).
+       own (walk_wall_s). The two-core run is recorded (T2): ``.ci/run`` on
+       a clean clone of commit 6873f1d with an empty HOME under
+       ``taskset -c 0,1`` took 2952 s on 2026-12-20 (doc/release1.rst, CI
+       budget).
    * - R8
      - Absolute sleep-current limits hang on a leakage figure that the kit's
        Liberty and the combined models put a factor of 60 apart.
@@ -306,10 +307,10 @@ the part that will carry it, and the part stands in signoff/pending.
        the move. It prints kcl_off_pct, the largest difference of the two
        at any op whose leakage it reads, and the project's rows kcl_llcr,
        kcl_cr and kcl_foot bound it at 1%. In drowsy and active, where the
-       currents are tens of pA or more, the op with ground on VSS balances
-       within 0.07%. An op with ground on VDD from the start fell onto the
-       latch's metastable point, so the read deck starts from every node of
-       the sleep op it reads again.
+       currents are tens of pA or more, the op with ground on VSS balanced
+       within 0.05% (the run named in doc/release1.rst). An op with ground
+       on VDD from the start fell onto the latch's metastable point, so the
+       read deck starts from every node of the sleep op it reads again.
      - tests/walk.test walk-kcl-1 to 4 (walk-kcl-3 is the reading above,
        20.1% apart) and walk-leakage-1 and 2; kcl_off_pct of every walk in
        the run named in doc/release1.rst.
@@ -358,7 +359,9 @@ the part that will carry it, and the part stands in signoff/pending.
        and the sleep hold's fine steps end at 20 ms, each checked against
        the old setting. The budget and the recorded runs are in
        doc/release1.rst, CI budget.
-     - the recorded ``.ci/run`` under two cores (README, doc/release1.rst)
+     - the recorded ``.ci/run`` under two cores: 2952 s, 49.2 minutes, on a
+       clean clone of commit 6873f1d on 2026-12-20, every planted fault
+       caught (doc/release1.rst, CI budget)
    * - P7
      - tests/walk.test read a row's limit with a regular expression whose
        first quantifier was non-greedy, which in Tcl makes the whole

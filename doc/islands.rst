@@ -138,5 +138,8 @@ In the run ``signoff run signoff/icdrowse.toml --only drc,lvs,pex,lef,original``
 (signoff 1.6c) all three passed drc, lvs, pex, lef and original. LVS
 matched 87, 86 and 85 devices after parallel devices were merged, and
 extraction with resistance gave 1443, 989 and 968 resistors of wiring for
-the LLCR, CR and footer-only islands. Each island's mode walk stands in for
-logic and arcs, and an island needs no Liberty.
+the LLCR, CR and footer-only islands. The configuration extracts the islands
+with that resistance (``parasitics = "rc"``); the mode walk runs its rated
+load and its wakes from sleep on that netlist and reduces it for its other
+decks (doc/release1.rst). Each island's mode walk stands in for logic and
+arcs, and an island needs no Liberty.

@@ -138,9 +138,9 @@ node of that op and moves ground to the board's VDD in a 1 us transient, in
 which the whole circuit rides on one source, VREFERENCE. The current from
 VDD is read at the end of that transient, at gmin 1e-18 and again at 1e-20.
 An op with ground on VDD from the start fell onto the latch's metastable
-point (design review P10 names what the full netlist allowed). In drowsy
-and active the currents are tens of pA or more, and one op with ground on
-VSS balanced them within 0.07%.
+point. In drowsy and active the currents are tens of pA or more, and one op
+with ground on VSS balanced them within 0.05% in the run named under
+Results.
 
 At every operating point whose leakage it reads, the walk compares the
 current in from VDD with the current out by VSS and the pull-down, and
@@ -186,10 +186,12 @@ than 0.7 to 1.5% of it.
 Results
 -------
 
-All figures below come from one run, ``signoff run signoff/icdrowse.toml
---only spec,goals`` (signoff 1.6c) on 2026-12-20, in which every row of the
-specification was met at both corners. The six walks ran at once on 8 cores
-beside other jobs.
+All figures below come from one run: the whole ``signoff run
+signoff/icdrowse.toml`` (signoff 1.6c) that ``make`` ran in ``.ci/run`` on a
+clean clone of commit 6873f1d on 2026-12-20, on six of the machine's cores
+(``taskset -c 2-7``), which ended in SIGNOFF OPEN with every row of the
+specification met at both corners and every planted fault caught. The six
+walks ran at once beside signoff's other checks.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -209,80 +211,141 @@ beside other jobs.
      - 0.2098
      - 0.2236
      - 0.2098
-     -
-     -
+     - 
+     - 
    * - vvdd_drop_mv (mV)
      - at most 10
      - 9.6e-6
      - 1.3e-4
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
    * - retain0, retain1
      - 1
      - 1, 1
      - 1, 1
      - 1, 1
      - 1, 1
-     -
-     -
+     - 
+     - 
    * - wake_drowsy_ns
      - at most 0.5
-     - 0.169
+     - 0.168
      - 0.240
-     - 0.165
-     - 0.237
-     -
-     -
+     - 0.164
+     - 0.236
+     - 
+     - 
    * - wake_sleep_ns
      - at most 2
-     - 0.227
-     - 0.318
-     - 0.288
-     - 0.428
-     - 0.283
-     - 0.419
+     - 0.231
+     - 0.321
+     - 0.306
+     - 0.451
+     - 0.301
+     - 0.442
    * - drop_pct (% of VDD)
      - at most 10
-     - 3.38
-     - 3.22
-     - 3.38
-     - 3.22
-     - 3.38
-     - 3.22
+     - 4.20
+     - 3.64
+     - 4.20
+     - 3.64
+     - 4.21
+     - 3.64
    * - delay_penalty_pct
      - at most 10
-     - 7.30
-     - 8.74
-     - 7.17
-     - 8.62
-     - 7.18
-     - 8.63
+     - 8.88
+     - 9.86
+     - 8.76
+     - 9.74
+     - 8.77
+     - 9.76
    * - sleep_ratio
      - at most 0.1
-     - 0.0016
-     - 0.0720
-     - 0.0095
-     - 0.0893
-     - 0.0092
-     - 0.0879
+     - 0.0020
+     - 0.0809
+     - 0.0100
+     - 0.0967
+     - 0.0097
+     - 0.0954
    * - driver_ratio
      - at most 0.1
      - 0.0030
-     - 0.00024
+     - 0.00027
      - 0.0030
-     - 0.00024
-     -
-     -
+     - 0.00027
+     - 
+     - 
    * - bounce_mv
      - at most 90
-     - 32.7
-     - 19.6
-     - 8.26
-     - 6.66
+     - 31.6
+     - 19.2
      - 8.13
-     - 6.56
+     - 6.57
+     - 8.00
+     - 6.47
+   * - settle_mv
+     - at most 5
+     - 1.82
+     - 0.023
+     - 0.27
+     - 0.023
+     - 0.0071
+     - 0.0001
+
+.. list-table:: The project's rows on the walk's own looks (signoff/icdrowse.toml)
+   :header-rows: 1
+   :widths: 22 12 11 11 11 11 11 11
+
+   * - Figure
+     - Limit
+     - LLCR tt
+     - LLCR ss
+     - CR tt
+     - CR ss
+     - foot tt
+     - foot ss
+   * - gmin_off_pct (%)
+     - at most 1
+     - 0.042
+     - 0.0001
+     - 0.0062
+     - 0.0002
+     - 0.0088
+     - 0.0001
+   * - kcl_off_pct (%)
+     - at most 1
+     - 0.082
+     - 0.0047
+     - 0.045
+     - 0.0037
+     - 0.022
+     - 0.0041
+   * - reduced_vcr_pct (%)
+     - at most 1, tt
+     - 0.00006
+     - 
+     - 0.00008
+     - 
+     - 
+     - 
+   * - reduced_leak_pct (%)
+     - at most 1, tt
+     - 0.031
+     - 
+     - 0.0037
+     - 
+     - 0.0009
+     - 
+   * - reduced_wake_pct (%)
+     - at most 5, tt
+     - 2.90
+     - 
+     - 4.52
+     - 
+     - 
+     - 
 
 .. list-table:: Recorded figures
    :header-rows: 1
@@ -296,26 +359,61 @@ beside other jobs.
      - foot tt
      - foot ss
    * - sleep_leak_pa (pA)
-     - 0.236
-     - 83.8
-     - 1.403
-     - 103.9
-     - 1.357
-     - 102.3
+     - 0.2891
+     - 95.34
+     - 1.480
+     - 113.7
+     - 1.433
+     - 112.0
+   * - of which the island, with its well diode (pA)
+     - 0.2057
+     - 94.74
+     - 1.397
+     - 113.1
+     - 1.350
+     - 111.4
+   * - of which the well diode (pA)
+     - 0.0005
+     - 10.99
+     - 0.0004
+     - 9.15
+     - 0.0004
+     - 9.07
+   * - of which the VG driver's pull-up (pA)
+     - 0.0832
+     - 0.594
+     - 0.0832
+     - 0.594
+     - 0.0832
+     - 0.594
    * - active_leak_pa (pA)
-     - 147.3
-     - 1163
-     - 147.2
-     - 1163
-     - 147.2
-     - 1163
+     - 147.5
+     - 1178
+     - 147.4
+     - 1176
+     - 147.4
+     - 1174
+   * - NST's own drowsy current (pA)
+     - 82.44
+     - 729.3
+     - 82.43
+     - 729.3
+     - 
+     - 
+   * - the island's drowsy current into VSS (pA)
+     - 82.47
+     - 814.7
+     - 82.47
+     - 812.9
+     - 
+     - 
    * - sleep_vvdd_v (V)
      - 0.675
      - 1.188
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
    * - sleep_vvss_v (V)
      - 0.157
      - 0.398
@@ -324,43 +422,49 @@ beside other jobs.
      - 1.597
      - 1.310
    * - drop_mv (mV)
-     - 60.8
-     - 51.5
-     - 60.8
-     - 51.6
-     - 60.8
-     - 51.6
+     - 75.6
+     - 58.2
+     - 75.7
+     - 58.3
+     - 75.7
+     - 58.3
    * - enable_bump_mv (mV)
-     - 150.8
-     - 171.5
-     - 151.1
-     - 171.3
-     - 151.3
-     - 171.5
+     - 172.3
+     - 175.3
+     - 170.5
+     - 175.5
+     - 170.4
+     - 175.7
    * - bounce_sleep_drowsy_mv (mV)
-     - 26.8
-     - 15.6
-     - 1.49
+     - 26.4
+     - 15.5
+     - 1.47
      - 0.67
-     -
-     -
+     - 
+     - 
    * - walk_wall_s (s)
-     - 434
-     - 438
-     - 366
-     - 365
-     - 336
-     - 346
+     - 307
+     - 295
+     - 257
+     - 255
+     - 197
+     - 194
 
-The sleep leakage of the LLCR island over that of the CR island is 0.168 at
-tt, inside the goal of 0.5, and 0.806 at ss, where it is recorded only.
-The plan's schematic runs put the small gain at ss down to the junction
-leakage of the island's wells, which stay on the true supplies and which no
-series switch cuts; this run did not take the sleep current apart.
+delay_penalty_pct at ss is 9.86% on the LLCR island, 0.14 points under its
+row; on the C-only extraction that release 1 first used it was 8.74%. The
+sleep ratio of the CR island at ss, 0.0967, is 0.0033 under its row, where
+it was 0.0893 before the driver and the well diode were counted.
+
+The sleep leakage of the LLCR island over that of the CR island is 0.195 at
+tt, inside the goal of 0.5, and 0.839 at ss, where it is recorded only. At
+ss the well diode and the driver's pull-up, which no series switch cuts,
+draw 11.6 pA of the LLCR island's 95.3 pA and 9.7 pA of the CR island's
+113.7 pA; without them the ratio is 0.806, as before they were counted. The
+rest of the small gain at ss is not taken apart here.
 
 The worst bounce of every island is on the sleep-to-active change, not on
 sleep to drowsy (design review S2). On the LLCR island at tt, chip-side VDD
-dips 32.7 mV when PST and NST turn on together, against 26.8 mV when PST
+dips 31.6 mV when PST and NST turn on together, against 26.4 mV when PST
 alone turns on into drowsy. The CR and footer-only islands bounce 8 mV at
 most, on VSS, because their top rail never leaves VDD. The bounce on sleep
 to drowsy is larger on the LLCR island than on the CR island, which is the
@@ -368,23 +472,24 @@ opposite of the 32 nm result of "Low Leakage Charge Recycling Power Gating
 Structure for CMOS VLSI Circuits" (section 4.2): PST snaps VVDD back up from
 0.675 V.
 
-The enable bump, all 16 chain stages falling at once, is 151 mV at tt and
-172 mV at ss, 8.4% and 10.7% of VDD. It has no specification row; the chain
+The enable bump, all 16 chain stages falling at once, is 172 mV at tt and
+175 mV at ss, 9.6% and 11.0% of VDD. It has no specification row; the chain
 is the island's ripple load, and the group of four is its rated load.
 
-settle_mv and gmin_off_pct came with the planted faults and are not in the
-table above. In the whole ``signoff run signoff/icdrowse.toml`` (signoff
-1.6c) of 2026-12-20, settle_mv was 2.00 mV on the LLCR island at tt (sleep
-VVDD, stored 1), 0.27 mV on the CR island at tt, and under 0.03 mV
-elsewhere; gmin_off_pct was at most 0.107% (LLCR sleep at tt). Every other
-row figure of that run equals the table's to the digits shown. Recomputed
-from the same run's printed figures, the LLCR settle_mv at tt is sleep VVDD with
-stored 1, 0.674860 V at the operating point against 0.676862 V at the end of
-the 1 s hold, 2.002 mV; its gmin_off_pct is the sleep reading with stored 0,
-0.236051 pA at gmin 1e-20 over 0.235798 pA at 1e-18, 0.107%.
+Recomputed from the same run's printed figures: the LLCR settle_mv at tt is
+sleep VVDD with stored 1, 0.674949 V at the operating point against
+0.676767 V at the end of the 1 s hold, 1.818 mV; its gmin_off_pct is the
+sleep current with stored 1, 0.288939 pA at gmin 1e-20 over 0.289060 pA at
+1e-18, 0.042%; its kcl_off_pct is the same 0.289060 pA in from VDD against
+0.288823 pA out by VSS and the pull-down, 0.082%; and its sleep_ratio is
+0.289060 pA over the less leaky active current, 147.502 pA, 0.00196.
 
 Second looks
 ------------
+
+The agreements are those of the run named under Results, unless the row
+names tests/walkcheck.test, which runs the walk's decks on the reduced
+netlist of its own extraction of the LLCR island at tt in ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -396,47 +501,70 @@ Second looks
    * - vcr_v, sleep rails
      - operating point against the transient's end, printed as settle_mv
        and judged by the rows settle_* (at most 5 mV)
-     - V_cr 0.22356 V against 0.22309 V after the drowsy hold from active;
-       sleep VVSS 0.15668 against 0.15696 V
+     - sleep VVDD 0.674949 against 0.676767 V (the largest); V_cr within
+       0.03 mV
    * - latch state
      - the 80% rule on every operating point that holds the bit, against
-       the hold's end where there is one
+       the hold's end where there is one, and on each read deck's latch
+       after ground has moved
      - latch ratios of 1e-7 in active and drowsy, 7e-8 in sleep
    * - sleep_leak_pa, active_leak_pa
-     - gmin 1e-18 against 1e-20, printed as gmin_off_pct and judged by the
-       rows gmin_* (at most 1%)
-     - 0.2358 against 0.2361 pA in sleep, 147.26 against 147.26 pA active
+     - gmin 1e-18 against 1e-20 (gmin_off_pct), and the current in from VDD
+       against the current out by VSS (kcl_off_pct), each at most 1%
+     - 0.289060 against 0.288939 pA at gmin 1e-20 and 0.288823 pA out, in
+       sleep with stored 1
+   * - the well diode
+     - the LLCR island's n-well against its hand figure, 134 sites of
+       0.46 um and 0.19 um at each end by 1.605 um (tests/walk.test
+       walk-well-1); the diode's current against a one-off deck of the
+       diode alone at that area and perimeter at ss, 2026-12-20, which no
+       test repeats
+     - 99.5421 um2 and 127.25 um, as the hand figure; 10.9931 pA at ss, as
+       the diode alone gave (10.9931 pA)
+   * - NST's drowsy current
+     - against the island's whole current into VSS, which it must not
+       exceed
+     - 82.44 against 82.47 pA at tt, 729.3 against 814.7 pA at ss
+   * - the reduced netlist
+     - V_cr, the wake from drowsy and the sleep current out by VSS on the
+       full RC netlist, at tt (rows reduced_*)
+     - V_cr equal to 1e-6; sleep current 0.288829 against 0.288918 pA;
+       wake from drowsy 0.1675 against 0.1725 ns (2.9%)
    * - bounce_mv
      - the charge that the island draws after the change over 5.32 pF,
        between 0.5 and 1.6 times the bounce, on the change that sets
        bounce_mv
-     - 32.7 mV against 38.3 mV on the sleep-to-active change
+     - 31.6 mV against 38.8 mV on the sleep-to-active change
    * - driver_ratio
      - the two bare driver stacks, both off, with VG held at V_cr in a
-       separate operating point
+       separate operating point, run once for the first version of this
+       document and not repeated
      - 0.2486 pA into VG from the pull-up, 0.0244 pA out through the
-       pull-down; the walk's driver off current is 0.2486 pA
+       pull-down; the walk's driver off current in this run is 0.2486 pA
    * - active_leak_pa
      - the Liberty leakage of the island's 22 logic cells in the states of
        the active operating point, plus the extracted switch's own share,
-       within 0.5% (tests/walkcheck.test)
+       within 0.5% (tests/walkcheck.test, the island's current without the
+       driver)
      - 147.257 pA against 147.304 pA
    * - drop_mv
      - the group's peak current on ideal rails times NST's on-resistance in
-       the same extraction, within 20% (tests/walkcheck.test)
-     - 60.77 mV against 0.628 mA times 95.06 Ohm, 59.72 mV
+       the same netlist, within 20% (tests/walkcheck.test, reduced netlist)
+     - 60.77 mV against 0.628 mA times 95.06 Ohm, 59.72 mV; on the full
+       RC netlist the walk gives 75.6 mV, 14.8 mV more for 24 Ohm of wiring
+       at that current
    * - delay_penalty_pct
      - the ideal-rails stage delays against the Liberty of icdr_nand2_1 (A
        to Y at 50 ps and the output's load of 10.12 to 10.14 fF), within 2%
-       (tests/walkcheck.test)
-     - 85.49 to 85.92 ps against 86.33 to 86.46 ps falling, 115.54 to
+       (tests/walkcheck.test, reduced netlist)
+     - 85.50 to 85.92 ps against 86.33 to 86.46 ps falling, 115.54 to
        116.03 ps against 116.66 to 116.84 ps rising
 
 The bounce on sleep to drowsy also follows from charge sharing alone. VVDD floats at
 0.675 V in sleep and PST pulls it to VDD, a step of 1.125 V. The walk's
 small-signal run at the sleep operating point gives VVDD 124.5 fF, so the
 rail takes 140 fC from chip-side VDD. Shared onto the package's 5.32 pF,
-that is 26.3 mV, against the 26.8 mV simulated. The estimate holds because
+that is 26.3 mV, against the 26.4 mV simulated. The estimate holds because
 PST moves that charge in well under the quarter period of the package's
 8.18 nH and 5.32 pF (0.33 ns).
 
@@ -457,8 +585,9 @@ Against the reference paper
 
 The paper simulates a two-input NAND gate with 32 nm predictive models, so
 its figures are given here for comparison only. Its static power is that of
-one gate, ours that of a whole island, and its average virtual ground is
-taken during mode transitions, ours is the settled V_cr.
+one gate, ours that of a whole island with its well diode and VG driver,
+and its average virtual ground is taken during mode transitions, ours is
+the settled V_cr. Ours are from the run named under Results.
 
 .. list-table:: Table 4 of the paper beside this run
    :header-rows: 1
@@ -472,13 +601,13 @@ taken during mode transitions, ours is the settled V_cr.
    * - Static power
      - 229.5 pW
      - 59.8 pW
-     - 2.53 pW (sleep)
-     - 0.425 pW (sleep)
+     - 2.66 pW (sleep)
+     - 0.520 pW (sleep)
    * - LLCR over CR static power
      -
      - 0.261
      -
-     - 0.168
+     - 0.195
    * - Virtual ground (V)
      - 0.181 (average)
      - 0.1145 (average)
@@ -487,8 +616,8 @@ taken during mode transitions, ours is the settled V_cr.
    * - Delay (ps)
      - 5.32
      - 8.55
-     - 92.1 fall, 117.0 rise (group of four into 10 fF)
-     - 92.2 fall, 124.5 rise
+     - 98.6 fall, 126.7 rise (group of four into 10 fF, Y0)
+     - 98.9 fall, 135.5 rise
    * - Ground bounce, sleep to drowsy (mV)
      - 16.6 to 36.8
      - 14 to 30.9
@@ -519,14 +648,12 @@ Planted faults
 Six faults are planted by signoff's faults check, each a patch in
 tests/faults applied with ``patch -p1`` to a copy of the project, remade by
 ``make update-views`` and judged on the row its [[fault]] entry in
-signoff/icdrowse.toml names. All six were caught in the whole
-``signoff run signoff/icdrowse.toml`` (signoff 1.6c) of 2026-12-20. The
-faults check took 393 s of that run's 697 s on 8 cores; signoff ran the six
-copies side by side, the PT faults at both corners (310 and 388 s each),
-the two strap faults in layout and schematic at tt only (270 and 272 s),
-the two in the layout alone through lvs only (14 and 16 s). The figures
-below are read from each fault's own run under
-build/signoff/icdrowse/faults.
+signoff/icdrowse.toml names. All six were caught in the run named under
+Results, where the faults check took 412 s on six cores; signoff ran the
+six copies side by side, the PT faults at both corners, the two strap
+faults in layout and schematic at tt only, the two in the layout alone
+through lvs only. The figures below are read from each fault's own run
+under build/signoff/icdrowse/faults.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +668,7 @@ build/signoff/icdrowse/faults.
      - vcr_llcr
      - V_cr 66 uV to 0.649 V at tt and 0.255 to 1.069 V at ss, 7 of the 8
        values outside 0.15 to 0.45 V; settle_mv 1239 mV at tt, 1485 mV at
-       ss. Clean: 0.2236 V and 0.2098 V, settle_mv 2.00 mV at tt.
+       ss. Clean: 0.2236 V and 0.2098 V, settle_mv 1.82 mV at tt.
    * - pt_deleted_cr
      - the same in icdr_cr_sw_4
      - vcr_cr
@@ -557,32 +684,36 @@ build/signoff/icdrowse/faults.
      - lvs:icdr_isl_llcr
      - "the ports VSS and VVSS are shorted"
    * - vvdd_strap_both
-     - VVDD strapped to VDD in layout and CDL
+     - VVDD strapped to VDD in layout and CDL through a poly resistor
      - sleep_ratio_llcr_tt
-     - 0.0102 against at most 0.005: sleep current 1.503 pA, with VVSS
-       floating at 1.595 V. Clean: 0.0016 (0.2362 pA).
+     - 0.0100 against at most 0.005: sleep current 1.481 pA, with VVSS
+       floating at 1.595 V. Clean: 0.0020 (0.2891 pA).
    * - vvss_strap_both
-     - VVSS strapped to VSS in layout and CDL
+     - VVSS strapped to VSS the same way
      - sleep_ratio_llcr_tt
-     - 0.0298: sleep current 4.394 pA through the header alone, with VVDD
+     - 0.0300: sleep current 4.432 pA through the header alone, with VVDD
        at 0.350 V.
 
 With PT gone, VG has no path to VVSS in drowsy and both stacks of the
 driver are off, so in the transient VG keeps what the mode before left it.
 From active it is high, NST stays on and VVSS ends the hold under 0.2 uV;
-from sleep it is low and VVSS climbs through the hold, at tt to 0.49 V on the
-LLCR island and 1.61 V on the CR island after 100 us. The operating point,
+from sleep it is low and VVSS climbs through the hold. The operating point,
 where the driver's leakage alone sets VG, agrees with neither: on the LLCR
 island it gave 66 uV on three holds and 0.649 V on one at tt, and 1.069 V on
 three and 0.255 V on one at ss. Where it gave the higher figures its latch
 nodes met while the hold's end kept the bit, and those nodes set settle_mv.
+VG high in drowsy also means the wake from drowsy is 0 ns on both netlists,
+which the comparison at tt counts as agreeing.
 
 With VVDD strapped the header is shorted and the LLCR island sleeps as the
-CR island does: 1.503 pA against the CR island's 1.403 pA. With VVSS
-strapped only the header cuts the current, 4.394 pA against the plan's
-estimate of about 7 pA. The planted VVDD strap also moved the sleep reading
-by 4.03% from gmin 1e-18 to 1e-20, so its run fails gmin_llcr as well,
-which the fault does not name.
+CR island does: 1.481 pA against the CR island's 1.480 pA. With VVSS
+strapped only the header cuts the current, 4.432 pA against the plan's
+estimate of about 7 pA. Before the sleep current was read with ground
+moved, the planted VVDD strap's reading moved 4.03% from gmin 1e-18 to
+1e-20 (design review P6); in this run it moved 0.0097%, which was the
+reading problem of design review M1. A VVSS strapped through the poly
+resistor is kicked 4.5 mV below VSS halfway up the mode inputs' edges, so
+a wake reads VVSS's level as the edges begin.
 
 A strap in layout and schematic cannot be plain metal: signoff's extraction
 refuses an island whose two ports lie on one net, and a CDL cannot join two
@@ -596,49 +727,101 @@ XT1, from the rail to the tap's met2 supply strip, and the CDL names the
 same resistor; the island then extracts, and only the walk sees the strap.
 The layout-alone straps are met1 links with no device.
 
+CI budget
+---------
+
+CI must end within 60 minutes on a two-core machine, and its parts are
+budgeted to 50 minutes there, 6000 CPU seconds. Before the walk changed,
+one deck of each kind ran on the LLCR island's RC netlist at tt, six side
+by side on 8 cores beside other jobs, with ngspice's default solver and the
+old step caps (one-off script, 2026-12-20): the sleep hold took 698 s, a
+drowsy hold 137 s, the wakes from sleep and from drowsy 140 and 134 s, the
+rated load 131 s and the ideal-rail deck 135 s, against 98, 29, 29, 30, 28
+and 26 s on the reduced netlist. Every switching deck on the full netlist
+would have cost close to an hour of two cores. So only the rated load and
+the wakes from sleep run on it, with KLU, whose rated-load deck took 61
+against 125 s of CPU; the holds' coarser caps and the sleep hold's shorter
+fine steps cut a sleep hold from about 63 to 18 s and a drowsy hold from 13
+to under 5 s (CPU, LLCR island at tt, beside other jobs).
+
+.. list-table:: Budget and the recorded runs, in seconds
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part
+     - Budget, CPU s of two cores
+     - First two-core run (wall)
+     - Recorded two-core run (wall)
+     - Six-core run (wall)
+   * - make test
+     - 1200
+     - 615
+     - 498
+     - 288
+   * - views, Liberty, the routed block and signoff's set-up (the rest of
+       ``make``)
+     - 400
+     - 186
+     - 234
+     - 86
+   * - signoff's checks side by side (drc, abutment, lvs, pex, lef,
+       original, routed, logic, liberty, arcs, and spec with the six walks
+       and three switch benches)
+     - 2200
+     - 1030
+     - 992
+     - 328
+   * - signoff's faults (six copies, four of them walks)
+     - 2000
+     - 680
+     - 1195
+     - 412
+   * - lvtn.9 and the block's second look
+     - 60
+     - 28
+     - 33
+     - 35
+   * - whole ``.ci/run``
+     - 5860 (48.8 min)
+     - 2539
+     - 2952
+     - 1149
+
+The recorded two-core run took 2952 s, 49.2 minutes, inside the 50 of the
+budget and the 60 that CI may take; it ended in SIGNOFF OPEN with every
+planted fault caught. Against the parts' budgets its faults took 1195 s
+where 1000 were planned. Its copies hold four walks, each as long as a
+clean island's, and they did not all run at once on two cores: when the
+two PT faults' walks had ended, one strap fault's walk was half done and
+the other's had not started. The rest of the run came in under its parts'
+budgets. signoff's check times overlap, so the row for its checks gives
+the longest of them, the logic check's 992 s.
+
+The first two-core run (commit 827ba24) is short on faults: with the met1
+strap, Magic's resistance extraction stopped on both layout-and-schematic
+strap faults, and the PT-deleted CR walk failed at its end (design review
+P4; the comparison of a wake that was 0 ns), so three faults were not
+caught and ran shorter than they would. The recorded two-core run and the
+six-core run are of commit 6873f1d, each on a clean clone with an empty
+HOME, the two at once on separate cores (``taskset -c 0,1`` and
+``taskset -c 2-7``). The six-core run is the one named under Results.
+
 What is not covered
 -------------------
 
-The islands are extracted with capacitance only. The wiring resistance of
-the switches (about 43 Ohm in NST and 37 Ohm in PST, mostly diffusion
-contacts) is judged by the switch benches, which extract it, but is not in
-the walk's netlist, so the walk's drop, delay penalty and wake leave it out.
-An RC extraction of the LLCR island made a 50 us drowsy hold take 142 s
-against about 20 s, which would put each walk past its budget. In the C-only
-extraction NST measures 95 Ohm, against 144 Ohm on the switch bench's RC
-extraction. tests/walkcheck.test runs the walk's rated-load decks on both
-extractions of the LLCR island at tt: with resistance the drop is 75.6 mV
-against 60.8 mV (4.2% of VDD) and the delay penalty 8.89% against 7.30%.
-The same two decks at ss, run once by a one-off script on the two
-extractions that test writes, gave a drop of 58.2 mV against 51.5 mV and a delay penalty of
-9.86% against 8.74%, 0.14 points under the 10% row. That ss run is not
-repeated in CI, and the walk's own rows are judged on the C-only island.
-The script, run with tclsh from the repository after tests/walkcheck.test
-had written both extractions, was::
+The wakes from drowsy, the holds and the leakage operating points run on
+the reduced netlist, which has no wiring resistance. The comparison at tt
+bounds what that leaves out of V_cr, the wake from drowsy and the sleep
+current; at ss it is not repeated. The wakes are not converged in their
+step to better than 2.5% (The bench, on the step caps).
 
-    source benches/walk.tcl
-    set corner ss_100C_1v60
-    set header [walk::schematic icdr_isl_llcr $corner [pwd] [file normalize build/rc_ss/header]]
-    foreach kind {rc c} {
-        set walk::setup [dict create island icdr_isl_llcr corner $corner \
-            vdd [dict get $header vdd] header [dict get $header header] \
-            netlist [file normalize build/tests/walkcheck/$kind/extracted/icdr_isl_llcr.spice]]
-        set decks [lmap deck [walk::plan icdr_isl_llcr] \
-            {expr {[dict get $deck name] in {load ideal} ? $deck : [continue]}}]
-        set results [walk::run_decks $decks 2 [file normalize build/rc_ss/$kind]]
-        set load [dict get $results load table]
-        set start [dict get $walk::timing load_start]
-        set step [dict get $walk::timing load_step]
-        set fall [walk::bump $load $start [expr {$start + $step}]]
-        set delays [walk::delays $load [dict get $results ideal table] $start \
-            [expr {$start + $step}] [dict get $header vdd]]
-        puts "$kind [dict get $fall vvss_mv] [dict get $delays delay_penalty_pct]"
-    }
+The sleep current from VDD on the full RC netlist could not be read closer
+than 0.7 to 1.5% of the current out by VSS (design review P10), so the
+reduced and full netlists are compared on the current out.
 
-In that run the RC decks took 164 and 169 s, the C decks 27 and 32 s.
+The VG driver is a bench-level stage until icdr_modedrv_1 exists, and its
+inputs, like the island's mode inputs, are ideal sources whose own leakage
+is not counted. The well diode is the kit's model on the drawn n-well of the
+island alone; in a block the island's well would join its neighbours'.
+Static noise margins were not simulated.
 
-The VG driver is a bench-level stage until icdr_modedrv_1 exists. With all six
-walks at once, each took 336 to 438 s and the six together 442 s, inside
-the 12 minutes the plan gives all walks. The LLCR walk at tt took 163 s
-beside one other walk on the same 8 cores, inside the plan's 3 minutes for
-one walk. Static noise margins were not simulated.

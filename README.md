@@ -78,16 +78,23 @@ layout/island.tcl from the library cells' own views. They are blocks
 (`row = false`), and the mode walk (benches/walk.tcl) stands in for their
 logic: it takes each extracted island through active, drowsy, active,
 sleep, active, sleep, drowsy and active at tt and ss with the package model,
-and prints the release-1 figures. Every release-1 row is met at both
-corners; doc/release1.rst gives the figures and the run that made them.
+and prints the release-1 figures. The islands are extracted with their
+wiring resistance; the walk runs the rated load and the wakes from sleep on
+that netlist and every other deck on one it reduces from it, compared with
+the full one at tt. Its sleep and active currents are the whole current
+from VDD, the VG driver's and the n-well diode's included, the sleep current
+read with ground moved to VDD and balanced against the current out by VSS.
+Every release-1 row is met at both corners; doc/release1.rst gives the
+figures and the run that made them.
 
 Six planted faults, each a patch in tests/faults named by a [[fault]] entry
 in signoff/icdrowse.toml, run in signoff's faults check on every sign-off:
 PT deleted from the LLCR and from the CR switch, and VVDD and VVSS of the
 LLCR island strapped to the true rails, once in the layout alone and once in
-layout and schematic. In the whole `signoff run` of 2026-12-20 each failed
-the row it names (vcr, lvs or sleep_ratio_llcr_tt), and the check took
-393 s of the run's 697 s on 8 cores (doc/release1.rst, Planted faults).
+layout and schematic. In the whole `signoff run` of the CI run named in
+doc/release1.rst each failed the row it names (vcr, lvs or
+sleep_ratio_llcr_tt), and the check took 412 s on six cores
+(doc/release1.rst, Planted faults).
 
 The routed block (doc/block.rst) places and routes one island of each
 switch kind, with the cells of the drawn islands, and the drivers of their
@@ -166,7 +173,12 @@ runs ICDR_JOBS ngspice workers at once (default: `nproc`). `make bench-char`
 times a whole characterisation and runs our cells and the kit's through the
 same decks, and `make compare` writes doc/kit_comparison.rst from that run.
 CI runs `.ci/run`, which installs what it needs and runs `make test`,
-`make`, `make lvtn9` and `make block-look`.
+`make`, `make lvtn9` and `make block-look`. On a clean clone with an empty
+HOME, commit 6873f1d took 1149 s on six of this machine's 8 cores
+(`taskset -c 2-7`) and 2952 s on two (`taskset -c 0,1`, so that `nproc`
+says 2) on 2026-12-20, the two at once; 2952 s is inside the 50 minutes that
+CI is budgeted on two cores. doc/release1.rst, CI budget, gives each part's
+share.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
