@@ -220,8 +220,8 @@ proc walk::check_netlist {island netlist} {
 
 # Every kit device (a subcircuit sky130_fd_pr__*) under subcircuit ISLAND of
 # netlist TEXT, as a list of dicts: its ngspice path below the deck's
-# XISLAND, its model, its nodes taken up to the island's ports where they
-# reach one, and its multiplier
+# XISLAND, its model, and its nodes taken up to the island's ports where
+# they reach one
 proc walk::devices {text island where} {
     set joined [regsub -all {\n\+} $text " "]
     set subckts {}
@@ -255,35 +255,25 @@ proc walk::devices {text island where} {
     foreach port [dict get $subckts $top ports] {
         dict set map $port [string toupper $port]
     }
-    set found [expand_devices $subckts $top $map "xisland" 1 $where]
+    set found [expand_devices $subckts $top $map "xisland" $where]
     if {[llength $found] == 0} {
         error "$where: $island holds no kit device"
     }
     return $found
 }
 
-proc walk::expand_devices {subckts name map path count where} {
+proc walk::expand_devices {subckts name map path where} {
     set found {}
     foreach fields [dict get $subckts $name body] {
         set nodes_count [node_fields $fields $where]
         set instance [string tolower [lindex $fields 0]]
         set model [string tolower [lindex $fields [expr {$nodes_count + 1}]]]
-        set multiplier 1
-        foreach field [lrange $fields [expr {$nodes_count + 2}] end] {
-            if {[regexp -nocase {^m=(\S+)$} $field -> value]} {
-                if {![string is integer -strict $value] || $value < 1} {
-                    error "$where: $instance has m=$value, not a whole number"
-                }
-                set multiplier $value
-            }
-        }
         set nodes {}
         foreach node [lrange $fields 1 $nodes_count] {
             lappend nodes [expr {[dict exists $map $node] ? [dict get $map $node] : "$path.$node"}]
         }
         if {[string match sky130_fd_pr__* $model]} {
-            lappend found [dict create path "m.$path.$instance.m$model" model $model nodes $nodes \
-                count [expr {$count * $multiplier}]]
+            lappend found [dict create path "m.$path.$instance.m$model" model $model nodes $nodes]
         } elseif {[dict exists $subckts $model]} {
             set ports [dict get $subckts $model ports]
             if {[llength $ports] != [llength $nodes]} {
@@ -293,8 +283,7 @@ proc walk::expand_devices {subckts name map path count where} {
             foreach port $ports node $nodes {
                 dict set inner $port $node
             }
-            lappend found {*}[expand_devices $subckts $model $inner "$path.$instance" \
-                [expr {$count * $multiplier}] $where]
+            lappend found {*}[expand_devices $subckts $model $inner "$path.$instance" $where]
         } else {
             error "$where: $instance is a $model, which the netlist does not define"
         }
@@ -579,8 +568,7 @@ proc walk::reduce {text island where} {
         }
     }
 
-    set out [list "* $island reduced by benches/walk.tcl: $resistors parasitic resistors shorted" \
-        [lindex $lines $start]]
+    set out [list [lindex $lines $start]]
     set caps {}
     set order {}
     set dropped 0
@@ -620,6 +608,8 @@ proc walk::reduce {text island where} {
         lappend out "Cr[incr number] [join $key] [format %.6g [dict get $caps $key]]"
     }
     lappend out [lindex $lines $end]
+    set out [linsert $out 0 "* $island reduced by benches/walk.tcl: $resistors parasitic resistors\
+        shorted, $dropped capacitors within one net dropped"]
     set before [join [lrange $lines 0 [expr {$start - 1}]] \n]
     set after [join [lrange $lines [expr {$end + 1}] end] \n]
     return "$before\n[join $out \n]\n$after"
@@ -709,7 +699,8 @@ proc walk::deck_text {deck} {
         "* netlist's rated load, with the same table to nine digits." \
         ".option gmin=1e-18 method=gear klu" \
         "" \
-        "* package, with ground on the board's [string toupper $reference]"]
+        [expr {$reference eq "vdd" ? "* package; VREFERENCE moves ground from the board's VSS to its VDD"
+            : "* package, with ground on the board's VSS"}]]
     if {$reference eq "vdd"} {
         lappend lines "VREFERENCE 0 board PWL(0 0 [num [dict get $timing read_ramp]] [num $vdd])"
     }
@@ -832,7 +823,8 @@ proc walk::deck_text {deck} {
         "optran 1 1 1 0 10u 0" \
         "* Currents of a few pA are read at the operating point: abstol 1e-15" \
         "* keeps the solver from ending while they still move by its default of" \
-        "* 1 pA. The transient keeps the default." \
+        "* 1 pA. A read deck's move of ground keeps it; a hold or a wake goes" \
+        "* back to the default for its transient." \
         "option abstol=1e-15" "op"
     if {[dict get $deck save]} {
         lappend lines "print all > nodes.txt"
