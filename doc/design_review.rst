@@ -377,7 +377,8 @@ the part that will carry it, and the part stands in signoff/pending.
      - medium
      - The wakes from sleep, where the whole rail discharges through its
        wiring, run on the full netlist; the wakes from drowsy stay on the
-       reduced one and are compared at tt (3.0% LLCR, 4.5% CR).
+       reduced one and are compared at tt (2.9% LLCR, 4.5% CR in the run
+       named in doc/release1.rst).
      - rows reduced_wake_llcr and reduced_wake_cr in the run named in
        doc/release1.rst.
    * - P9

@@ -74,9 +74,9 @@ the extracted LLCR island at tt, VVSS was still 7.6 mV under its drowsy
 operating point after 50 us, creeping up with a time constant of about
 20 us, so the hold runs for 100 us and the bit is read at its end.
 
-The step caps were each compared with a finer run on the decks of one
-``signoff run --only spec`` of 2026-12-20 (the runs are named in the timing
-comment of benches/walk.tcl). A cap twice as long moved a wake by 3% and the
+The step caps were each compared with other caps in one-off runs of
+2026-12-20 on copies of the decks of a ``signoff run --only spec``, which no
+test repeats; benches/walk.tcl's timing comment keeps the results. A cap twice as long moved a wake by 3% and the
 delay penalty by 1.2 points, so wakes and the rated load keep 1/10000 of
 their length, against which half that cap moved them by at most 2.5% and
 0.014 points (LLCR and CR islands at tt). A hold capped at 1/1000 ended
@@ -804,7 +804,10 @@ P4; the comparison of a wake that was 0 ns), so three faults were not
 caught and ran shorter than they would. The recorded two-core run and the
 six-core run are of commit 6873f1d, each on a clean clone with an empty
 HOME, the two at once on separate cores (``taskset -c 0,1`` and
-``taskset -c 2-7``). The six-core run is the one named under Results.
+``taskset -c 2-7``). The six-core run is the one named under Results. A
+later commit, 4f1edfd, which changed the walk's comments and an unused
+multiplier, passed ``.ci/run`` on all 8 cores in 1328 s with the same
+figures.
 
 What is not covered
 -------------------

@@ -174,11 +174,10 @@ times a whole characterisation and runs our cells and the kit's through the
 same decks, and `make compare` writes doc/kit_comparison.rst from that run.
 CI runs `.ci/run`, which installs what it needs and runs `make test`,
 `make`, `make lvtn9` and `make block-look`. On a clean clone with an empty
-HOME, commit 6873f1d took 1149 s on six of this machine's 8 cores
-(`taskset -c 2-7`) and 2952 s on two (`taskset -c 0,1`, so that `nproc`
-says 2) on 2026-12-20, the two at once; 2952 s is inside the 50 minutes that
-CI is budgeted on two cores. doc/release1.rst, CI budget, gives each part's
-share.
+HOME on 2026-12-20, commit 4f1edfd took 1328 s on all 8 cores of this
+machine, and commit 6873f1d, with the same figures, 2952 s on two
+(`taskset -c 0,1`, so that `nproc` says 2), inside the 50 minutes that CI is
+budgeted on two cores. doc/release1.rst, CI budget, gives each part's share.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
