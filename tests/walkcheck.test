@@ -429,7 +429,7 @@ proc net_capacitance {path net} {
 # on these cells against the walk's 1e-18, and the cells leak 0.02% more in
 # the island than alone. The switch's own share is a few femtoamperes.
 # 0.5% leaves room for that and still catches the group in another state.
-test walkcheck-leak-1 {active_leak_pa against the Liberty states of the active op, plus the switch} -body {
+test walkcheck-leak-1 {the island's active leakage against the Liberty states of the active op, plus the switch} -body {
     set states [logic_states 0]
     if {abs([liberty_leak [logic_states 1]] / [liberty_leak $states] - 1) > 1e-9} {
         error "the two stored values give different Liberty sums"
