@@ -11,14 +11,20 @@
 # imbalance of the current in from VDD against the current out by VSS as
 # kcl_off_pct. The rated load runs on signoff's RC netlist and every other
 # deck on a netlist that the walk reduces from it; at one corner the two are
-# compared, and the differences printed as reduced_*.
+# compared, and the differences printed as reduced_*. DC sweeps of a chain
+# stage give its noise margins in drowsy and active, and the sleep current
+# is taken apart into the model currents of every device.
 
 package require Tcl 8.6
 package require cmdline
 
-# the characteriser's log parser and ngspice worker pool
+# the characteriser's log parser and ngspice worker pool, and the walk's
+# noise margins and sleep-current parts
 foreach part {results pool} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] char $part.tcl]
+}
+foreach part {margins parts} {
+    source [file join [file dirname [file normalize [info script]]] walk $part.tcl]
 }
 
 namespace eval walk {
@@ -108,7 +114,9 @@ namespace eval walk {
         vcr_v vvdd_v vvdd_drop_mv retain0 retain1 wake_drowsy_ns wake_sleep_ns drop_mv drop_pct
         delay_penalty_pct enable_bump_mv sleep_leak_pa active_leak_pa sleep_ratio driver_ratio
         bounce_mv bounce_sleep_drowsy_mv settle_mv gmin_off_pct kcl_off_pct reduced_vcr_pct
-        reduced_leak_pct reduced_wake_pct sleep_vvdd_v sleep_vvss_v walk_wall_s
+        reduced_leak_pct reduced_wake_pct parts_off_pct stage_gain nml_drowsy_mv nmh_drowsy_mv nml_held_mv
+        nmh_held_mv nml_active_mv nmh_active_mv sleep_power_pw vvss_mean_sleep_drowsy_v
+        group_delay_ps pdp_zj sleep_vvdd_v sleep_vvss_v walk_wall_s
     }
 
     # the corner at which the reduced netlist is compared with the full one
@@ -273,7 +281,9 @@ proc walk::expand_devices {subckts name map path where} {
             lappend nodes [expr {[dict exists $map $node] ? [dict get $map $node] : "$path.$node"}]
         }
         if {[string match sky130_fd_pr__* $model]} {
-            lappend found [dict create path "m.$path.$instance.m$model" model $model nodes $nodes]
+            # the kit's resistors wrap an R element, its FETs an M element
+            set letter [expr {[string match sky130_fd_pr__res_* $model] ? "r" : "m"}]
+            lappend found [dict create path "$letter.$path.$instance.$letter$model" model $model nodes $nodes]
         } elseif {[dict exists $subckts $model]} {
             set ports [dict get $subckts $model ports]
             if {[llength $ports] != [llength $nodes]} {
@@ -318,6 +328,17 @@ proc walk::check_wells {devices where} {
             error "$where: [dict get $device path] has its body on [lindex [dict get $device nodes] 3], not VDD"
         }
     }
+}
+
+# The chain's first stage drives the node that the noise margins read
+proc walk::check_stage {devices where} {
+    variable stage_node
+    foreach device $devices {
+        if {"xisland.$stage_node" in [string tolower [dict get $device nodes]]} {
+            return
+        }
+    }
+    error "$where: no device of the island is on its node $stage_node"
 }
 
 # The well diode
@@ -464,10 +485,11 @@ proc walk::prepare {island corner vdd header netlist folder root} {
     write_text $reduced [reduce $text $island $netlist]
     set devices [devices [read_text $reduced] $island $reduced]
     check_wells $devices $reduced
+    check_stage $devices $reduced
     lassign [union_figures [mag_rects $root $island nwell]] area perimeter
     set process [dict get [corner_figures $corner] process]
     dict create island $island corner $corner vdd $vdd header $header full $netlist reduced $reduced \
-        nst [nst_fingers $devices $reduced] \
+        nst [nst_fingers $devices $reduced] parts [part_devices $devices $reduced] \
         well [dict create area [format %.4f $area] perimeter [format %.4f $perimeter] \
             models [well_models $process $folder]] \
         compare [expr {$corner eq $compare_corner}]
@@ -743,6 +765,11 @@ proc walk::deck_text {deck} {
             lappend lines "VIDEAL_VVDD vvdd $g [num $vdd]"
         }
     }
+    if {[dict exists $deck held]} {
+        dict for {rail value} [dict get $deck held] {
+            lappend lines "VIDEAL_[string toupper $rail] $rail $g [num $value]"
+        }
+    }
     set rails {vvss vg}
     if {[dict get $info vvdd]} {
         lappend rails vvdd
@@ -754,16 +781,19 @@ proc walk::deck_text {deck} {
     }
 
     # inputs, idle in the walk: the chain's enable low, the group's A low
-    lappend lines "" "* inputs" "VCI ci $g [num $vdd]" "VGB gb $g [num $vdd]"
-    if {$kind in {load ideal}} {
+    lappend lines "" "* inputs"
+    if {$kind eq "margins"} {
+        lappend lines "* the chain's first stage with B high, swept on CI" "VCI ci $g 0" "VGB gb $g [num $vdd]" \
+            "VGA ga $g 0" "VEN en $g [num $vdd]"
+    } elseif {$kind in {load ideal}} {
         set start [dict get $timing load_start]
         set step [dict get $timing load_step]
         set ramp [dict get $timing ramp]
-        lappend lines [pulse_source VGA ga [list $start [expr {$start + $step}]] $vdd $ramp $g]
-        lappend lines [pulse_source VEN en [list [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]] \
-            $vdd $ramp $g]
+        lappend lines "VCI ci $g [num $vdd]" "VGB gb $g [num $vdd]" \
+            [pulse_source VGA ga [list $start [expr {$start + $step}]] $vdd $ramp $g] \
+            [pulse_source VEN en [list [expr {$start + 2 * $step}] [expr {$start + 4 * $step}]] $vdd $ramp $g]
     } else {
-        lappend lines "VGA ga $g 0" "VEN en $g 0"
+        lappend lines "VCI ci $g [num $vdd]" "VGB gb $g [num $vdd]" "VGA ga $g 0" "VEN en $g 0"
     }
 
     lappend lines "" "* mode"
@@ -789,7 +819,9 @@ proc walk::deck_text {deck} {
             "SWRITE_QB qb [lindex $rails 1] write $g writer" \
             ".model writer sw vt=[num [expr {$vdd / 2}]] vh=0 ron=1k roff=1e20"
         set edge [dict get $timing edge]
-        if {$write eq "before"} {
+        if {$write eq "hold"} {
+            lappend lines "VWRITE write $g [num $vdd]"
+        } elseif {$write eq "before"} {
             set end [dict get $timing write_end]
             lappend lines "VWRITE write $g PWL(0 [num $vdd] [num $end] [num $vdd] [num [expr {$end + $edge}]] 0)"
         } else {
@@ -835,6 +867,9 @@ proc walk::deck_text {deck} {
         lappend printed op_$name
     }
     lappend lines "print [join $printed]"
+    if {[dict get $deck parts]} {
+        lappend lines {*}[part_lines [dict get $setup parts]]
+    }
 
     if {[dict get $deck gmin]} {
         lappend lines "option gmin=1e-20" "op" "let gmin20_i_vdd = i(vsense_vdd)" \
@@ -873,6 +908,10 @@ proc walk::deck_text {deck} {
                 "let c_$rail = imag(1 / v($rail)) / (2 * pi * 1e6)" "print c_$rail" \
                 "alter @iac_$rail\[acmag\]=0"
         }
+    }
+
+    if {$kind eq "margins"} {
+        lappend lines {*}[margin_lines $island]
     }
 
     set stop [dict get $deck stop]
@@ -915,6 +954,17 @@ proc walk::op_names {island {nst {}}} {
     lmap {name expression} [op_values $island $nst] {string cat op_ $name}
 }
 
+# An op's values as a nodeset on the latch, the rails and VG
+proc walk::op_state {values} {
+    set state {}
+    foreach column {q qb vvss vvdd vg} {
+        if {[dict exists $values op_$column]} {
+            dict set state $column [dict get $values op_$column]
+        }
+    }
+    return $state
+}
+
 # The last values of a table as a nodeset on the latch, the rails and VG.
 # A sleeping latch has three DC solutions as well, and a nodeset on Q and QB
 # alone let the sleep op fall onto the symmetric one.
@@ -954,7 +1004,7 @@ proc walk::plan {island} {
     foreach value {0 1} {
         set written [dict create q [expr {$value * $vdd}] qb [expr {(1 - $value) * $vdd}]]
         set base [dict create value $value ac 0 write "" after {} nodeset $written \
-            columns [columns $island] reference vss netlist reduced nst {} save 0 gmin 0]
+            columns [columns $island] reference vss netlist reduced nst {} save 0 gmin 0 parts 0]
 
         # active to sleep, held until the rails settle
         lappend decks [dict merge $base [dict create name sleep_$value kind hold from active to sleep \
@@ -965,7 +1015,7 @@ proc walk::plan {island} {
         # its wiring, and the wake took 6% longer on the full netlist than on
         # the reduced one (CR island at tt), so that wake runs on the full one.
         lappend decks [dict merge $base [dict create name op_sleep_$value kind active from sleep to sleep \
-            after [list sleep_$value] ac 1 save 1 stop 0 columns {}]]
+            after [list sleep_$value] ac 1 save 1 parts 1 stop 0 columns {}]]
         lappend decks [dict merge $base $read [dict create name read_sleep_$value from sleep to sleep \
             after [list op_sleep_$value]]]
         lappend decks [dict merge $base [dict create name wake_sleep_$value kind wake from sleep to active \
@@ -1008,13 +1058,25 @@ proc walk::plan {island} {
     foreach kind {load ideal} length [list $stop [expr {[dict get $timing load_start] + 2 * [dict get $timing load_step]}]] {
         lappend decks [dict create name $kind kind $kind value 0 from active to active ac 0 \
             write "" after {} nodeset [dict create q 0 qb $vdd] stop $length maximum $maximum \
-            columns [columns $island $extra] reference vss netlist full nst {} save 0 gmin 0]
+            columns [columns $island $extra] reference vss netlist full nst {} save 0 gmin 0 parts 0]
+    }
+
+    # The first chain stage's transfer curve in drowsy and in active, on the
+    # switch, with the latch held at stored 0 by the write switches; and in
+    # drowsy again with both rails held at the drowsy op of the first
+    if {$drowsy} {
+        set margins [dict create kind margins value 0 ac 0 write hold after {} \
+            nodeset [dict create q 0 qb $vdd] stop 0 columns {} reference vss netlist reduced nst {} \
+            save 0 gmin 0 parts 0]
+        lappend decks [dict merge $margins [dict create name margins_drowsy from drowsy to drowsy]] \
+            [dict merge $margins [dict create name margins_held from drowsy to drowsy after margins_drowsy]] \
+            [dict merge $margins [dict create name margins_active from active to active]]
     }
 
     # Longest chains first, so that the sleep holds start at once, then the
     # decks on the full netlist
     set order {sleep_0 sleep_1 load ideal wake_sleep_0 wake_sleep_1 drowsy_active_0 drowsy_active_1
-        full_wake_drowsy_active_0 drowsy_sleep_0 drowsy_sleep_1
+        full_wake_drowsy_active_0 margins_drowsy margins_active margins_held drowsy_sleep_0 drowsy_sleep_1
         wake_drowsy_sleep_0 wake_drowsy_sleep_1 wake_drowsy_active_0 wake_drowsy_active_1
         op_sleep_0 op_sleep_1 active_0 active_1
         read_sleep_0 read_sleep_1}
@@ -1047,6 +1109,12 @@ proc walk::expected_names {island deck} {
             lappend names c_vvdd
         }
     }
+    if {[dict get $deck parts]} {
+        lappend names {*}[part_values [dict get $walk::setup parts]]
+    }
+    if {[dict get $deck kind] eq "margins"} {
+        lappend names margin_low margin_high margin_step
+    }
     return $names
 }
 
@@ -1067,13 +1135,14 @@ proc walk::parse_log {text names where} {
 # A table written by wrdata with a single time scale and vector names, as a
 # dict of column name to list of values. COLUMNS must be there, in order,
 # time must rise, and the last row must reach STOP.
-proc walk::parse_table {text columns stop where} {
+proc walk::parse_table {text columns stop where {vectors {}}} {
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
         error "$where: the table has [llength $lines] lines"
     }
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set expected [concat time [lmap column [lrange $columns 1 end] {vector $column}]]
+    set expected [expr {[llength $vectors] ? $vectors
+        : [concat time [lmap column [lrange $columns 1 end] {vector $column}]]}]
     if {$header ne $expected} {
         error "$where: the table's columns are {$header}, not {$expected}"
     }
@@ -1157,6 +1226,31 @@ proc walk::greatest {table column start end expression} {
         }
     }
     return $best
+}
+
+# Mean of COLUMN over START to END in time, by the trapezoidal rule on the
+# table's own points, the ends included by interpolation
+proc walk::mean_over {table column start end} {
+    if {!($end > $start)} {
+        error "no window from $start s to $end s to take a mean over"
+    }
+    set area 0.0
+    set previous_time $start
+    set previous [value_at $table $column $start]
+    set last [value_at $table $column $end]
+    foreach time [dict get $table time] value [dict get $table $column] {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $end} {
+            break
+        }
+        set area [expr {$area + ($value + $previous) / 2.0 * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set area [expr {$area + ($last + $previous) / 2.0 * ($end - $previous_time)}]
+    expr {$area / ($end - $start)}
 }
 
 # The worst deviation of chip-side VDD and VSS after a mode change, in mV,
@@ -1479,6 +1573,10 @@ proc walk::next_deck {} {
         foreach before [dict get $deck after] {
             if {[dict get $deck kind] eq "read"} {
                 dict set deck nodeset [dict get $pool results $before nodes]
+            } elseif {[dict get $deck kind] eq "margins"} {
+                set state [op_state [dict get $pool results $before values]]
+                dict set deck nodeset $state
+                dict set deck held [dict remove $state q qb vg]
             } else {
                 dict set deck nodeset [last_state [dict get $pool results $before table]]
             }
@@ -1527,8 +1625,16 @@ proc walk::fail {message} {
 # A deck's printed values and table
 proc walk::read_run {deck run} {
     variable setup
-    set results [read_results $run [expected_names [dict get $setup island] $deck] [dict get $deck columns] \
+    set island [dict get $setup island]
+    set results [read_results $run [expected_names $island $deck] [dict get $deck columns] \
         [dict get $deck stop]]
+    if {[dict get $deck kind] eq "margins"} {
+        set path [file join $run table.txt]
+        set sweep [margin_columns $island]
+        set values [dict get $results values]
+        dict set results table [parse_table [read_text $path] [dict get $sweep columns] \
+            [sweep_end $values] $path [dict get $sweep vectors]]
+    }
     if {[dict get $deck save]} {
         set path [file join $run nodes.txt]
         dict set results nodes [parse_nodes [read_text $path] $path]
@@ -1675,7 +1781,7 @@ proc walk::figures {results} {
         if {[dict get $deck from] eq "sleep"} {
             continue
         }
-        if {[llength [dict get $deck after]]} {
+        if {[llength [dict get $deck after]] && [dict get $deck kind] ne "margins"} {
             set end [last_state [dict get $results [lindex [dict get $deck after] 0] table]]
             lappend settles {*}[latch_settle "latch after [lindex [dict get $deck after] 0]" $op $end]
         } else {
@@ -1689,6 +1795,7 @@ proc walk::figures {results} {
     # against what leaves by VSS in the op with ground on VSS
     set gmin_off {}
     set balance {}
+    set closures {}
     set sleep_leak {}
     set active_leak {}
     foreach value {0 1} {
@@ -1719,6 +1826,22 @@ proc walk::figures {results} {
         }
         lappend sleep_leak [dict get $leak leak_pa]
 
+        # the sleep current taken apart at the op, against the current read
+        # from VDD after ground has moved and the current out by VSS
+        set parts [parts [dict get $setup parts] $op [dict get $op op_i_well]]
+        foreach side {in out} {
+            dict for {part current} [dict get $parts $side] {
+                dict set figures sleep${value}_${side}_${part}_pa $current
+            }
+        }
+        foreach part {pt_channel pullup} {
+            dict set figures sleep${value}_vg_${part}_pa [dict get $parts vg $part]
+        }
+        set out [expr {([dict get $op op_i_vss] + [dict get $op op_i_down]) * 1e12}]
+        lappend closures [list "sleep, stored $value, parts entering from VDD" \
+                [parts_sum [dict get $parts in]] [dict get $leak leak_pa]] \
+            [list "sleep, stored $value, parts leaving by VSS" [parts_sum [dict get $parts out]] $out]
+
         set op [dict get $results active_$value values]
         dict set figures active${value}_latch_ratio \
             [latch_ratio [dict get $op op_q] [dict get $op op_qb] [dict get $op op_vvss]]
@@ -1734,9 +1857,11 @@ proc walk::figures {results} {
     dict set figures sleep_leak_pa $sleep_worst
     dict set figures active_leak_pa $active_least
     dict set figures sleep_ratio [expr {$sleep_worst / $active_least}]
+    dict set figures sleep_power_pw [expr {$sleep_worst * $vdd}]
 
     set bounce_all {}
     set bounce_sleep_drowsy {}
+    set vvss_means {}
     foreach name [changes $island] {
         set table [dict get $results $name table]
         set value [string index $name end]
@@ -1756,11 +1881,18 @@ proc walk::figures {results} {
         lappend bounce_all [dict get $bounce worst_mv]
         if {[string match drowsy_sleep_* $name]} {
             lappend bounce_sleep_drowsy [dict get $bounce worst_mv]
+
+            # The mean VVSS over the change, in the same window as the
+            # bounce, which ends as the bench's write switches close
+            set mean [mean_over [from_chip_vss $table] vvss $change [expr {$change + $window}]]
+            dict set figures vvss_mean_sleep_drowsy${value}_v $mean
+            lappend vvss_means $mean
         }
     }
     dict set figures bounce_mv [tcl::mathfunc::max {*}$bounce_all]
     if {[dict get $info drowsy]} {
         dict set figures bounce_sleep_drowsy_mv [tcl::mathfunc::max {*}$bounce_sleep_drowsy]
+        dict set figures vvss_mean_sleep_drowsy_v [tcl::mathfunc::max {*}$vvss_means]
     }
     foreach value {0 1} {
         dict set figures c${value}_vvss_ff [expr {[dict get $results op_sleep_$value values c_vvss] * 1e15}]
@@ -1862,6 +1994,36 @@ proc walk::figures {results} {
 
     set figures [dict merge $figures [delays $load $ideal $start [expr {$start + $step}] $vdd]]
 
+    # the group's stage delay and its product with the static power in sleep
+    dict set figures group_delay_ps [group_delay $figures]
+    dict set figures pdp_zj [expr {[dict get $figures sleep_power_pw] * [dict get $figures group_delay_ps] * 1e-3}]
+
+    # Noise margins of the chain's first stage, where its gain passes 1. The
+    # least of the three gains is judged, so that a walk under a planted
+    # fault that takes the stage's gain away finishes.
+    if {[dict get $info drowsy]} {
+        set gains {}
+        foreach kind {drowsy held active} {
+            set table [dict get $results margins_$kind table]
+            set gain [steepest_gain $table margins_$kind]
+            dict set figures margins_${kind}_gain $gain
+            lappend gains $gain
+            if {$gain < 1} {
+                say [format "walk: margins_%s: the stage's gain stays under 1 (%.4g), so it has no noise margins" \
+                    $kind $gain]
+                continue
+            }
+            dict for {name value} [noise_margins $table margins_$kind] {
+                if {$name in {nml_mv nmh_mv}} {
+                    dict set figures [string range $name 0 2]_${kind}_mv $value
+                } else {
+                    dict set figures margins_${kind}_$name $value
+                }
+            }
+        }
+        dict set figures stage_gain [tcl::mathfunc::min {*}$gains]
+    }
+
     # the reduced netlist against the full one, at the comparison corner
     if {[dict get $setup compare]} {
         # The sleep current out by VSS, read near ground on both netlists;
@@ -1897,7 +2059,7 @@ proc walk::figures {results} {
     # every leakage against gmin 1e-20 and against what leaves, and every
     # settled figure's op against its transient's end
     foreach {name pairs check} [list gmin_off_pct $gmin_off off_pct kcl_off_pct $balance kcl_pct \
-            settle_mv $settles settle] {
+            settle_mv $settles settle parts_off_pct $closures parts_pct] {
         lassign [$check $pairs] figure what
         dict set figures $name $figure
         say [format "walk: %s %.4g is set by %s" $name $figure $what]
@@ -1965,6 +2127,18 @@ proc walk::delays {load ideal rise fall vdd} {
     }
     dict set figures delay_penalty_pct [tcl::mathfunc::max {*}$penalties]
     return $figures
+}
+
+# The group's stage delay on the switch, in ps: the mean of the slowest
+# fall and the slowest rise of Y0 to Y3 in FIGURES
+proc walk::group_delay {figures} {
+    set slowest {}
+    foreach edge {fall rise} {
+        lappend slowest [tcl::mathfunc::max {*}[lmap output {y0 y1 y2 y3} {
+            dict get $figures delay_${edge}_${output}_ps
+        }]]
+    }
+    expr {([lindex $slowest 0] + [lindex $slowest 1]) / 2.0}
 }
 
 # The change whose worse side bounces most, which sets bounce_mv

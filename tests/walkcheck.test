@@ -106,6 +106,36 @@ proc walk_job {job name ammeter} {
         stop [dict get $found stop]
 }
 
+# The walk's deck NAME, a sleep-to-drowsy change, started from the sleep
+# state of the LLCR island at tt that the walk reports (VVSS 0.157 V, VVDD
+# 0.675 V). Its fine copy ends 100 ns after the walk's window, with steps of
+# at most 0.2 ns where the walk's hold allows 100 ns, and prints ngspice's
+# own mean of VVSS over that window.
+proc mean_job {job name} {
+    global work island
+    set found [planned $name]
+    dict set found nodeset [dict create q 0.157 qb 0.675 vvss 0.157 vvdd 0.675 vg 0]
+    set names [walk::expected_names $island $found]
+    set change [dict get $walk::timing change]
+    set end [expr {$change + [dict get $walk::timing window]}]
+    if {[string match *_fine $job]} {
+        dict set found stop [expr {$end + 100e-9}]
+        dict set found maximum 0.2e-9
+    }
+    set text [walk::deck_text $found]
+    if {[string match *_fine $job]} {
+        set done "echo icdr_deck_done\n"
+        if {[string first $done $text] < 0} {
+            error "the walk's $name deck has no end marker"
+        }
+        set text [string map [list $done "let vvss_chip = v(vvss) - v(vss_chip)\nmeas tran vvss_avg avg vvss_chip\
+            from=[walk::num $change] to=[walk::num $end]\nprint vvss_avg\n$done"] $text]
+        lappend names vvss_avg
+    }
+    dict create name $job folder [file join $work runs $job] text $text names $names \
+        columns [dict get $found columns] stop [dict get $found stop]
+}
+
 # A deck of tests/cases/walkcheck on the reduced netlist, as a job
 proc case_job {name names} {
     global work cases island
@@ -173,6 +203,9 @@ proc run_all {} {
         ideal_ammeter ideal 1
         active_0 active_0 0
         active_1 active_1 0
+        margins_drowsy margins_drowsy 0
+        drowsy_sleep_0 drowsy_sleep_0 mean
+        drowsy_sleep_fine drowsy_sleep_0 mean
         island_ron {ron_vss_ohm ron_vdd_ohm} case
         switch_share {switch_vdd_pa} case
     } {
@@ -183,6 +216,8 @@ proc run_all {} {
         set status [catch {
             if {$ammeter eq "case"} {
                 case_job $name $deck
+            } elseif {$ammeter eq "mean"} {
+                mean_job $name $deck
             } else {
                 walk_job $name $deck $ammeter
             }
@@ -604,6 +639,168 @@ test walkcheck-delay-3 {twice, half, a swapped edge or pin B's rise misses the t
     list [delay_looks fall A 2.0] [delay_looks rise A 0.5] [delay_looks fall A 1.0 rise] \
         [delay_looks rise A 1.0 fall] [delay_looks rise B]
 } -match glob -result [lrepeat 5 [lrepeat 4 {off by *}]]
+
+# Noise margins
+
+# The walk's noise margins of the chain's first stage in drowsy, from its
+# own deck, with the ends of its sweep
+proc walk_margins {} {
+    global work island
+    set values [dict get [outcome margins_drowsy] values]
+    set sweep [walk::margin_columns $island]
+    set path [file join $work runs margins_drowsy table.txt]
+    set table [walk::parse_table [walk::read_text $path] [dict get $sweep columns] \
+        [dict get $values margin_high] $path [dict get $sweep vectors]]
+    dict merge [walk::noise_margins $table "the walk's sweep"] \
+        [dict create low [dict get $values margin_low] high [dict get $values margin_high]]
+}
+
+# The same deck with its sweep replaced: the stage's small-signal gain by
+# an ac analysis at each input of POINTS, and its output at LOW and HIGH
+proc gain_job {job points low high} {
+    global work island
+    set text [walk::deck_text [planned margins_drowsy]]
+    set first [lindex [walk::margin_lines $island] 0]
+    set last [lindex [walk::margin_lines $island] end]
+    set start [string first $first $text]
+    set end [string first $last $text]
+    if {$start < 0 || $end < 0 || [string first "\nVCI ci 0 0\n" $text] < 0} {
+        error "the walk's margins_drowsy deck has no sweep of VCI"
+    }
+    set lines [list $first]
+    set names {}
+    set index 0
+    set swept {margin_low margin_high margin_step}
+    foreach point $points {
+        incr index
+        lappend lines "alter vci dc=[walk::num $point]" "ac lin 1 1 1" \
+            "let gain_$index = real(v(xisland.$walk::stage_node))" "print gain_$index"
+        lappend names gain_$index
+    }
+    foreach {name input} [list out_low $low out_high $high] {
+        lappend lines "alter vci dc=[walk::num $input]" op "let $name = v(xisland.$walk::stage_node)" \
+            "print $name"
+        lappend names $name
+    }
+    set text [string replace $text $start [expr {$end + [string length $last] - 1}] [join $lines \n]]
+    set text [string map [list "\nVCI ci 0 0\n" "\nVCI ci 0 0 AC 1\n"] $text]
+    dict create name $job folder [file join $work runs $job] text $text \
+        names [concat [lmap name [walk::expected_names $island [planned margins_drowsy]] {
+            expr {$name in $swept ? [continue] : $name}
+        }] $names] columns {} stop 0 \
+        points $points
+}
+
+# Inputs from FROM to TO in steps of STEP, both ends included
+proc grid {from to step} {
+    set count [expr {int(round(($to - $from) / $step))}]
+    set points {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$from + ($to - $from) * $i / $count}]
+    }
+    return $points
+}
+
+# The lowest and highest inputs at which the gains of job JOB pass -1,
+# between its grid points
+proc unity_inputs {job} {
+    set values [dict get [outcome [dict get $job name]] values]
+    set crossings {}
+    set previous ""
+    set index 0
+    foreach point [dict get $job points] {
+        incr index
+        set gain [dict get $values gain_$index]
+        if {$previous ne "" && ($previous + 1) * ($gain + 1) < 0} {
+            lappend crossings [expr {$previous_point + (-1 - $previous) * ($point - $previous_point)
+                / ($gain - $previous)}]
+        }
+        set previous $gain
+        set previous_point $point
+    }
+    if {[llength $crossings] == 0} {
+        error "[dict get $job name]: the gain never passes -1"
+    }
+    list [lindex $crossings 0] [lindex $crossings end]
+}
+
+# The second method: the gain on a 10 mV grid over the walk's sweep, then
+# on a 0.5 mV grid 10 mV either side of its first and last crossings of -1
+proc gain_margins {} {
+    global gain_margins
+    if {[info exists gain_margins]} {
+        return $gain_margins
+    }
+    set walk [walk_margins]
+    set low [dict get $walk low]
+    set high [dict get $walk high]
+    set coarse [gain_job gain_coarse [grid $low $high 0.01] $low $high]
+    run_jobs [list $coarse]
+    lassign [unity_inputs $coarse] vil vih
+    set fine {}
+    foreach name {gain_vil gain_vih} point [list $vil $vih] {
+        lappend fine [gain_job $name [grid [expr {$point - 0.01}] [expr {$point + 0.01}] 0.0005] $low $high]
+    }
+    run_jobs $fine
+    set vil [lindex [unity_inputs [lindex $fine 0]] 0]
+    set vih [lindex [unity_inputs [lindex $fine 1]] end]
+    set values [dict get [outcome gain_coarse] values]
+    set voh [dict get $values out_low]
+    set vol [dict get $values out_high]
+    set gain_margins [dict create vil_v $vil vih_v $vih voh_v $voh vol_v $vol \
+        nml_mv [expr {($vil - $vol) * 1e3}] nmh_mv [expr {($voh - $vih) * 1e3}]]
+    puts [format "gain -1 at %.5f and %.5f V, sweep's slope -1 at %.5f and %.5f V" $vil $vih \
+        [dict get $walk vil_v] [dict get $walk vih_v]]
+    return $gain_margins
+}
+
+# The sweep's finite slopes and ngspice's small-signal gain find the same
+# unity-gain points to about 0.3 mV (the sweep's 5 mV steps, LLCR island
+# at tt, drowsy, where NML and NMH lie 211 mV apart), so 2 mV catches a
+# margin read from the wrong side
+test walkcheck-margins-1 {the walk's drowsy NML and NMH against the small-signal gain's} -body {
+    set walk [walk_margins]
+    set gain [gain_margins]
+    list [compare NML [dict get $walk nml_mv] [dict get $gain nml_mv] mV 0] \
+        [expr {abs([dict get $walk nml_mv] - [dict get $gain nml_mv]) <= 2}] \
+        [expr {abs([dict get $walk nmh_mv] - [dict get $gain nmh_mv]) <= 2}]
+} -match glob -result {* 1 1}
+
+test walkcheck-margins-2 {twice, half, or NMH as NML misses the small-signal gain's NML by more than 2 mV} -body {
+    set walk [walk_margins]
+    set nml [dict get [gain_margins] nml_mv]
+    lmap reading [list [expr {2 * [dict get $walk nml_mv]}] [expr {[dict get $walk nml_mv] / 2}] \
+            [dict get $walk nmh_mv]] {
+        expr {abs($reading - $nml) > 2}
+    }
+} -result {1 1 1}
+
+# Mean VVSS over the sleep-to-drowsy change
+
+# The walk's mean over its hold's own steps, against ngspice's mean over
+# steps of at most 0.2 ns: 0.275802 V against 0.275401 V (LLCR island at
+# tt), where the hold's steps in the window reach 48 ns
+proc walk_mean {start end {column vvss}} {
+    walk::mean_over [walk::from_chip_vss [table drowsy_sleep_0]] $column $start $end
+}
+
+test walkcheck-mean-1 {the walk's mean VVSS over its window against ngspice's own on fine steps} -body {
+    run_all
+    set change [dict get $walk::timing change]
+    compare "mean VVSS, sleep to drowsy" [walk_mean $change [expr {$change + [dict get $walk::timing window]}]] \
+        [value drowsy_sleep_fine vvss_avg] V 0.005 {walk ngspice}
+} -result agrees
+
+test walkcheck-mean-2 {twice, half, or the window before the change misses} -body {
+    run_all
+    set change [dict get $walk::timing change]
+    set window [dict get $walk::timing window]
+    set mean [walk_mean $change [expr {$change + $window}]]
+    set reference [value drowsy_sleep_fine vvss_avg]
+    list [compare "twice" [expr {2 * $mean}] $reference V 0.005 {walk ngspice}] \
+        [compare "half" [expr {$mean / 2}] $reference V 0.005 {walk ngspice}] \
+        [compare "before the change" [walk_mean 0 $change] $reference V 0.005 {walk ngspice}]
+} -match glob -result {{off by *} {off by *} {off by *}}
 
 run_all
 puts [format "walkcheck: %.1f s of wall time; runs %s" [expr {([clock milliseconds] - $started) / 1000.0}] \
