@@ -2,8 +2,8 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 to P10), by the second review (S1 and S2) and by the review
-of the release-1 measurements (T2, T3 and M1 to M4 so far), with the fix and
+by our own runs (P1 to P15), by the second review (S1 and S2) and by the review
+of the release-1 measurements (T2, T3, T5 and M1 to M4 so far), with the fix and
 the test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
 
@@ -399,6 +399,93 @@ the part that will carry it, and the part stands in signoff/pending.
      - The reduced and full netlists' sleep currents are compared on the
        current out by VSS, read near ground on both.
      - row reduced_leak_* in the run named in doc/release1.rst.
+   * - T5
+     - Drowsy noise margins measured on held rails. Near a unity-gain point
+       the stage draws microamperes and the diode-connected NST lets VVSS
+       rise with it, so a curve with VVSS held at V_cr misstates the margins
+       set beside the paper's Table 3. A decomposition of the sleep current
+       that leaves out the VG driver misses its closure by about 29%.
+     - medium
+     - The walk sweeps CI of the chain's first stage (icdr_nand2_1 with B
+       high) from VVSS to VVDD on the drowsy island with its switch in
+       place, again with both rails held at that sweep's operating point,
+       and in active, and reads NML and NMH at the unity-gain points
+       (doc/release1.rst, Noise margins). It takes the sleep current apart
+       into the model currents of every device of the island and of the
+       VG driver's two stacks, and the well diode, where the current enters
+       from VDD and where it leaves by VSS; the project's rows parts_llcr,
+       parts_cr and parts_foot hold each side within 2% of the current the
+       walk reads there. On the LLCR island at tt held rails read NMH
+       699 mV where the switch in place gives 561 mV, and the driver's
+       pull-up is 28.8% of the sleep current.
+     - nml_drowsy_mv and nmh_drowsy_mv of walk_llcr and walk_cr at tt and ss
+       (rows nml_drowsy_* and nmh_drowsy_*) and rows parts_* in the
+       ``signoff run signoff/icdrowse.toml`` of commit b7422c8 on
+       2026-12-20 (doc/release1.rst, Against the reference paper), where
+       every spec row that passed before still passed;
+       tests/walkcheck.test walkcheck-margins-1 and 2 (the margins from
+       ngspice's small-signal gain, LLCR at tt),
+       tests/margins.test, and tests/parts.test, whose parts-model-1 holds
+       the branch table to the terminal currents of kit devices.
+   * - P11
+     - A DC sweep of the chain's first stage in drowsy, with the latch left
+       to itself, jumped onto the latch's metastable solution (Q and QB at
+       1.17 V) once VVSS had risen to 0.44 V, about CI = 0.97 V on the LLCR
+       island at tt, and the curve beyond it was a mix of two states.
+     - medium
+     - The sweeps hold the latch at stored 0 through the bench's write
+       switches, which tie each node to its own rail through 1 kOhm and so
+       carry no current while the latch agrees.
+     - the margins decks of the walk, in the run of commit b7422c8 named in
+       doc/release1.rst, which read both unity-gain points of every curve
+       at both corners.
+   * - P12
+     - At ngspice's default reltol of 1e-3 the stage's output near VDD moved
+       by up to 1.8 mV from one sweep point to the next, so slopes from
+       2 mV steps were noisy by more than 1 and VIL moved by 14 mV between
+       steps of 2 and 4 mV.
+     - medium
+     - The sweeps run at reltol 1e-5 and vntol 1e-9; steps of 2, 6 and
+       10 mV then gave VIL within 0.9 mV of each other. At reltol 1e-7 the
+       sweep stopped on failed gmin steps.
+     - the comparison runs named in benches/walk/margins.tcl.
+   * - P13
+     - ngspice 45 stopped with a segmentation fault in its tf analysis on
+       the island's deck, with KLU and with its default solver.
+     - low
+     - The second method of the noise margins takes the stage's gain from
+       an ac analysis at each input instead.
+     - tests/walkcheck.test walkcheck-margins-1.
+   * - P14
+     - Two planted faults crashed the walk once it read margins and parts.
+       With PT deleted at ss the stage's gain in drowsy stayed under 1
+       (0.75), so the margins reader found no unity-gain point; the strap
+       faults' poly resistor was a kit device of no role the parts knew.
+       A crash is no catch.
+     - high
+     - A stage whose steepest gain stays under 1 has no noise margin to
+       read: the walk prints its gain (stage_gain, the least of the three
+       curves') and no margins, and the project's rows stage_gain_llcr and
+       stage_gain_cr ask for at least 1. A kit resistor is one branch of
+       the parts, counted as a part of its own.
+     - the faults check of the run of commit b7422c8 named in
+       doc/release1.rst, which caught all six faults; before it,
+       one-off walks on patched copies of the project on 2026-12-20, of
+       the PT faults at tt and ss and of the strap faults at tt, their
+       corners in the faults check, all finished and failed vcr and
+       sleep_ratio_llcr_tt as before; tests/parts.test parts-read-5.
+   * - P15
+     - ngspice reports a BSIM4 device's channel current in the model's own
+       orientation, which swaps drain and source where the n-type vds is
+       negative. Read with the netlist's orientation, PST's fingers, drawn
+       half one way and half the other, cancelled to 1e-18 pA on the LLCR
+       island and the parts missed their closure by 57%.
+     - medium
+     - The walk prints each FET's vds with its currents and turns the
+       channel and impact-ionisation branches round where it is negative;
+       the junction, GIDL and gate currents keep their terminals.
+     - tests/parts.test parts-model-1 (an nfet and a pfet each way, against
+       sense sources on every terminal) and parts-read-2.
 
 Runs
 ----

@@ -183,6 +183,53 @@ bound at 1%, 5% and 1%. The sleep currents are compared on the current out,
 because on the full netlist the current from VDD could not be read closer
 than 0.7 to 1.5% of it.
 
+Noise margins
+~~~~~~~~~~~~~
+
+The noise margins are those of the chain's first stage, XC0, an
+icdr_nand2_1 whose B input is the chain's enable EN, held high. Three DC
+sweeps of its A input (CI) run on the reduced netlist, each from the
+island's low rail to its high rail at the sweep's own operating point,
+which are the levels a previous stage in the island gives it: in drowsy
+with the switch in place, in drowsy with VVSS and VVDD held by ideal
+sources at that first sweep's operating point, and in active. The bench's
+write switches hold the latch at stored 0 through each sweep, because a
+free latch jumped onto its metastable solution once VVSS had risen to
+0.44 V (design review P11). The sweeps run at reltol 1e-5 in steps of at
+most 5 mV, because the default tolerance left the slope noisy (P12).
+
+VIL and VIH are the lowest and highest inputs at which the curve's slope is
+-1, and VOH and VOL are its output at the low and the high end of the
+sweep, so NML = VIL - VOL and NMH = VOH - VIH. With EN high half of the
+chain's stages hold their output low and leak through their pfets, so the
+sweep starts from a higher VVSS than the walk's holds (0.315 V against
+0.224 V on the LLCR island at tt). A stage whose steepest gain stays under
+1 has no unity-gain point: the walk then prints its gain alone, and the
+project's rows stage_gain_llcr and stage_gain_cr ask for at least 1 (P14).
+
+Taking the sleep current apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each sleep operating point, the one with ground on the board's VSS, the
+walk prints every FET's BSIM4 currents with its n-type vds: the channel,
+the drain and source junctions, GIDL and GISL, impact ionisation and the
+five gate currents. Each is a branch between two of the device's terminals,
+and the model reports the channel and impact ionisation in its own
+orientation, which swaps drain and source where vds is negative (P15). A
+kit resistor, such as a planted strap, is one branch. A branch with one end
+on VDD and the other elsewhere carries current in from VDD, and one with an
+end on VSS carries it out, so the current is taken apart twice, where it
+enters and where it leaves. PST, NST and PT are found by their model, gate
+and ends, every other FET of the island is the logic's, each of the VG
+driver's two stacks is one part, and the well diode is one more.
+
+The parts of each side must add up to the current that the walk reads on
+that side: the sleep current from VDD read with ground moved, and the
+current out by VSS and the driver's pull-down. The project's rows
+parts_llcr, parts_cr and parts_foot bound the larger difference at 2%. The
+kit's models set igcmod and igbmod to 0, so they carry no gate current; the
+walk reads the gate currents anyway and they come out zero.
+
 Results
 -------
 
@@ -460,7 +507,8 @@ tt, inside the goal of 0.5, and 0.839 at ss, where it is recorded only. At
 ss the well diode and the driver's pull-up, which no series switch cuts,
 draw 11.6 pA of the LLCR island's 95.3 pA and 9.7 pA of the CR island's
 113.7 pA; without them the ratio is 0.806, as before they were counted. The
-rest of the small gain at ss is not taken apart here.
+rest of the small gain at ss is taken apart under Against the reference
+paper, Where the sleep current goes.
 
 The worst bounce of every island is on the sleep-to-active change, not on
 sleep to drowsy (design review S2). On the LLCR island at tt, chip-side VDD
@@ -583,64 +631,438 @@ change that sets bounce_mv.
 Against the reference paper
 ---------------------------
 
-The paper simulates a two-input NAND gate with 32 nm predictive models, so
-its figures are given here for comparison only. Its static power is that of
-one gate, ours that of a whole island with its well diode and VG driver,
-and its average virtual ground is taken during mode transitions, ours is
-the settled V_cr. Ours are from the run named under Results.
+"Low Leakage Charge Recycling Power Gating Structure for CMOS VLSI
+Circuits" simulates one two-input NAND gate with 32 nm predictive models.
+Its figures are set beside ours for comparison only and are never a limit.
+Our static power is that of a whole island in sleep with its well diode
+and VG driver; our delay is that of the rated group on its switch, the
+mean of its slowest fall and slowest rise into 10 fF each; our mean
+virtual ground is VVSS averaged over the 200 ns after the sleep-to-drowsy
+change (the paper names no window). That window is the one over which the
+walk reads the bounce, and it ends as the bench's write switches close: on
+the CR island the write flips the latch and kicks VVSS up by 110 mV, which
+is the bench's doing, not the mode change's. After it VVSS creeps to V_cr
+by leakage for tens of microseconds, and a longer window would only move
+the mean towards V_cr. The noise margins are those of a chain stage in
+drowsy with the switch in place (Noise margins above).
 
-.. list-table:: Table 4 of the paper beside this run
+Every figure of ours below comes from one run: the whole ``signoff run
+signoff/icdrowse.toml`` (signoff 1.6c) that ``make`` ran in ``.ci/run`` on
+a clean clone of commit b7422c8 with an empty HOME on 2026-12-20, on six of
+the machine's cores (``taskset -c 2-7``), which ended in SIGNOFF OPEN with
+every planted fault caught. The walk figures of the tables under Results
+came out of that run unchanged: every figure that a ``make`` of commit
+db7feb9 had printed on the same day, 1060 in all over the six walks,
+matched to the digits printed.
+
+.. list-table:: The paper's Tables 3 and 4 and its two claims beside the run of b7422c8
    :header-rows: 1
-   :widths: 34 16 16 17 17
+   :widths: 26 10 10 12 12 12 12
 
    * - Figure
      - Paper CR
      - Paper LLCR
-     - icdrowse CR, tt
-     - icdrowse LLCR, tt
-   * - Static power
-     - 229.5 pW
-     - 59.8 pW
-     - 2.66 pW (sleep)
-     - 0.520 pW (sleep)
-   * - LLCR over CR static power
+     - CR tt
+     - CR ss
+     - LLCR tt
+     - LLCR ss
+   * - Static power in sleep (pW)
+     - 229.5
+     - 59.8
+     - 2.665
+     - 181.9
+     - 0.520
+     - 152.5
+   * - Leakage cut of LLCR against CR (%)
      -
-     - 0.261
+     - 74
      -
-     - 0.195
-   * - Virtual ground (V)
-     - 0.181 (average)
-     - 0.1145 (average)
-     - 0.2236 (V_cr)
-     - 0.2236 (V_cr)
+     -
+     - 80.5
+     - 16.1
+   * - Mean virtual ground, sleep to drowsy (V)
+     - 0.1809
+     - 0.1145
+     - 0.4176
+     - 0.3672
+     - 0.2758
+     - 0.3310
    * - Delay (ps)
      - 5.32
      - 8.55
-     - 98.6 fall, 126.7 rise (group of four into 10 fF, Y0)
-     - 98.9 fall, 135.5 rise
-   * - Ground bounce, sleep to drowsy (mV)
+     - 113.1
+     - 161.1
+     - 117.7
+     - 167.4
+   * - Static power times delay (zJ)
+     - 1.2214
+     - 0.5081
+     - 0.3015
+     - 29.30
+     - 0.0612
+     - 25.54
+   * - Bounce, sleep to drowsy (mV)
      - 16.6 to 36.8
      - 14 to 30.9
-     - 1.49
-     - 26.8
-
-.. list-table:: Table 3 of the paper
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Static noise margin (mV)
-     - NML
-     - NMH
-   * - LLCR
-     - 266
-     - 293
-   * - CR
+     - 1.475
+     - 0.666
+     - 26.41
+     - 15.47
+   * - Change of that bounce, LLCR against CR (%)
+     -
+     - -37
+     -
+     -
+     - +1691
+     - +2225
+   * - NML in drowsy (mV)
      - 243
+     - 266
+     - 772.5
+     - 705.6
+     - 772.4
+     - 705.6
+   * - NMH in drowsy (mV)
      - 221
+     - 293
+     - 561.1
+     - 432.5
+     - 561.1
+     - 432.6
 
-We did not simulate static noise margins. Our islands' drowsy retention is
-judged by the stored bit read back after the hold, at both values and both
-corners.
+The leakage cut and the bounce change are the goals leak_cut_pct_* and
+bounce_change_pct_* of signoff/icdrowse.toml, computed by signoff from the
+rows that carry each island's figure; the paper's -37% is its abstract's
+37% reduction. Static power is sleep_leak_pa times VDD.
+
+Static power, the mean virtual ground and the delay go the paper's way. The
+LLCR island sleeps at a fifth of the CR island's power at tt, its VVSS
+stays lower over the change to drowsy (it starts from 0.157 V in sleep,
+where the CR island's starts from 1.6 V), and it is slower, by 4% at tt,
+where the paper found 61%. In the paper the extra delay comes from PST's
+capacitance; here it comes from PST's drop on VVDD while the group of four
+switches together. At ss the leakage cut shrinks to 16%, for the reason
+the next section takes apart.
+
+The bounce goes the other way. On the LLCR island PST snaps VVDD back up
+from 0.675 V, drawing 140 fC from chip-side VDD onto the package's 5.32 pF
+(Second looks), where the CR island's top rail never leaves VDD and its
+VVSS falls through the weak footer diode slower than the package answers.
+
+The noise margins of the two islands are the same to a tenth of a
+millivolt. In drowsy PST is on, so the two islands' stages see the same
+footer, the same logic and the same V_cr; the paper puts its LLCR margins'
+gain down to the lower mean virtual ground during the mode change, which a
+static margin does not see. Ours are two to three times the paper's, as a
+1.8 V supply against the predictive models' lower one would make them.
+
+.. list-table:: Noise margins of the chain's first stage (mV), run of b7422c8
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Sweep
+     - NML tt
+     - NMH tt
+     - NML ss
+     - NMH ss
+     - VIL tt (V)
+     - VIH tt (V)
+   * - LLCR, drowsy, switch in place
+     - 772.4
+     - 561.1
+     - 705.6
+     - 432.6
+     - 1.0870
+     - 1.2389
+   * - LLCR, drowsy, rails held
+     - 620.9
+     - 699.4
+     - 606.7
+     - 531.0
+     - 0.9355
+     - 1.1006
+   * - LLCR, active
+     - 663.5
+     - 883.1
+     - 670.5
+     - 721.6
+     - 0.6635
+     - 0.9169
+   * - CR, drowsy, switch in place
+     - 772.5
+     - 561.1
+     - 705.6
+     - 432.5
+     - 1.0871
+     - 1.2389
+   * - CR, drowsy, rails held
+     - 620.9
+     - 699.4
+     - 606.7
+     - 531.0
+     - 0.9355
+     - 1.1006
+   * - CR, active
+     - 664.1
+     - 882.0
+     - 670.9
+     - 721.0
+     - 0.6641
+     - 0.9180
+
+In drowsy the chain draws its crowbar current near the stage's threshold
+through the diode-connected footer alone, and VVSS rises with it, from
+0.315 V to 0.546 V on the LLCR island at tt (0.327 to 0.488 V at ss, in
+the run's margins_drowsy tables); in a one-off sweep of the same deck
+with 2 mV steps on 2026-12-20 the island drew up to 0.43 uA from VDD. The
+rise pushes the unity-gain points up by 0.14 to 0.15 V against held rails,
+so NML comes out 152 mV larger with the switch in place and NMH 138 mV
+smaller (99 and 98 mV at ss). A margin read on held rails overstates NMH,
+the margin that protects a stored high, by about a quarter. The smallest
+drowsy margin, NMH at ss, is 433 mV, 27% of VDD.
+
+A second method reads the same margins from ngspice's small-signal gain:
+an ac analysis at each input of a 10 mV grid over the sweep, then of a
+0.5 mV grid about each crossing of -1 (tests/walkcheck.test, LLCR island
+at tt on its own extraction). It found VIL and VIH at 1.08732 and
+1.23873 V against the sweep's 1.08704 and 1.23885 V, and NML 0.28 mV from
+the walk's.
+
+Where the sleep current goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables give each island's sleep current, of the stored value that sets
+sleep_leak_pa, taken apart where it enters from VDD and where it leaves by
+VSS, in the run of b7422c8. The parts add up to the current read on their
+side within 0.007% in every case shown, and within 0.055% over both stored
+values (parts_off_pct, set by the LLCR island's stored 0 at tt). Parts
+under 0.0001 pA on a side, such as NST's channel where the current
+enters or the impact ionisation that enters, are left blank; the gate
+currents are zero throughout. PT's channel carries current from VVSS to VG,
+which the pull-down takes to VSS: 0.0059 and 0.190 pA on the LLCR island
+at tt and ss, 0.048 and 0.534 pA on the CR island.
+
+.. list-table:: Where the sleep current enters from VDD (pA and share)
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Part
+     - LLCR tt
+     - %
+     - LLCR ss
+     - %
+     - CR tt
+     - %
+     - CR ss
+     - %
+   * - PST's channel
+     - 0.0973
+     - 33.6
+     - 7.380
+     - 7.7
+     -
+     -
+     -
+     -
+   * - the logic's channels
+     -
+     -
+     -
+     -
+     - 1.3965
+     - 94.3
+     - 103.47
+     - 91.0
+   * - the logic's junctions
+     - 0.0278
+     - 9.6
+     - 64.47
+     - 67.6
+     - 0.0002
+     - 0.0
+     - 0.464
+     - 0.4
+   * - the switch's junctions
+     - 0.0047
+     - 1.6
+     - 11.90
+     - 12.5
+     -
+     -
+     -
+     -
+   * - the logic's GIDL
+     - 0.0137
+     - 4.7
+     -
+     -
+     -
+     -
+     -
+     -
+   * - the switch's GIDL
+     - 0.0619
+     - 21.4
+     -
+     -
+     -
+     -
+     -
+     -
+   * - n-well to substrate diode
+     - 0.0005
+     - 0.2
+     - 10.99
+     - 11.5
+     - 0.0004
+     - 0.0
+     - 9.153
+     - 8.1
+   * - VG driver's pull-up stack
+     - 0.0832
+     - 28.8
+     - 0.594
+     - 0.6
+     - 0.0832
+     - 5.6
+     - 0.594
+     - 0.5
+   * - sum of the parts
+     - 0.289080
+     -
+     - 95.3384
+     -
+     - 1.48034
+     -
+     - 113.681
+     -
+   * - sleep_leak_pa, read from VDD
+     - 0.289060
+     -
+     - 95.3382
+     -
+     - 1.48043
+     -
+     - 113.680
+     -
+
+.. list-table:: Where the sleep current leaves by VSS (pA and share)
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Part
+     - LLCR tt
+     - %
+     - LLCR ss
+     - %
+     - CR tt
+     - %
+     - CR ss
+     - %
+   * - NST's channel
+     - 0.1632
+     - 56.5
+     - 10.01
+     - 10.5
+     - 1.3119
+     - 88.6
+     - 29.84
+     - 26.3
+   * - the logic's junctions
+     - 0.0324
+     - 11.2
+     - 66.00
+     - 69.2
+     - 0.0326
+     - 2.2
+     - 66.01
+     - 58.1
+   * - the switch's junctions
+     - 0.0037
+     - 1.3
+     - 7.545
+     - 7.9
+     - 0.0037
+     - 0.3
+     - 7.546
+     - 6.6
+   * - n-well to substrate diode
+     - 0.0005
+     - 0.2
+     - 10.99
+     - 11.5
+     - 0.0004
+     - 0.0
+     - 9.153
+     - 8.1
+   * - VG driver's pull-down stack
+     - 0.0891
+     - 30.8
+     - 0.785
+     - 0.8
+     - 0.1317
+     - 8.9
+     - 1.128
+     - 1.0
+   * - impact ionisation
+     -
+     -
+     -
+     -
+     - 0.0003
+     - 0.0
+     - 0.0016
+     - 0.0
+   * - sum of the parts
+     - 0.288815
+     -
+     - 95.3377
+     -
+     - 1.48058
+     -
+     - 113.680
+     -
+   * - current read out by VSS
+     - 0.288823
+     -
+     - 95.3380
+     -
+     - 1.48058
+     -
+     - 113.680
+     -
+
+At tt the junctions carry a few hundredths of a picoampere, and channels
+and GIDL set the current. In the CR island the logic's 42 standard-Vt
+pfets pass 1.40 pA from VDD through their channels; in the LLCR island the
+header's hvt channel passes 0.097 pA and its GIDL 0.062 pA, with VVDD
+down at 0.675 V, so the island draws a seventh of the CR island's current
+and, with the driver's 0.083 pA beside both, the ratio is 0.195.
+
+At ss the junctions set the current. In both islands 66.0 pA leaves
+through the logic's nfet junctions into the substrate and 7.5 pA through
+the switch's: those n+ nodes sit at 0.4 V (LLCR) or 1.3 V (CR) and at
+100 C leak about the same at either. In the CR island the logic's pfet
+channels feed that current from VDD. In the LLCR island the header is off,
+but the logic's pfets sit in the always-on n-well, and their drain and
+source junctions (64.5 pA) and PST's drain junction (11.9 pA) feed the same
+nodes from VDD past the header. A series switch cuts only channel current:
+PST passes 7.4 pA where the CR island's logic passes 103.5 pA, yet the
+junctions give most of it back. Where the current leaves, the whole
+saving shows as NST's channel carrying 19.8 pA less, of which the LLCR
+island's larger well diode (11.0 against 9.2 pA) takes back 1.8 pA; the
+driver's 0.6 pA is the same in both. That is the ratio of 0.839 at ss,
+0.806 without the well diode and the driver.
+
+A second simulation, written apart from the walk on the same extracted
+islands for the design review ("icdrowse architecture", What the extracted
+islands showed), took the island's own sleep current at ss apart before
+the walk counted the well diode and the driver: 83.8 pA on the LLCR
+island, about 91% of it diffusion junctions and 9% PST's channel, and
+103.9 pA on the CR island with 71% junctions. Without the well diode and
+the driver the walk's parts give the LLCR island 83.75 pA, 91.2% of it
+entering through junctions and 8.8% through PST's channel, and the CR
+island 103.93 pA, of which 73.55 pA, 71%, leaves through junctions.
 
 Planted faults
 --------------
@@ -653,7 +1075,13 @@ Results, where the faults check took 412 s on six cores; signoff ran the
 six copies side by side, the PT faults at both corners, the two strap
 faults in layout and schematic at tt only, the two in the layout alone
 through lvs only. The figures below are read from each fault's own run
-under build/signoff/icdrowse/faults.
+under build/signoff/icdrowse/faults. The run of commit b7422c8 caught all
+six again with the same figures, in 466 s on six cores. With the noise
+margins in the walk, the PT-deleted walks at ss found the stage's gain in
+drowsy at 0.75 and printed no drowsy margins (design review P14); at tt
+the driver's leakage left VG at 0.49 V in the LLCR sweep's operating
+point, NST conducted, the sweep started from VVSS at 1 mV, and the drowsy
+margins came out as 1124 and 399 mV.
 
 .. list-table::
    :header-rows: 1
@@ -746,24 +1174,30 @@ to under 5 s (CPU, LLCR island at tt, beside other jobs).
 
 .. list-table:: Budget and the recorded runs, in seconds
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 30 12 11 12 11 12 12
 
    * - Part
      - Budget, CPU s of two cores
      - First two-core run (wall)
      - Recorded two-core run (wall)
      - Six-core run (wall)
+     - Two-core run of b7422c8 (wall)
+     - Six-core run of b7422c8 (wall)
    * - make test
      - 1200
      - 615
      - 498
      - 288
+     - 740
+     - 411
    * - views, Liberty, the routed block and signoff's set-up (the rest of
        ``make``)
      - 400
      - 186
      - 234
      - 86
+     - 226
+     - 104
    * - signoff's checks side by side (drc, abutment, lvs, pex, lef,
        original, routed, logic, liberty, arcs, and spec with the six walks
        and three switch benches)
@@ -771,21 +1205,44 @@ to under 5 s (CPU, LLCR island at tt, beside other jobs).
      - 1030
      - 992
      - 328
+     - 951
+     - 391
    * - signoff's faults (six copies, four of them walks)
      - 2000
      - 680
      - 1195
      - 412
+     - 1165
+     - 466
    * - lvtn.9 and the block's second look
      - 60
      - 28
      - 33
      - 35
+     - 23
+     - 32
    * - whole ``.ci/run``
      - 5860 (48.8 min)
      - 2539
      - 2952
      - 1149
+     - 3106
+     - 1405
+
+The noise margins and the sleep current's parts add three DC sweeps to
+each drowsy walk at each corner, about 15 to 25 s of CPU each, and make
+test gains their second looks. The run of commit b7422c8 on two cores
+(``taskset -c 0,1``, beside its six-core twin on the other cores) took
+3106 s, 51.8 minutes: inside the 60 that CI may take, but 106 s over the
+50 of the budget, where the recorded run of 6873f1d came in at 49.2
+minutes. Its make test took 740 s against 498 s. Timed file by file on
+two cores of an otherwise idle machine, the same files took 607 s at
+b7422c8 against 524 s at db7feb9, run at once on two other cores:
+tests/walkcheck.test 110 against 52 s, tests/walk.test 328 against 307 s
+and the new tests/parts.test 9 s; the rest of that run's growth is the
+machine's, which moved the other parts by 2 to 7% either way. The faults,
+which the next release moves onto short benches, are where the budget is
+to be won back.
 
 The recorded two-core run took 2952 s, 49.2 minutes, inside the 50 of the
 budget and the 60 that CI may take; it ended in SIGNOFF OPEN with every
@@ -826,5 +1283,14 @@ The VG driver is a bench-level stage until icdr_modedrv_1 exists, and its
 inputs, like the island's mode inputs, are ideal sources whose own leakage
 is not counted. The well diode is the kit's model on the drawn n-well of the
 island alone; in a block the island's well would join its neighbours'.
-Static noise margins were not simulated.
+
+The noise margins are those of one stage, the chain's first, with its B
+input held high and the latch held by the bench's switches, on the reduced
+netlist, at stored 0 only. They are static margins at the sweep's own
+operating point, and no transient noise is injected. The mean virtual
+ground is taken on the hold's own time steps, which reach 48 ns in the
+window; on steps of at most 0.2 ns ngspice's own mean read 0.15% lower
+(tests/walkcheck.test, LLCR island at tt). The sleep current is taken apart
+at the operating point with ground on VSS and closes against the current
+read with ground moved; the same is not done in drowsy or active.
 

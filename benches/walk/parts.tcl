@@ -44,8 +44,6 @@ namespace eval walk {
         xdown_data sky130_fd_pr__nfet_01v8 pulldown {down_middle down VSS VSS}
     }
 
-    # Closure of the parts against the walk's own readings, in percent
-    variable parts_limit_pct 2
 }
 
 # The role of an island's kit device: the switch's PST, NST or PT by its
@@ -103,7 +101,6 @@ proc walk::device_parameters {device} {
 
 # Control lines that print every model current of DEVICES
 proc walk::part_lines {devices} {
-    variable branches
     set lines {}
     set index 0
     foreach device $devices {
@@ -119,6 +116,7 @@ proc walk::part_lines {devices} {
     return $lines
 }
 
+# The names that part_lines prints
 proc walk::part_values {devices} {
     set names {}
     set index 0

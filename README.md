@@ -84,8 +84,12 @@ that netlist and every other deck on one it reduces from it, compared with
 the full one at tt. Its sleep and active currents are the whole current
 from VDD, the VG driver's and the n-well diode's included, the sleep current
 read with ground moved to VDD and balanced against the current out by VSS.
-Every release-1 row is met at both corners; doc/release1.rst gives the
-figures and the run that made them.
+The walk also reads the noise margins of a chain stage in drowsy, with the
+switch in place and with its rails held, and in active, and takes each
+sleep current apart into the model currents of every device, where it
+enters from VDD and where it leaves by VSS. Every release-1 row is met at
+both corners; doc/release1.rst gives the figures and the run that made
+them, and sets them beside the paper that the LLCR switch comes from.
 
 Six planted faults, each a patch in tests/faults named by a [[fault]] entry
 in signoff/icdrowse.toml, run in signoff's faults check on every sign-off:
@@ -174,10 +178,11 @@ times a whole characterisation and runs our cells and the kit's through the
 same decks, and `make compare` writes doc/kit_comparison.rst from that run.
 CI runs `.ci/run`, which installs what it needs and runs `make test`,
 `make`, `make lvtn9` and `make block-look`. On a clean clone with an empty
-HOME on 2026-12-20, commit 4f1edfd took 1328 s on all 8 cores of this
-machine, and commit 6873f1d, with the same figures, 2952 s on two
-(`taskset -c 0,1`, so that `nproc` says 2), inside the 50 minutes that CI is
-budgeted on two cores. doc/release1.rst, CI budget, gives each part's share.
+HOME on 2026-12-20, commit b7422c8 took 1405 s on six of this machine's
+cores (`taskset -c 2-7`) and 3106 s on two (`taskset -c 0,1`, so that
+`nproc` says 2): 51.8 minutes, inside the 60 that CI may take but over the
+50 that it is budgeted on two cores, where commit 6873f1d had taken 2952 s.
+doc/release1.rst, CI budget, gives each part's share.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
