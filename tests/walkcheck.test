@@ -650,7 +650,7 @@ proc walk_margins {} {
     set sweep [walk::margin_columns $island]
     set path [file join $work runs margins_drowsy table.txt]
     set table [walk::parse_table [walk::read_text $path] [dict get $sweep columns] \
-        [dict get $values margin_high] $path [dict get $sweep vectors]]
+        [walk::sweep_end $values] $path [dict get $sweep vectors]]
     dict merge [walk::noise_margins $table "the walk's sweep"] \
         [dict create low [dict get $values margin_low] high [dict get $values margin_high]]
 }
