@@ -1234,23 +1234,8 @@ proc walk::mean_over {table column start end} {
     if {!($end > $start)} {
         error "no window from $start s to $end s to take a mean over"
     }
-    set area 0.0
-    set previous_time $start
-    set previous [value_at $table $column $start]
-    set last [value_at $table $column $end]
-    foreach time [dict get $table time] value [dict get $table $column] {
-        if {$time <= $start} {
-            continue
-        }
-        if {$time >= $end} {
-            break
-        }
-        set area [expr {$area + ($value + $previous) / 2.0 * ($time - $previous_time)}]
-        set previous_time $time
-        set previous $value
-    }
-    set area [expr {$area + ($last + $previous) / 2.0 * ($end - $previous_time)}]
-    expr {$area / ($end - $start)}
+    value_at $table $column $end
+    expr {[lindex [running_integral $table $column $start $end] end] / ($end - $start)}
 }
 
 # The worst deviation of chip-side VDD and VSS after a mode change, in mV,
@@ -1687,27 +1672,38 @@ proc walk::charge_peak {table columns start end} {
         set sum [lmap total $sum value [dict get $table $column] {expr {$total + $value}}]
     }
     set carried [dict create time [dict get $table time] sum $sum]
-    set total 0.0
     set peak 0.0
+    foreach {time total} [running_integral $carried sum $start $end] {
+        set peak [expr {max($peak, abs($total))}]
+    }
+    return $peak
+}
+
+# The integral of COLUMN from START, by the trapezoidal rule on the table's
+# own points, at each of them up to END and at END itself where the table
+# reaches it, as a flat list of time and integral
+proc walk::running_integral {table column start end} {
+    set running {}
+    set total 0.0
     set previous_time $start
-    set previous [value_at $carried sum $start]
-    foreach time [dict get $carried time] value $sum {
+    set previous [value_at $table $column $start]
+    foreach time [dict get $table time] value [dict get $table $column] {
         if {$time <= $start} {
             continue
         }
         if {$time > $end} {
             set time $end
-            set value [value_at $carried sum $end]
+            set value [value_at $table $column $end]
         }
-        set total [expr {$total + ($value + $previous) / 2 * ($time - $previous_time)}]
-        set peak [expr {max($peak, abs($total))}]
+        set total [expr {$total + ($value + $previous) / 2.0 * ($time - $previous_time)}]
+        lappend running $time $total
         if {$time >= $end} {
             break
         }
         set previous_time $time
         set previous $value
     }
-    return $peak
+    return $running
 }
 
 # Charge-sharing estimates of a change's bounce on each side, in mV: the
@@ -1999,14 +1995,17 @@ proc walk::figures {results} {
     dict set figures pdp_zj [expr {[dict get $figures sleep_power_pw] * [dict get $figures group_delay_ps] * 1e-3}]
 
     # Noise margins of the chain's first stage, where its gain passes 1. The
-    # least of the three gains is judged, so that a walk under a planted
-    # fault that takes the stage's gain away finishes.
+    # least of the three curves' steepest slopes is judged, so that a walk
+    # under a planted fault that takes the stage's gain away finishes. The
+    # drowsy curve's steepest slope is a snap, not a gain: where the chain's
+    # later stages flip together VVSS falls back by 20 mV and the island
+    # has two DC solutions (LLCR island at tt).
     if {[dict get $info drowsy]} {
         set gains {}
         foreach kind {drowsy held active} {
             set table [dict get $results margins_$kind table]
             set gain [steepest_gain $table margins_$kind]
-            dict set figures margins_${kind}_gain $gain
+            dict set figures margins_${kind}_steepest $gain
             lappend gains $gain
             if {$gain < 1} {
                 say [format "walk: margins_%s: the stage's gain stays under 1 (%.4g), so it has no noise margins" \

@@ -2,7 +2,7 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 to P15), by the second review (S1 and S2) and by the review
+by our own runs (P1 to P16), by the second review (S1 and S2) and by the review
 of the release-1 measurements (T2, T3, T5 and M1 to M4 so far), with the fix and
 the test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
@@ -486,6 +486,25 @@ the part that will carry it, and the part stands in signoff/pending.
        the junction, GIDL and gate currents keep their terminals.
      - tests/parts.test parts-model-1 (an nfet and a pfet each way, against
        sense sources on every terminal) and parts-read-2.
+   * - P16
+     - In drowsy with the switch in place the island has two DC solutions
+       over a few millivolts of the stage's input near 1.17 V (LLCR island
+       at tt): where the chain's later stages flip together, VVSS falls
+       back by 20 mV and the stage's output snaps from 1.18 to 0.91 V
+       within one 5 mV step of the sweep. ac operating points across that
+       step landed on either solution, with gains of -14 and -0.3 side by
+       side. The sweep's steepest slope there, 53.8, is that snap, not a
+       gain.
+     - low
+     - The noise margins are read at the outermost unity-gain points,
+       which lie outside the snap, and the small-signal method found the
+       same points. stage_gain, the least of the three curves' steepest
+       slopes, is set by a smooth curve (active, 14.76 at tt), against
+       whose mean ac gain it agrees within 0.01%; the drowsy figure is
+       printed as margins_drowsy_steepest and judged by nothing.
+     - tests/walkcheck.test walkcheck-gain-1 and 2; walkcheck-gain-3, the
+       drowsy slope against its mean ac gain (53.8 against 9.9), stands in
+       tests/misses.
 
 Runs
 ----

@@ -206,6 +206,12 @@ sweep starts from a higher VVSS than the walk's holds (0.315 V against
 0.224 V on the LLCR island at tt). A stage whose steepest gain stays under
 1 has no unity-gain point: the walk then prints its gain alone, and the
 project's rows stage_gain_llcr and stage_gain_cr ask for at least 1 (P14).
+stage_gain is the least of the three curves' steepest slopes between sweep
+points, printed each as margins_*_steepest. In drowsy the island has two DC
+solutions over a few millivolts near 1.17 V, where the chain's later
+stages flip together and VVSS falls back by 20 mV, so the drowsy curve's
+steepest slope (53.8 at tt) is that snap and no gain (P16); it lies
+between the unity-gain points and does not touch the margins.
 
 Taking the sleep current apart
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -826,7 +832,9 @@ an ac analysis at each input of a 10 mV grid over the sweep, then of a
 0.5 mV grid about each crossing of -1 (tests/walkcheck.test, LLCR island
 at tt on its own extraction). It found VIL and VIH at 1.08732 and
 1.23873 V against the sweep's 1.08704 and 1.23885 V, and NML 0.28 mV from
-the walk's.
+the walk's. The same gain, averaged over 21 points across the active
+curve's steepest 5 mV, gave 14.757 against the walk's stage_gain of 14.755
+there.
 
 Where the sleep current goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1240,9 +1248,20 @@ two cores of an otherwise idle machine, the same files took 607 s at
 b7422c8 against 524 s at db7feb9, run at once on two other cores:
 tests/walkcheck.test 110 against 52 s, tests/walk.test 328 against 307 s
 and the new tests/parts.test 9 s; the rest of that run's growth is the
-machine's, which moved the other parts by 2 to 7% either way. The faults,
-which the next release moves onto short benches, are where the budget is
-to be won back.
+machine's, which moved the other parts by 2 to 7% either way. The
+planted faults, which are to move onto short benches, are where the
+budget is to be won back.
+
+In CPU seconds against the parts of the plan's budget ("icdrowse
+architecture", Budgets), the three sweeps of one walk at one corner took
+31 to 57 s of one ngspice thread each in one-off walks of 2026-12-20 on
+signoff's extractions: 195 s over the four clean drowsy walks, against
+the 2000 of signoff's checks with the walks, and 263 s over the six walks
+that the faults run, against the faults' 600, which they already passed.
+make test grew by 83 s of two-core wall time, about 166 CPU s, to about
+1214 CPU s against its 1000, which the 524 s of db7feb9 (about 1048 CPU
+s) had passed already. The sleep current's parts add a few prints to ops
+that the walk ran already.
 
 The recorded two-core run took 2952 s, 49.2 minutes, inside the 50 of the
 budget and the 60 that CI may take; it ended in SIGNOFF OPEN with every

@@ -204,6 +204,7 @@ proc run_all {} {
         active_0 active_0 0
         active_1 active_1 0
         margins_drowsy margins_drowsy 0
+        margins_active margins_active 0
         drowsy_sleep_0 drowsy_sleep_0 mean
         drowsy_sleep_fine drowsy_sleep_0 mean
         island_ron {ron_vss_ohm ron_vdd_ohm} case
@@ -642,30 +643,36 @@ test walkcheck-delay-3 {twice, half, a swapped edge or pin B's rise misses the t
 
 # Noise margins
 
+# The table of the walk's sweep DECK (margins_drowsy or margins_active)
+proc sweep_table {deck} {
+    global work island
+    set values [dict get [outcome $deck] values]
+    set sweep [walk::margin_columns $island]
+    set path [file join $work runs $deck table.txt]
+    walk::parse_table [walk::read_text $path] [dict get $sweep columns] [walk::sweep_end $values] $path \
+        [dict get $sweep vectors]
+}
+
 # The walk's noise margins of the chain's first stage in drowsy, from its
 # own deck, with the ends of its sweep
 proc walk_margins {} {
-    global work island
     set values [dict get [outcome margins_drowsy] values]
-    set sweep [walk::margin_columns $island]
-    set path [file join $work runs margins_drowsy table.txt]
-    set table [walk::parse_table [walk::read_text $path] [dict get $sweep columns] \
-        [walk::sweep_end $values] $path [dict get $sweep vectors]]
-    dict merge [walk::noise_margins $table "the walk's sweep"] \
+    dict merge [walk::noise_margins [sweep_table margins_drowsy] "the walk's sweep"] \
         [dict create low [dict get $values margin_low] high [dict get $values margin_high]]
 }
 
-# The same deck with its sweep replaced: the stage's small-signal gain by
-# an ac analysis at each input of POINTS, and its output at LOW and HIGH
-proc gain_job {job points low high} {
+# The walk's sweep DECK with its sweep replaced: the stage's small-signal
+# gain by an ac analysis at each input of POINTS, and its output at LOW and
+# HIGH
+proc gain_job {job points low high {deck margins_drowsy}} {
     global work island
-    set text [walk::deck_text [planned margins_drowsy]]
+    set text [walk::deck_text [planned $deck]]
     set first [lindex [walk::margin_lines $island] 0]
     set last [lindex [walk::margin_lines $island] end]
     set start [string first $first $text]
     set end [string first $last $text]
     if {$start < 0 || $end < 0 || [string first "\nVCI ci 0 0\n" $text] < 0} {
-        error "the walk's margins_drowsy deck has no sweep of VCI"
+        error "the walk's $deck deck has no sweep of VCI"
     }
     set lines [list $first]
     set names {}
@@ -685,7 +692,7 @@ proc gain_job {job points low high} {
     set text [string replace $text $start [expr {$end + [string length $last] - 1}] [join $lines \n]]
     set text [string map [list "\nVCI ci 0 0\n" "\nVCI ci 0 0 AC 1\n"] $text]
     dict create name $job folder [file join $work runs $job] text $text \
-        names [concat [lmap name [walk::expected_names $island [planned margins_drowsy]] {
+        names [concat [lmap name [walk::expected_names $island [planned $deck]] {
             expr {$name in $swept ? [continue] : $name}
         }] $names] columns {} stop 0 \
         points $points
@@ -774,6 +781,61 @@ test walkcheck-margins-2 {twice, half, or NMH as NML misses the small-signal gai
         expr {abs($reading - $nml) > 2}
     }
 } -result {1 1 1}
+
+# The stage's steepest gain: the walk takes the largest fall between two
+# points of a sweep over their 5 mV, which is the mean of the stage's
+# small-signal gain across them where the curve is smooth. The second look
+# averages ngspice's ac gain at 21 points across that interval by the
+# trapezoidal rule. In active the walk's steepest slope (14.76 on the LLCR
+# island at tt) sets stage_gain.
+proc gain_across_steepest {deck} {
+    global gain_across
+    if {[info exists gain_across($deck)]} {
+        return $gain_across($deck)
+    }
+    set values [dict get [outcome $deck] values]
+    set table [sweep_table $deck]
+    lassign [walk::curve_slopes $table "the walk's $deck"] middles slopes
+    set steepest [lsearch -exact $slopes [tcl::mathfunc::min {*}$slopes]]
+    set from [lindex [dict get $table sweep] $steepest]
+    set to [lindex [dict get $table sweep] [expr {$steepest + 1}]]
+    set job [gain_job gain_steepest_$deck [grid $from $to [expr {($to - $from) / 20}]] \
+        [dict get $values margin_low] [dict get $values margin_high] $deck]
+    run_jobs [list $job]
+    set gains [dict get [outcome gain_steepest_$deck] values]
+    set points [dict get $job points]
+    set area 0.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        set area [expr {$area - ([dict get $gains gain_$i] + [dict get $gains gain_[expr {$i + 1}]]) / 2.0
+            * ([lindex $points $i] - [lindex $points [expr {$i - 1}]])}]
+    }
+    set gain_across($deck) [list [walk::steepest_gain $table "the walk's $deck"] [expr {$area / ($to - $from)}]]
+    puts [format "%s, steepest interval %.5f to %.5f V: walk's slope %.4g, mean ac gain %.4g" $deck $from $to \
+        {*}$gain_across($deck)]
+    return $gain_across($deck)
+}
+
+test walkcheck-gain-1 {the active curve's steepest slope against the mean small-signal gain across it} -body {
+    lassign [gain_across_steepest margins_active] walk second
+    compare "steepest gain, active" $walk $second "" 0.05 {walk ac}
+} -result agrees
+
+test walkcheck-gain-2 {twice, half, or the drowsy curve's steepest slope misses the active gain} -body {
+    lassign [gain_across_steepest margins_active] walk second
+    set drowsy [walk::steepest_gain [sweep_table margins_drowsy] "the walk's margins_drowsy"]
+    list [compare "twice" [expr {2 * $walk}] $second "" 0.05 {walk ac}] \
+        [compare "half" [expr {$walk / 2}] $second "" 0.05 {walk ac}] \
+        [compare "drowsy" $drowsy $second "" 0.05 {walk ac}]
+} -match glob -result {{off by *} {off by *} {off by *}}
+
+# In drowsy the steepest step of the sweep is where the chain's later stages
+# flip together and VVSS falls back; ac operating points across it land on
+# either of two DC solutions, so their gains do not average to the step.
+# A listed miss: the drowsy curve's steepest slope is a snap, not a gain.
+test walkcheck-gain-3 {the drowsy curve's steepest slope against the mean small-signal gain across it} -body {
+    lassign [gain_across_steepest margins_drowsy] walk second
+    compare "steepest gain, drowsy" $walk $second "" 0.05 {walk ac}
+} -result agrees
 
 # Mean VVSS over the sleep-to-drowsy change
 

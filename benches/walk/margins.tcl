@@ -87,7 +87,8 @@ proc walk::curve_slopes {table where} {
 }
 
 # The steepest gain of the curve in TABLE: the magnitude of its most
-# negative slope
+# negative slope between two points. Where the island snaps between two DC
+# states inside one step, it measures the snap.
 proc walk::steepest_gain {table where} {
     lassign [curve_slopes $table $where] middles slopes
     expr {-[tcl::mathfunc::min {*}$slopes]}
