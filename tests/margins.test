@@ -103,8 +103,8 @@ test margins-deck-3 {a sweep that stops short of the high rail, or a table of a 
     list $short $one $wrong $two
 } -result {1 {sweep.txt: the table ends at 1.8 s, before the run's 2.0 s} 1 {sweep.txt: the table's columns are {time v(xisland.c1) v(vvss) v(vvdd)}, not {v-sweep v(xisland.c1) v(vvss) v(vvdd)}}}
 
-# ngspice passes the sweep's step and ends at six digits, so its last point
-# may stop short of the high rail; half a step short is where it fails
+# A sweep's last point may stop microvolts short of the high rail; half a
+# step short is where it fails
 test margins-deck-4 {a sweep whose last point is 0.49 of a step short reads, one 0.51 short fails} -body {
     set sweep [walk::margin_columns icdr_isl_llcr]
     set text [made_up sweep.txt]

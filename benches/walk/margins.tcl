@@ -52,8 +52,9 @@ proc walk::margin_lines {island} {
 }
 
 # Where a sweep must have reached, from the values it printed: within half
-# a step of its high rail. ngspice passes the step and the ends to the dc
-# command at six digits, so the last point can miss the rail by microvolts.
+# a step of its high rail. The dc command takes the step and the ends as
+# text, and the last point fell 3.9 uV short of the rail in one sweep (LLCR
+# island at ss, PT deleted).
 proc walk::sweep_end {values} {
     expr {[dict get $values margin_high] - [dict get $values margin_step] / 2}
 }
