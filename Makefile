@@ -12,7 +12,8 @@ LOGIC := icdr_inv_1 icdr_nand2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 SPECIFY_LIB := lib/icdrowse__tt_025C_1v80.lib
 
-.PHONY: all views extract lib verilog block block-look update-views update-lib signoff lvtn9 bench-char compare test clean
+.PHONY: all views extract lib gated verilog block block-look update-views update-lib update-gated signoff lvtn9 \
+    bench-char compare test clean
 
 all: views lib verilog block signoff
 
@@ -71,6 +72,21 @@ extract:
 lib: extract
 	tclsh char/char.tcl -out build/lib
 
+# A gated library through each switch, into build/lib. Each deck carries a
+# switch's extracted netlist, so the three take several times the CPU that
+# CI has for them, and CI leaves them to this target.
+SWITCHES := llcr cr foot
+gated: extract
+	for switch in $(SWITCHES); do \
+	    tclsh char/char.tcl -gated signoff/icdrowse_$$switch.toml -out build/lib -runs build/char_$$switch \
+	        || exit 1; \
+	done
+
+# one gated library alone, into build/lib and lib/
+gated-%: extract
+	tclsh char/char.tcl -gated signoff/icdrowse_$*.toml -out build/lib -runs build/char_$*
+	for corner in $(CORNERS); do cp build/lib/icdrowse_$*__$$corner.lib lib/ || exit 1; done
+
 # copy fresh views over the committed ones
 update-views: views verilog
 	for cell in $(CELLS); do \
@@ -82,8 +98,18 @@ update-lib: lib
 	mkdir -p lib
 	for corner in $(CORNERS); do cp build/lib/icdrowse__$$corner.lib lib/; done
 
+update-gated: gated
+	for corner in $(CORNERS); do \
+	    for switch in $(SWITCHES); do cp build/lib/icdrowse_$${switch}__$$corner.lib lib/ || exit 1; done; \
+	done
+
+# the library's configuration, then each gated library's
 signoff:
-	signoff run signoff/icdrowse.toml
+	status=0; \
+	for config in icdrowse $(foreach switch,$(SWITCHES),icdrowse_$(switch)); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
 
 # lvtn.9 on the abutment array that signoff leaves
 lvtn9:

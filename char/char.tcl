@@ -9,7 +9,7 @@
 package require cmdline
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {table logic deck results liberty pool} {
+foreach part {table logic deck gated results liberty pool} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -28,9 +28,16 @@ proc char::plan {cell_names corner_names netlists runs} {
     variable cells
     variable corners
     variable measures
+    variable gated
     set decks {}
     foreach corner_name $corner_names {
         set corner [dict get $corners $corner_name]
+        if {[dict size $gated] > 0} {
+            set deck [rail_deck $corner_name $corner $netlists]
+            lappend decks [dict merge $deck [dict create kind rail cell [dict get $deck island] \
+                corner $corner_name arc "" label "[dict get $deck island] rail capacitance at $corner_name" \
+                folder [file join $runs $corner_name [dict get $deck island] rail]]]
+        }
         foreach cell $cell_names {
             set spec [dict get $cells $cell]
             set netlist [file normalize [file join $netlists $cell.spice]]
@@ -343,6 +350,7 @@ proc char::main {argv} {
         {cells.arg "" "cells to characterise (default: the library's)"}
         {corners.arg "" "corners (default: all)"}
         {summary.arg "" "file for the probe-point figures"}
+        {gated.arg "" "signoff configuration of a switch, for its gated library"}
     }
     set usage "tclsh char/char.tcl ?options?"
     array set option [::cmdline::getoptions argv $options $usage]
@@ -350,10 +358,19 @@ proc char::main {argv} {
         error "unexpected arguments: $argv"
     }
 
+    variable gated
+    set library icdrowse
+    if {$option(gated) ne ""} {
+        set gated [gated_setup $option(gated)]
+        set library [file rootname [file tail $option(gated)]]
+    }
+
+    # a gated library holds the logic cells alone
     set cell_names $option(cells)
     if {$cell_names eq ""} {
         dict for {cell spec} $cells {
-            if {![dict exists $spec reference]} {
+            if {![dict exists $spec reference]
+                    && ([dict size $gated] == 0 || [dict get $spec kind] eq "logic")} {
                 lappend cell_names $cell
             }
         }
@@ -381,6 +398,12 @@ proc char::main {argv} {
 
     set summary {}
     foreach corner_name $corner_names {
+        set rails {}
+        foreach deck $decks index [lsearch -all $decks *] {
+            if {[dict get $deck kind] eq "rail" && [dict get $deck corner] eq $corner_name} {
+                set rails [rail_capacitances $corner_name $deck [dict get $values $index]]
+            }
+        }
         set results {}
         foreach cell $cell_names {
             set result [assemble $cell $corner_name $decks $values $option(views)]
@@ -388,8 +411,9 @@ proc char::main {argv} {
             lappend summary $corner_name $result
         }
         if {$option(summary) eq ""} {
-            set path [file join $option(out) icdrowse__$corner_name.lib]
-            write_file $path [liberty_text $corner_name [dict get $corners $corner_name] $results]
+            set path [file join $option(out) ${library}__$corner_name.lib]
+            write_file $path [liberty_text $corner_name [dict get $corners $corner_name] $results \
+                $library $rails]
             say "char: wrote $path"
         }
     }

@@ -77,7 +77,7 @@ proc char::rail {port} {
 proc char::supply_sum {ports} {
     set supplies {}
     foreach port $ports {
-        if {[rail $port] eq "vdd"} {
+        if {[rail $port] eq "vdd" && ![is_open $port]} {
             lappend supplies "i(v[string tolower $port])"
         }
     }
@@ -88,13 +88,17 @@ proc char::supply_sum {ports} {
 proc char::window {slew load} {
     variable settle_ohm
     variable settle_taus
+    variable gated
     set ramp [expr {$slew / 0.6}]
     set half [expr {$ramp + 0.5 + $settle_taus * $settle_ohm * $load * 1e-3}]
-    set step [expr {max(0.001, 2.0 * $half / 4000.0)}]
+    set steps [expr {[dict size $gated] > 0 ? [dict get $gated steps] : 4000}]
+    set step [expr {max(0.001, 2.0 * $half / $steps)}]
     return [list $ramp $half $step]
 }
 
-proc char::deck_head {title cell corner netlist ports vdd} {
+# A gated deck leaves the open rails to the switch of its fixture.
+proc char::deck_head {title cell corner_name corner netlist ports vdd} {
+    variable gated
     set lines [list "* $title" \
         "* written by char/char.tcl; the run folder is scratch" \
         ".lib \"[models]\" [dict get $corner process]" \
@@ -103,10 +107,22 @@ proc char::deck_head {title cell corner netlist ports vdd} {
         ".option gmin=1e-15" \
         ""]
     foreach port $ports {
+        if {[is_open $port]} {
+            continue
+        }
         switch -- [rail $port] {
             vdd { lappend lines "V$port $port 0 $vdd" }
             gnd { lappend lines "V$port $port 0 0" }
         }
+    }
+    if {[dict size $gated] > 0} {
+        lappend lines ".option klu"
+        foreach port [dict get $gated open] {
+            if {$port ni $ports} {
+                error "$cell: the fixture's rail $port is no port of $netlist"
+            }
+        }
+        lappend lines {*}[gated_lines $corner_name]
     }
     return $lines
 }
@@ -127,7 +143,7 @@ proc char::arc_deck {cell spec corner_name corner arc netlist} {
     set loads [candidates [dict get $corner loads]]
 
     set lines [deck_head "$cell, arc $pin to $output at $corner_name" \
-        $cell $corner $netlist $ports $vdd]
+        $cell $corner_name $corner $netlist $ports $vdd]
     foreach port $ports {
         if {[rail $port] ne ""} {
             continue
@@ -214,7 +230,7 @@ proc char::leakage_deck {cell spec corner_name corner netlist} {
     set vdd [dict get $corner vdd]
     set inputs [dict get $spec inputs]
     set output [dict get $spec output]
-    set lines [deck_head "$cell, leakage at $corner_name" $cell $corner $netlist $ports $vdd]
+    set lines [deck_head "$cell, leakage at $corner_name" $cell $corner_name $corner $netlist $ports $vdd]
     foreach port $ports {
         if {[rail $port] ne ""} {
             continue
@@ -289,7 +305,7 @@ proc char::capacitance_deck {cell spec corner_name corner netlist} {
     set width [num [expr {$t1 - $t0 - $ramp}]]
     set period [num [expr {4 * $half}]]
 
-    set lines [deck_head "$cell, pin capacitance at $corner_name" $cell $corner $netlist {} $vdd]
+    set lines [deck_head "$cell, pin capacitance at $corner_name" $cell $corner_name $corner $netlist {} $vdd]
     foreach port $ports {
         if {[dict exists $spec pg_pins $port]} {
             set level [expr {[dict get $spec pg_pins $port level] ? $vdd : 0}]

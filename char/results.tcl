@@ -212,23 +212,35 @@ proc char::choose_index {grid slews loads} {
     for {set j 0} {$j < [llength $loads]} {incr j 2} {
         lappend base_j $j
     }
-    set chosen_i [kept_points $grid $slews $base_j slew]
-    set chosen_j [kept_points $grid $loads $chosen_i load]
-    return [list $chosen_i $chosen_j]
+
+    # axis passes, then centres, until no centre bends
+    set forced_i {}
+    set forced_j {}
+    while 1 {
+        set across [lsort -integer -unique [concat $base_j $forced_j]]
+        set chosen_i [kept_points $grid $slews $across slew $forced_i]
+        set chosen_j [kept_points $grid $loads $chosen_i load $forced_j]
+        lassign [bent_centres $grid $slews $loads $chosen_i $chosen_j] centre_i centre_j
+        if {[llength $centre_i] == 0} {
+            return [list $chosen_i $chosen_j]
+        }
+        set forced_i [lsort -integer -unique [concat $forced_i $centre_i]]
+        set forced_j [lsort -integer -unique [concat $forced_j $centre_j]]
+    }
 }
 
-# Indexes kept along one axis: every even one (the kit's), and every odd
-# midpoint that bends at one of ACROSS, the indexes kept on the other axis
-proc char::kept_points {grid values across axis} {
+# Indexes kept along one axis: every even one (the kit's), every one in
+# FORCED, and every odd midpoint that bends at one of ACROSS, the indexes
+# kept on the other axis
+proc char::kept_points {grid values across axis forced} {
     variable tables
     set kept {}
     for {set k 0} {$k < [llength $values]} {incr k} {
-        if {$k % 2 == 0} {
+        if {$k % 2 == 0 || $k in $forced} {
             lappend kept $k
             continue
         }
-        set fraction [expr {([lindex $values $k] - [lindex $values $k-1]) \
-            / ([lindex $values $k+1] - [lindex $values $k-1])}]
+        set fraction [fraction $values $k]
         set bends 0
         foreach other $across {
             foreach table $tables {
@@ -238,8 +250,8 @@ proc char::kept_points {grid values across axis} {
                     lappend keys [expr {$axis eq "slew" ? "$along,$other" : "$other,$along"}]
                 }
                 lassign $keys middle low high
-                if {[bent [dict get $grid $middle $table] [dict get $grid $low $table] \
-                        [dict get $grid $high $table] $fraction]} {
+                if {[bent [grid_value $grid $middle $table] [grid_value $grid $low $table] \
+                        [grid_value $grid $high $table] $fraction]} {
                     set bends 1
                 }
             }
@@ -249,6 +261,65 @@ proc char::kept_points {grid values across axis} {
         }
     }
     return $kept
+}
+
+# Held-out points missed ngspice past the bend limit where every axis
+# midpoint was within it, so the centre of each cell two candidate steps
+# wide is tested too, interpolated from the cell's four corners. Returns the
+# bent centres' slew indexes and load indexes.
+proc char::bent_centres {grid slews loads chosen_i chosen_j} {
+    variable tables
+    set centre_i {}
+    set centre_j {}
+    foreach i0 [lrange $chosen_i 0 end-1] i1 [lrange $chosen_i 1 end] {
+        if {$i1 - $i0 != 2} {
+            continue
+        }
+        set i [expr {$i0 + 1}]
+        set slew_fraction [fraction $slews $i]
+        foreach j0 [lrange $chosen_j 0 end-1] j1 [lrange $chosen_j 1 end] {
+            if {$j1 - $j0 != 2} {
+                continue
+            }
+            set j [expr {$j0 + 1}]
+            set load_fraction [fraction $loads $j]
+            set bends 0
+            foreach table $tables {
+                # bilinear: along slew at both loads, then along load
+                set edges {}
+                foreach edge [list $j0 $j1] {
+                    set low [grid_value $grid $i0,$edge $table]
+                    set high [grid_value $grid $i1,$edge $table]
+                    lappend edges [expr {$low + ($high - $low) * $slew_fraction}]
+                }
+                if {[bent [grid_value $grid $i,$j $table] {*}$edges $load_fraction]} {
+                    set bends 1
+                }
+            }
+            if {$bends} {
+                lappend centre_i $i
+                lappend centre_j $j
+            }
+        }
+    }
+    return [list [lsort -integer -unique $centre_i] [lsort -integer -unique $centre_j]]
+}
+
+# Where candidate K lies between its neighbours, in their values
+proc char::fraction {values k} {
+    return [expr {([lindex $values $k] - [lindex $values $k-1]) \
+        / ([lindex $values $k+1] - [lindex $values $k-1])}]
+}
+
+proc char::grid_value {grid key table} {
+    if {![dict exists $grid $key $table]} {
+        error "the grid has no $table at point $key"
+    }
+    set value [dict get $grid $key $table]
+    if {![is_number $value]} {
+        error "$table at point $key reads '$value', not a number"
+    }
+    return $value
 }
 
 # Largest load whose output transition stays within MAX at every input

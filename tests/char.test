@@ -358,6 +358,65 @@ test char-choose-5 {midpoints come back sorted, among the kit's seven} -body {
     char::choose_index [bend $grid 11 9 fall_transition 0.2] $slews $loads
 } -result {{0 1 2 4 6 8 10 11 12} {0 2 4 6 8 9 10 12}}
 
+# Centres of cells
+
+test char-choose-6 {a centre past both limits keeps its slew and load, one within 5% keeps neither} -body {
+    set grid [flat_grid]
+    # about 0.092 ns at the centre, so 5% is past 2 ps
+    set value [dict get $grid 5,5 cell_rise]
+    list [char::choose_index [bend $grid 5 5 cell_rise 0.0050] $slews $loads] \
+        [char::choose_index [bend $grid 5 5 cell_rise 0.0046] $slews $loads] \
+        [expr {0.05 * $value > 0.002}]
+} -result {{{0 2 4 5 6 8 10 12} {0 2 4 5 6 8 10 12}} {{0 2 4 6 8 10 12} {0 2 4 6 8 10 12}} 1}
+
+test char-choose-7 {a centre past 2 ps keeps its slew and load, one within 2 ps keeps neither, though past 5%} -body {
+    set grid [flat_grid]
+    # about 0.024 ns at the centre, so 2 ps is past 5%
+    set value [dict get $grid 1,1 cell_fall]
+    list [char::choose_index [bend $grid 1 1 cell_fall 0.0021] $slews $loads] \
+        [char::choose_index [bend $grid 1 1 cell_fall 0.0019] $slews $loads] \
+        [expr {0.05 * $value < 0.0019}]
+} -result {{{0 1 2 4 6 8 10 12} {0 1 2 4 6 8 10 12}} {{0 2 4 6 8 10 12} {0 2 4 6 8 10 12}} 1}
+
+test char-choose-8 {a centre above the plane and one below are both kept} -body {
+    list [char::choose_index [bend [flat_grid] 5 5 cell_rise 0.006] $slews $loads] \
+        [char::choose_index [bend [flat_grid] 5 5 cell_rise -0.006] $slews $loads]
+} -result {{{0 2 4 5 6 8 10 12} {0 2 4 5 6 8 10 12}} {{0 2 4 5 6 8 10 12} {0 2 4 5 6 8 10 12}}}
+
+test char-choose-9 {a centre that bends in one table alone is kept, for each table} -body {
+    set results {}
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        lappend results [char::choose_index [bend [flat_grid] 7 3 $table 0.01] $slews $loads]
+    }
+    lsort -unique $results
+} -result {{{0 2 4 6 7 8 10 12} {0 2 3 4 6 8 10 12}}}
+
+test char-choose-10 {a row kept for its centre brings in a load midpoint on the next pass} -body {
+    # On row 5, 5,8 sits 5 ps above the plane and 5,9 sits 7 ps below it,
+    # each within 5% of about 0.12 ns and 0.17 ns. Along the row, 5,9 is
+    # 10 ps under the line from 5,8 to 5,10, which is past the limit.
+    set grid [bend [bend [flat_grid] 5 8 cell_fall 0.005] 5 9 cell_fall -0.007]
+    list [char::choose_index $grid $slews $loads] \
+        [char::choose_index [bend $grid 5 5 cell_rise 0.01] $slews $loads]
+} -result {{{0 2 4 6 8 10 12} {0 2 4 6 8 10 12}} {{0 2 4 5 6 8 10 12} {0 2 4 5 6 8 9 10 12}}}
+
+test char-choose-11 {two centres with unequal misses are both kept, in either order} -body {
+    set first [bend [bend [flat_grid] 3 3 cell_rise 0.03] 9 9 cell_rise 0.06]
+    set second [bend [bend [flat_grid] 3 3 cell_rise 0.06] 9 9 cell_rise 0.03]
+    list [char::choose_index $first $slews $loads] [char::choose_index $second $slews $loads]
+} -result {{{0 2 3 4 6 8 9 10 12} {0 2 3 4 6 8 9 10 12}} {{0 2 3 4 6 8 9 10 12} {0 2 3 4 6 8 9 10 12}}}
+
+test char-choose-12 {a centre missing from the grid, or not a number, fails} -body {
+    set grid [flat_grid]
+    set no_point [dict remove $grid 5,5]
+    set no_table $grid
+    dict unset no_table 5,5 fall_transition
+    set garbled [dict replace $grid 5,5 [dict replace [dict get $grid 5,5] cell_fall 0.06x]]
+    list [outcome {char::choose_index $no_point $slews $loads}] \
+        [outcome {char::choose_index $no_table $slews $loads}] \
+        [outcome {char::choose_index $garbled $slews $loads}]
+} -result {{1 {the grid has no cell_rise at point 5,5}} {1 {the grid has no fall_transition at point 5,5}} {1 {cell_fall at point 5,5 reads '0.06x', not a number}}}
+
 # Maximum capacitance
 
 # A grid from rows of {rise_transition fall_transition} lists, one per load
