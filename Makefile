@@ -82,9 +82,9 @@ gated: extract
 	        || exit 1; \
 	done
 
-# one gated library alone, into build/lib and lib/
+# one gated library alone at CORNERS, into build/lib and lib/
 gated-%: extract
-	tclsh char/char.tcl -gated signoff/icdrowse_$*.toml -out build/lib -runs build/char_$*
+	tclsh char/char.tcl -gated signoff/icdrowse_$*.toml -corners "$(CORNERS)" -out build/lib -runs build/char_$*
 	for corner in $(CORNERS); do cp build/lib/icdrowse_$*__$$corner.lib lib/ || exit 1; done
 
 # copy fresh views over the committed ones

@@ -17,7 +17,7 @@ foreach part {results pool} {
 }
 
 namespace eval chain {
-    # island -> the switch of its gated library and its virtual rails
+    # island -> its gated library, and its virtual rails with their levels
     variable islands {
         icdr_isl_llcr {library icdrowse_llcr rails {VVDD 1 VVSS 0}}
         icdr_isl_cr {library icdrowse_cr rails {VVSS 0}}
@@ -32,15 +32,17 @@ namespace eval chain {
 
     # CI's slew in ns between 20% and 80%, the libraries' thresholds, so
     # its straight ramp takes slew / 0.6 from rail to rail (83.3 ps, the
-    # walk's edge). Each edge starts from rest: the chain takes under 4 ns
-    # at ss, and the rails recover within a nanosecond.
+    # walk's edge). The chain took 1.32 ns at ss, and each edge starts 3 ns
+    # after the one before, with CO checked at its rail: against 5 ns, the
+    # figures came out the same to every printed digit at 23% less CPU.
     variable slew 0.05
-    variable timing {start 1e-9 gap 5e-9 tail 5e-9}
+    variable timing {start 1e-9 gap 3e-9 tail 3e-9}
 
-    # Step cap. On the LLCR island at tt, 2 ps against 0.5 ps moved the
-    # chain's delays by 0.30 ps and the switch's cost by 0.011 ps, at 30
-    # against 90 s of CPU a deck.
-    variable step 2e-12
+    # Step cap. On the LLCR island at tt, against 0.5 ps, a cap of 5 ps
+    # moved the chain's delays by 1.75 ps (0.2%) and the switch's cost by
+    # 0.077 ps (0.5%) at a fifth of the CPU; 2 ps moved them by 0.29 and
+    # 0.01 ps at a third, and 10 ps by 6.3 and 0.35 ps.
+    variable step 5e-12
 }
 
 proc chain::say {text} {
@@ -48,21 +50,8 @@ proc chain::say {text} {
     flush stdout
 }
 
-proc chain::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc chain::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+interp alias {} chain::read_text {} char::read_text
+interp alias {} chain::write_text {} char::write_text
 
 proc chain::num {value} {
     return [format %.9g $value]

@@ -131,22 +131,8 @@ proc walk::say {text} {
     flush stdout
 }
 
-proc walk::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc walk::write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+interp alias {} walk::read_text {} char::read_text
+interp alias {} walk::write_text {} char::write_text
 
 proc walk::num {value} {
     format %.10g $value

@@ -25,16 +25,6 @@ namespace eval char {
     }
 }
 
-proc char::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A configuration's tables in order, each a header ("" before the first,
 # "[library]", "[[corner]]") and the text up to the next header
 proc char::toml_tables {text} {

@@ -74,7 +74,7 @@ proc char::liberty_text {corner_name corner cells {library icdrowse} {rails {}}}
             "   in its active mode, with the island's rail capacitance behind it" \
             "   ([join $capacitances {, }], from [island_of [dict get $gated switch]]'s extraction)," \
             "   and the cell switches alone. The bodies stay on VPB and VNB. Made by" \
-            "   make lib, which runs char/char.tcl -gated [dict get $gated config]. */"]
+            "   make gated, which runs char/char.tcl -gated [dict get $gated config]. */"]
     }
     lappend lines \
         "library (\"${library}__$corner_name\") \{" \

@@ -14,6 +14,23 @@ namespace eval char {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
+proc char::read_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc char::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 proc char::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }

@@ -2,8 +2,8 @@ Characterisation
 ================
 
 The Liberty of the library's cells is our own, from ngspice runs of the
-netlists that ``signoff extract`` writes (build/extracted/NAME.spice) with the
-kit's combined models. ``tclsh char/char.tcl`` reads the cell table in
+netlists that ``signoff extract`` writes (build/extracted/NAME.spice, the
+logic cells with their wiring resistance) with the kit's combined models. ``tclsh char/char.tcl`` reads the cell table in
 char/table.tcl, writes one deck for each logic cell, arc and corner, one
 leakage deck for each logic cell and corner and one capacitance deck for each
 switch and corner, runs them on a fixed number of workers and writes
@@ -75,15 +75,27 @@ to 410 fF, seven each on a geometric scale. The deck also simulates the
 geometric midpoint of every pair. A midpoint is added to the index where
 Liberty's linear interpolation between its neighbours misses the simulated
 value by more than 5% and by more than 2 ps in any of the four timing tables,
-which is where a table bends by more than sign-off's arcs tolerance. In
-``make`` on 2026-12-19 (``tclsh char/char.tcl -out build/lib``) tt gained the
-0.988 ns slew on every arc (the fall delay at small loads drops as the input
-ramp outlasts the output edge). icdr_inv_1 also gained the 2.2, 5.8 and
-15.6 fF loads, A of the NAND2 the 2.2 fF load and B the 5.8 fF load, so the
-tt tables are 8 by 10 for icdr_inv_1 and 8 by 8 for the NAND2. At ss every
-arc gained the 2.98 ns slew, and icdr_inv_1 also the 1.06 ns slew and the
-0.87 fF load, so the ss tables are 9 by 8 for icdr_inv_1 and 8 by 7 for the
-NAND2. ``make bench-char`` on the same day added the same points.
+which is where a table bends by more than sign-off's arcs tolerance.
+Points between the kit's along both axes at once are tested as well: held-out
+points of icdr_nand2_1 at input slews of 0.55 and 1.4 ns missed fresh ngspice
+by up to 5.7% where every axis midpoint was within 5%. So the centre of every
+table cell that spans two candidate steps on both axes, which the deck has
+simulated, is interpolated bilinearly from the cell's corners, and where it
+misses by the same limit its slew and its load join the index, after which
+both axis tests run again. A cell that an added midpoint has split is one
+candidate step wide, and its centre is not simulated, so it is not tested. In
+the ``make`` of the CI run of commit 55f436c on 2026-12-20 (``tclsh
+char/char.tcl -out build/lib``, on RC netlists and with the centre test) tt
+gained the 0.988 ns slew on every arc, and the NAND2 also the 0.429 ns slew.
+icdr_inv_1 gained the 2.2, 5.8 and 15.6 fF loads, A of the NAND2 the 0.82,
+2.2, 5.8 and 15.6 fF loads and B all but the last, so the tt tables are 8 by
+10 for icdr_inv_1, 9 by 11 for A and 9 by 10 for B of the NAND2. At ss every
+arc gained the 1.06 and 2.98 ns slews, icdr_inv_1 and A of the NAND2 also the
+0.375 ns slew and icdr_inv_1 the 0.133 ns slew, every arc the 2.7 and 8.2 fF
+loads and the NAND2 the 25 fF load, so the ss tables are 11 by 9 for
+icdr_inv_1, 10 by 10 for A and 9 by 10 for B. The gated libraries of
+``make gated`` on the same day gained the same points, and icdr_inv_1 also
+the 0.429 ns slew at tt.
 
 Limits
 ------
@@ -444,3 +456,257 @@ just inside and just past, missing and garbled logs, netlists and LEFs, the
 Liberty text of the LLCR switch and of the tap, and one whole run of
 char/char.tcl on a switch made of two plain capacitors.
 tests/specify.test does the same for the Verilog writer.
+
+Gated libraries
+---------------
+
+A cell in an island switches between virtual rails, so its delay includes
+the drop across the switch. The gated libraries (lib/icdrowse_llcr__CORNER.lib
+and its CR and footer twins) hold icdr_inv_1 and icdr_nand2_1 characterised
+that way. In every deck the cell's VPWR and VGND (VGND alone on the CR and
+footer islands, whose cells take VPWR from VDD) reach the true supplies
+through the switch's extracted netlist in active mode, and a capacitor on
+each virtual rail stands for the rest of the island. The cell's wells stay on
+VPB and VNB, which are the true rails, and the switch's own VDD and VSS are
+those same nodes, so the supply current that the deck reads includes the
+switch's. One cell switches at a time, as a stage of a chain or ring does.
+
+The set-up lives in one place, the switch's signoff configuration
+(signoff/icdrowse_llcr.toml, icdrowse_cr.toml and icdrowse_foot.toml).
+``tclsh char/char.tcl -gated signoff/icdrowse_llcr.toml`` reads its
+``fixture`` lines, the rails that its ``bias`` leaves open, the switch netlist
+in ``spice.include`` and each corner's rail capacitances in ``params``, and
+pastes them into its decks, so that signoff's re-simulation and our tables
+see the same circuit. ``make gated`` writes the three libraries into
+build/lib and ``make update-gated`` copies them into lib/.
+
+The rail capacitance is what the extracted island holds on each virtual rail
+beyond its switch. The characteriser measures it in an extra deck at each
+corner: the island at its active operating point and the switch alone are
+each driven by an AC current on one rail at a time, and the capacitance is
+read from the imaginary part of the admittance at 1 GHz. The run stops if the
+configuration's value is more than 1% away. The extracted wiring alone is a
+third of it or less (18.9 fF on VVSS of the LLCR island). The rest lies in
+the island's other devices, whose junction and gate capacitance the device
+models carry.
+
+.. list-table:: Rail capacitance (fF), island less its switch at 1 GHz
+   :header-rows: 1
+
+   * - Switch
+     - Rail
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - LLCR
+     - VVDD
+     - 87.9
+     - 91.1
+   * - LLCR
+     - VVSS
+     - 62.3
+     - 62.7
+   * - CR
+     - VVSS
+     - 62.6
+     - 63.4
+   * - footer
+     - VVSS
+     - 63.4
+     - 64.2
+
+A second method, in tests/gated.test, holds each rail with a source that
+steps by 10 mV while the switch is off and counts the charge that the island
+takes beyond the switch alone. At tt it read 82.5 fF on VVDD and 67.6 fF on
+VVSS of the LLCR island, within 8% of the table (and 67.6 fF on VVSS of the
+CR island in a one-off run of the same deck, 2026-12-20). The two differ in the switch's state and in bandwidth, and the
+test allows 15%.
+
+The cells are characterised on the netlists that ``signoff extract`` writes
+with their wiring resistance (``parasitics = "rc"`` in
+signoff/icdrowse.toml), as the islands are. On the C-only netlists the
+ideal-rail Liberty timed the LLCR island's chain on ideal rails at 0.733 ns
+against 0.836 ns simulated (12%), and a chain of sixteen lone cells' RC
+netlists with the island's wire loads took 0.808 ns (tt, one-off decks of
+2026-12-20). The ideal-rail library is therefore characterised on the RC
+netlists as well, and signoff's pex gives the same netlists to its arcs
+check.
+
+A gated deck is about 25 times as slow as an ideal one on the LLCR switch
+(53 devices and 566 wiring resistors). The gated decks use KLU, which gave
+the same delays to ten digits in 60% of the time, and half the ideal decks'
+time points, which moved no delay or transition by more than 0.31 ps at
+seven points across the LLCR inverter's grid at tt. The ideal-rail library
+took 330 s of CPU on 8 workers beside other jobs, and in ``make gated`` on six
+workers beside a two-core CI run the gated ones took 2293 s (LLCR), 727 s
+(CR) and 689 s (footer), 420, 152 and 138 s of wall time, and wrote files
+equal byte for byte to the committed ones (2026-12-20). The plan gives the
+gated libraries and their configurations 600 s of CPU on two cores, so CI
+does not characterise them: each gated configuration's rebuilt check finds
+no fresh file there and stands in signoff/pending. In CI the committed files
+are judged by signoff's logic, liberty and arcs in each gated configuration
+and by the chain benches below.
+
+What the gated tables leave out:
+
+- Gates that switch together. Four gates falling at once into 10 fF each
+  drop the rail by 4% of VDD, and the rated-load rows of the mode walk
+  judge that case, with its delay penalty, on the extracted islands.
+- The package. The decks hold the true rails ideal, as the ideal-rail
+  library does.
+- The island's own extraction. The same cell extracted in the island and
+  alone is not the same netlist, and a chain of lone cells runs 3.5% faster
+  than the island's chain on ideal rails (below).
+- Anything but active mode. The gated tables time logic in an awake island;
+  drowsy and sleep have no timing.
+
+Against sign-off, gated
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each gated configuration is of kind ``models``: it lists the two cells with
+the netlists of build/extracted, the switch's netlist in ``spice.include``,
+the fixture and the open rails, and the gated library at each corner.
+signoff's logic, liberty and arcs check the cells with the switch in place,
+and its arcs check also compares one point between grid points. In the CI
+run of commit 55f436c (2026-12-20, signoff 1.6c) all three passed logic (8
+items), liberty (22) and arcs (70), in 2 to 7 s a check, and ended OPEN on
+their rebuilt rows alone. The closest arcs item was the inverter's fall at ss on the
+LLCR library, between points at an input slew of 3.99 ns and 29.1 fF, where
+the table gave 900.1 ps against 946.2 ps in ngspice, 4.9% short. That point
+lies in a table cell that an added slew and an added load split, whose
+centre the characteriser does not simulate (Index points).
+
+The chains
+~~~~~~~~~~
+
+Each island has a chain bench (benches/chain.tcl, as chain_llcr, chain_cr
+and chain_foot in signoff/icdrowse.toml) that runs on signoff's RC netlist
+of the island at each corner. It simulates the 16-stage chain from CI to CO
+in active mode, CI rising and then falling 3 ns later from a straight ramp
+of 0.05 ns (20 to 80%), once through the switch and once with the virtual
+rails held at the true ones. CO carries only its own wiring. OpenSTA then
+times the same path from a structural Verilog of the chain with each net's
+wire load taken from the island's extraction, less the cells' own pieces
+of that net, which the tables and the pin capacitance carry already. The
+bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - gated_error_pct
+     - worst over both edges of OpenSTA with the gated library against the
+       island, in % of the island's delay
+   * - ideal_error_pct
+     - the same with the ideal-rail library
+   * - cost_error_pct
+     - OpenSTA's gated less ideal delay against the island's less its
+       ideal-rail delay, in % of the latter, worst edge
+   * - ideal_rails_error_pct
+     - the ideal-rail library against the chain on ideal rails
+   * - chain_*_ns, ideal_rails_*_ns, sta_gated_*_ns, sta_ideal_*_ns,
+       cost_*_ps, sta_cost_*_ps
+     - the delays behind them, for each edge of CI
+
+OpenSTA 3.1.0 still merges the slew of an arc that a constant disables into
+its output's, which gave every rising stage the B pin's slew and timed the
+chain 2% slow, so the script disables the B arcs as well as holding EN at 1.
+The bench's step cap is 5 ps: against 0.5 ps it moved the LLCR chain's
+delays at tt by 1.75 ps (0.2%) and the switch's cost by 0.077 ps (0.5%), at
+a fifth of the CPU (one-off decks of 2026-12-20).
+
+In ``signoff run signoff/icdrowse.toml`` of the CI run of commit 55f436c on
+2026-12-20 (signoff 1.6c, on six cores), every chain row was met:
+
+.. list-table:: Chain benches, delays in ns and errors in %
+   :header-rows: 1
+
+   * - Island, corner
+     - Island (rise, fall)
+     - Ideal rails
+     - Gated Liberty
+     - Ideal Liberty
+     - gated_error_pct
+     - ideal_error_pct
+     - cost_error_pct
+   * - LLCR, tt
+     - 0.8514, 0.8589
+     - 0.8362, 0.8437
+     - 0.7982, 0.8062
+     - 0.7830, 0.7909
+     - 6.25
+     - 8.04
+     - 0.69
+   * - LLCR, ss
+     - 1.3153, 1.3184
+     - 1.2907, 1.2939
+     - 1.2061, 1.2096
+     - 1.1824, 1.1860
+     - 8.30
+     - 10.10
+     - 3.73
+   * - CR, tt
+     - 0.8437, 0.8511
+     - 0.8360, 0.8435
+     - 0.7902, 0.7976
+     - 0.7830, 0.7909
+     - 6.35
+     - 7.20
+     - 12.12
+   * - CR, ss
+     - 1.3041, 1.3070
+     - 1.2904, 1.2937
+     - 1.1949, 1.1974
+     - 1.1824, 1.1860
+     - 8.38
+     - 9.33
+     - 13.57
+   * - footer, tt
+     - 0.8437, 0.8511
+     - 0.8359, 0.8435
+     - 0.7902, 0.7975
+     - 0.7830, 0.7909
+     - 6.35
+     - 7.20
+     - 12.30
+   * - footer, ss
+     - 1.3041, 1.3069
+     - 1.2904, 1.2936
+     - 1.1949, 1.1974
+     - 1.1824, 1.1860
+     - 8.38
+     - 9.33
+     - 13.69
+
+The switch costs the chain 15.2 ps at tt and 24.6 ps at ss on the LLCR
+island, about 1.8% of its delay, and half that on the CR and footer islands,
+whose cells take VPWR from VDD. The gated tables give 15.2 to 15.3 ps and
+23.6 to 23.7 ps for the LLCR chain, and 6.7 to 7.2 ps and 11.5 to 12.5 ps for
+the others. The ideal-rail library misses the island by 10.1% at ss on the
+LLCR chain, where the gated one misses by 8.3%.
+
+Most of the error that both libraries share is not the switch's. A chain of
+sixteen lone cells' RC netlists with the island's wire loads on ideal rails
+took 0.8077 and 0.8153 ns at tt and 1.2455 and 1.2489 ns at ss (one-off decks
+of 2026-12-20), so the tables time a chain of their own cells 3.1% short at tt
+and 5.1% short at ss. The chain's inputs are the previous stages' outputs,
+not straight ramps, and the next stage's input is no fixed capacitor. The
+island's own extraction adds 3.5% at both corners (0.8362 against 0.8077 ns
+at tt). Its group of four, on the other hand, came within 2.3% of the tables
+on ideal rails (91.8 ps falling into 10.5 fF, where the table gives 93.9 ps).
+
+The planted fault gated_llcr_ideal_rails (tests/faults) makes the
+characteriser leave the LLCR library's rails ideal, and signoff's faults check
+rebuilds that library with ``make gated-llcr`` and runs gated_cost_llcr. In a
+one-off run of the fault's patch and build on 2026-12-20 the build took 231 s
+of CPU and chain_llcr read cost_error_pct 99.97 at tt and 100.02 at ss,
+against at most 30.
+
+tests/chain.test reads the Liberty a second way, with its own parser and
+bilinear interpolation, and sums the chain's first two stages and then all
+sixteen from it: the sums agree with OpenSTA's arrivals within 0.1 ps at tt
+and ss, and a swapped edge table or doubled wire loads miss. The same file
+covers the bench's net capacitances, wire loads, OpenSTA report reading,
+settling and error figures, with the worst edge taken in both orders and a
+missing or garbled library, netlist or report failing.

@@ -2,8 +2,8 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 to P16), by the second review (S1 and S2) and by the review
-of the release-1 measurements (T2, T3, T5 and M1 to M4 so far), with the fix and
+by our own runs (P1 to P17), by the second review (S1 and S2) and by the review
+of the release-1 measurements (T1 to T5 and M1 to M4 so far), with the fix and
 the test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
 
@@ -147,8 +147,11 @@ the part that will carry it, and the part stands in signoff/pending.
      - medium, release 2
      - Gated cells are characterised through the extracted switch with the
        island's whole rail capacitance, one stage at a time.
-     - Not built. The gated-Liberty sum for the 16-stage chain against the
-       extracted island's chain delay, within 10% at tt and ss (release 2).
+     - The chain benches chain_llcr, chain_cr and chain_foot on the RC
+       islands met gated_chain_* at tt and ss in ``signoff run`` of the CI
+       run of commit 55f436c (2026-12-20): 6.2 to 6.3% at tt and 8.3 to 8.4%
+       at ss, with the switch's cost 15.2 ps on the LLCR chain at tt
+       (doc/characterisation.rst, Gated libraries).
    * - R10
      - A rail strap in the layout alone gives no extracted netlist, so the
        leakage goal cannot catch it, and at ss the LLCR and CR leakages are
@@ -505,6 +508,52 @@ the part that will carry it, and the part stands in signoff/pending.
      - tests/walkcheck.test walkcheck-gain-1 and 2; walkcheck-gain-3, the
        drowsy slope against its mean ac gain (53.8 against 9.9), stands in
        tests/misses.
+   * - T1
+     - A stage switching alone costs a few percent on the switch, less than
+       interpolation error at some points, so the ideal-rail library meets the
+       10% chain row as well as the gated one, and rise and fall errors of
+       opposite sign cancel along a path.
+     - high
+     - Each chain bench also simulates the chain with the virtual rails held
+       and prints cost_error_pct, OpenSTA's gated less ideal delay against
+       the simulated island less ideal-rail delay, which gated_cost_* bound
+       at 30%. The planted fault gated_llcr_ideal_rails characterises the
+       LLCR library on ideal rails.
+     - In the CI run of commit 55f436c (2026-12-20) gated_cost_* read 0.7%
+       and 3.7% on the LLCR chain and 12.1 to 13.7% on the CR and footer
+       chains. The fault's build and chain_llcr, run one-off on the same
+       day, read 99.97% and 100.02%; signoff's faults check of every CI run
+       plants it.
+   * - T4
+     - signoff never judges the gated libraries, because the corners list
+       only the ideal-rail library, so a table 8% off at a grid point would
+       ship.
+     - medium
+     - Each gated library has a configuration of its own
+       (signoff/icdrowse_llcr.toml and its twins, kind models) whose corners
+       list it, with the extracted switch in ``spice.include`` and the switch
+       and rail capacitance in the cells' ``fixture``, the virtual rails open
+       by ``bias``. CI runs them whole. Their rebuilt check stays open in CI,
+       which does not characterise the gated libraries (signoff/pending).
+     - ``signoff run`` of each gated configuration on 2026-12-20 passed
+       logic (8 items), liberty (22) and arcs (70), the closest arcs item
+       4.9% short (the inverter's fall at ss between points on the LLCR
+       library); CI runs them in ``make signoff``.
+   * - P17
+     - The library was characterised on the cells' C-only netlists, while
+       the islands are extracted with their wiring resistance. The ideal-rail
+       Liberty timed the LLCR island's chain on ideal rails at 0.733 ns
+       against 0.836 ns simulated at tt (12%), and the gated library would
+       have missed gated_chain_* the same way.
+     - high
+     - icdr_inv_1 and icdr_nand2_1 are extracted with ``parasitics = "rc"``
+       and characterised on those netlists, which signoff's arcs simulate
+       too. A chain of the lone cells' RC netlists took 0.808 ns. The
+       walkcheck tests that set the walk's reduced netlist, which has no
+       wiring resistance, against the Liberty now miss by 9 to 12% and stand
+       in tests/misses.
+     - The chain benches in the CI run of commit 55f436c: the ideal-rail
+       library within 6.4% of the chain on ideal rails at tt and 8.4% at ss.
 
 Runs
 ----

@@ -264,6 +264,53 @@ test chain-main-2 {the SIGNOFF_* variables must all be set} -setup {
     array set env $saved
 } -result {{SIGNOFF_HEADER is not set; run under signoff} {SIGNOFF_DIR is not set; run under signoff}}
 
+test chain-capacitance-6 {a capacitor line of other than four fields fails} -body {
+    chain::net_capacitances "Cw0 C1 0 3e-15 m=2" C1 island
+} -returnCodes error -result {island: capacitor line 'Cw0 C1 0 3e-15 m=2' is not NAME NODE NODE VALUE}
+
+# Missing or garbled inputs of a whole run
+
+# chain::main with the SIGNOFF_* variables of a run in FOLDER, and NETLIST
+proc main_outcome {folder netlist args} {
+    global env
+    set saved [array get env SIGNOFF_*]
+    file mkdir $folder
+    set header [file join $folder header.sp]
+    chain::write_text $header "* header\n"
+    array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist SIGNOFF_CORNER tt_025C_1v80 \
+        SIGNOFF_VDD 1.8 SIGNOFF_DIR $folder]
+    set status [catch {chain::main [list icdr_isl_llcr {*}$args]} message]
+    array unset env SIGNOFF_*
+    array set env $saved
+    list $status $message
+}
+
+test chain-main-3 {a folder with no gated library fails and names the file} -body {
+    set folder [file join $work nolib]
+    file mkdir [file join $folder lib]
+    main_outcome $folder [file join $folder absent.spice] -lib [file join $folder lib]
+} -result [list 1 "no file [file join $work nolib lib icdrowse_llcr__tt_025C_1v80.lib]"]
+
+test chain-main-4 {a missing netlist fails and names it} -body {
+    set folder [file join $work nonetlist]
+    main_outcome $folder [file join $folder absent.spice]
+} -result [list 1 "no file [file join $work nonetlist absent.spice]"]
+
+test chain-sta-1 {a garbled library stops OpenSTA's timing with its own message} -body {
+    set text [chain::read_text [file join $root lib icdrowse__tt_025C_1v80.lib]]
+    set cut [string range $text 0 [expr {[string first {pin ("A")} $text] + 40}]]
+    set path [file join $work garbled.lib]
+    chain::write_text $path $cut
+    set folder [file join $work garbled]
+    file mkdir $folder
+    set loads [dict create]
+    foreach net [lrange [chain::nets] 1 end] {
+        dict set loads $net 0.001
+    }
+    catch {chain::run_sta $path $folder $loads sta_garbled} message
+    string match "*OpenSTA*" $message
+} -result 1
+
 # Second look at OpenSTA
 
 # A second reading of the Liberty, kept apart from char/ and OpenSTA: pin

@@ -53,8 +53,8 @@ the cell's height on the met2 tracks, with via1 as Magic draws it.
 
 | Cell | Function | Sites | Area (um2) | Kit area (um2) | Checks that pass |
 | --- | --- | --- | --- | --- | --- |
-| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt |
-| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt |
+| icdr_inv_1 | Y = !A | 3 | 3.7536 | 3.7536 (inv_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt; gated logic, liberty, arcs |
+| icdr_nand2_1 | Y = !(A & B) | 4 | 5.0048 | 3.7536 (nand2_1) | drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt; gated logic, liberty, arcs |
 | icdr_foot_sw_4 | footer switch | 16 | 20.019 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
 | icdr_cr_sw_4 | CR switch | 17 | 21.27 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
 | icdr_llcr_sw_4 | LLCR switch | 40 | 50.048 | | drc, abutment, lvs, pex, lef, original, routed, liberty, switch bench, rebuilt |
@@ -62,6 +62,18 @@ the cell's height on the met2 tracks, with via1 as Magic draws it.
 | icdr_isl_llcr | LLCR test island | 134 | 198.46 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 | icdr_isl_cr | CR test island | 111 | 164.61 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
 | icdr_isl_foot | footer-only test island | 110 | 163.14 | | drc, lvs, pex, lef, original, mode walk, rebuilt |
+
+The logic cells have two kinds of Liberty, each at tt_025C_1v80 and
+ss_100C_1v60, characterised by char/char.tcl on their extracted RC netlists.
+lib/icdrowse__CORNER.lib is on ideal rails. lib/icdrowse_llcr__CORNER.lib,
+lib/icdrowse_cr__CORNER.lib and lib/icdrowse_foot__CORNER.lib are the gated
+libraries, in which the cell's virtual rails reach the true supplies through
+that switch's extracted netlist with the island's rail capacitance, for
+timing logic inside an island. Each gated library has a signoff
+configuration of its own (signoff/icdrowse_llcr.toml and its twins) whose
+logic, liberty and arcs checks re-simulate it with the switch in place, and
+the chain benches time each island's 16-stage chain from both libraries
+against the extracted island (doc/characterisation.rst, Gated libraries).
 
 The switches and the tap are described in doc/switches.rst, with the
 derivation of the switch bench's limits. A switch has no logic, so its bench
@@ -91,14 +103,17 @@ enters from VDD and where it leaves by VSS. Every release-1 row is met at
 both corners; doc/release1.rst gives the figures and the run that made
 them, and sets them beside the paper that the LLCR switch comes from.
 
-Six planted faults, each a patch in tests/faults named by a [[fault]] entry
-in signoff/icdrowse.toml, run in signoff's faults check on every sign-off:
-PT deleted from the LLCR and from the CR switch, and VVDD and VVSS of the
-LLCR island strapped to the true rails, once in the layout alone and once in
-layout and schematic. In the whole `signoff run` of the CI run named in
-doc/release1.rst each failed the row it names (vcr, lvs or
+Seven planted faults, each a patch in tests/faults named by a [[fault]]
+entry in signoff/icdrowse.toml, run in signoff's faults check on every
+sign-off: PT deleted from the LLCR and from the CR switch, VVDD and VVSS of
+the LLCR island strapped to the true rails, once in the layout alone and
+once in layout and schematic, and the LLCR gated library characterised on
+ideal rails. In the whole `signoff run` of the CI run named in
+doc/release1.rst the first six each failed the row it names (vcr, lvs or
 sleep_ratio_llcr_tt), and the check took 412 s on six cores
-(doc/release1.rst, Planted faults).
+(doc/release1.rst, Planted faults). In the CI run of commit 55f436c all
+seven were caught, the last by gated_cost_llcr (100.02% at ss against at
+most 30), in 505 s on six cores.
 
 The routed block (doc/block.rst) places and routes one island of each
 switch kind, with the cells of the drawn islands, and the drivers of their
@@ -169,7 +184,9 @@ gate 0.18 um below it, so the pfet gates now run from y 1.485 to 2.16.
     make         # every view from source, Liberty from ngspice, the routed block, then signoff run
 
 `make update-views` copies freshly drawn views and Verilog models over the
-committed ones, `make update-lib` does the same for the Liberty, and
+committed ones, `make update-lib` does the same for the ideal-rail Liberty,
+`make gated` and `make update-gated` characterise the gated libraries and
+copy them (CI does not: they take several times its CPU budget), and
 `make lvtn9` runs the lvtn.9 check after a sign-off run. `make block`
 places and routes the block alone, and `make block-look` compares its LLCR
 island with the cell-level one. The characteriser
@@ -195,10 +212,10 @@ tcllib. PDK_ROOT must name the folder that holds sky130A.
 | --- | --- |
 | cells/ | one folder for each cell: drawing, .mag, CDL, LEF, Verilog |
 | layout/ | the row template, the switch columns, the islands, the batch driver and the lvtn.9 check |
-| benches/ | the switch benches and the islands' mode walk |
+| benches/ | the switch benches, the islands' mode walk and their chain benches |
 | block/ | the routed block: netlist, floorplan, OpenROAD flow, island rails, DEF check, GDS writer and the second look at its LLCR island |
-| signoff/ | the configuration, the specification limits and the pending list |
+| signoff/ | the library's configuration, one for each gated library, the specification limits and the pending list |
 | char/ | the characteriser, its cell table, the Verilog delay writer, and the ngspice worker pool and log parser that the mode walk shares |
-| lib/ | Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
+| lib/ | ideal-rail and gated Liberty at tt_025C_1v80 and ss_100C_1v60, written by the characteriser |
 | doc/ | the design review table, the switches, the islands, the routed block, the release-1 results, the characterisation notes and the kit comparison |
 | tests/ | tcltest suites, with their inputs in tests/cases, and the planted faults' patches in tests/faults |
