@@ -383,8 +383,9 @@ grid point of 0.0531 ns and 25.4 fF. The capacitance deck charges and
 discharges the input from a constant 1 uA and times the swing. The leakage
 deck holds the single off transistor of each state, and the energy figure
 comes from the whole cycle's supply energy less the load's CV2 and the
-leakage. The figures below are from ``tclsh tests/crosscheck.test`` on
-2026-12-19, in which all 17 tests passed.
+leakage. The figures below are from ``make test`` in the CI run of commit
+e5ef6f9 on 2026-12-20, on the RC netlist and the Liberty made from it, in
+which all 17 tests passed.
 
 .. list-table::
    :header-rows: 1
@@ -394,45 +395,45 @@ leakage. The figures below are from ``tclsh tests/crosscheck.test`` on
      - Second simulation
      - Tolerance
    * - cell_fall
-     - 116.697 ps
-     - 116.701 ps
+     - 125.738 ps
+     - 125.749 ps
      - 2%
    * - cell_rise
-     - 237.188 ps
-     - 237.194 ps
+     - 257.261 ps
+     - 257.265 ps
      - 2%
    * - fall_transition
-     - 125.979 ps
-     - 125.971 ps
+     - 140.103 ps
+     - 140.096 ps
      - 3%
    * - rise_transition
-     - 313.678 ps
-     - 313.675 ps
+     - 345.111 ps
+     - 345.107 ps
      - 3%
    * - rise_capacitance of A
-     - 1.8293 fF
      - 1.8306 fF
+     - 1.8304 fF
      - 2%
    * - fall_capacitance of A
+     - 1.8304 fF
      - 1.8294 fF
-     - 1.8299 fF
      - 2%
    * - leakage, state A (the pfet off)
      - 229.14 pW
      - 229.14 pW
      - 10%
    * - leakage, state !A (the lvt nfet off)
-     - 1.9962 pW
+     - 1.9963 pW
      - 1.9962 pW
      - 10%
    * - rise_power plus fall_power
-     - 4.834 fJ
-     - 4.831 fJ
+     - 4.868 fJ
+     - 4.868 fJ
      - 10%
 
-Rise and fall differ by 50.8% of the rise there, so a swapped edge fails the
+Rise and fall differ by 51.1% of the rise there, so a swapped edge fails the
 delay test, and the suite asserts that it does. With the output held at VDD
-the same capacitance deck reads 14.18% low, which shows that the test sees
+the same capacitance deck reads 14.88% low, which shows that the test sees
 the Miller charge. The off devices give the same leakage at gmin 1e-18 as at
 1e-15 within 0.2%, the change being the 1.8 fA that gmin 1e-15 carries at
 1.8 V, so the Liberty's leakage has converged in gmin.
@@ -529,7 +530,8 @@ against 0.836 ns simulated (12%), and a chain of sixteen lone cells' RC
 netlists with the island's wire loads took 0.808 ns (tt, one-off decks of
 2026-12-20). The ideal-rail library is therefore characterised on the RC
 netlists as well, and signoff's pex gives the same netlists to its arcs
-check.
+check. The figures of the sections above that name runs of 2026-12-19,
+and doc/kit_comparison.rst, come from the C-only netlists.
 
 A gated deck is about 25 times as slow as an ideal one on the LLCR switch
 (53 devices and 566 wiring resistors). The gated decks use KLU, which gave
@@ -558,6 +560,11 @@ What the gated tables leave out:
   than the island's chain on ideal rails (below).
 - Anything but active mode. The gated tables time logic in an awake island;
   drowsy and sleep have no timing.
+
+Their leakage and energy count the switch's current as well, which an island
+draws once and not once for each cell. In active mode it is small: the
+inverter's cell_leakage_power at tt is 115.68 pW in the LLCR library against
+115.57 pW in the ideal-rail one.
 
 Against sign-off, gated
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -616,7 +623,7 @@ The bench's step cap is 5 ps: against 0.5 ps it moved the LLCR chain's
 delays at tt by 1.75 ps (0.2%) and the switch's cost by 0.077 ps (0.5%), at
 a fifth of the CPU (one-off decks of 2026-12-20).
 
-In ``signoff run signoff/icdrowse.toml`` of the CI run of commit 55f436c on
+In ``signoff run signoff/icdrowse.toml`` of the CI run of commit e5ef6f9 on
 2026-12-20 (signoff 1.6c, on six cores), every chain row was met:
 
 .. list-table:: Chain benches, delays in ns and errors in %
@@ -631,60 +638,62 @@ In ``signoff run signoff/icdrowse.toml`` of the CI run of commit 55f436c on
      - ideal_error_pct
      - cost_error_pct
    * - LLCR, tt
-     - 0.8514, 0.8589
-     - 0.8362, 0.8437
+     - 0.8528, 0.8603
+     - 0.8377, 0.8451
      - 0.7982, 0.8062
      - 0.7830, 0.7909
-     - 6.25
-     - 8.04
-     - 0.69
+     - 6.41
+     - 8.19
+     - 1.16
    * - LLCR, ss
-     - 1.3153, 1.3184
-     - 1.2907, 1.2939
+     - 1.3162, 1.3192
+     - 1.2916, 1.2947
      - 1.2061, 1.2096
      - 1.1824, 1.1860
-     - 8.30
-     - 10.10
-     - 3.73
+     - 8.36
+     - 10.16
+     - 3.58
    * - CR, tt
-     - 0.8437, 0.8511
-     - 0.8360, 0.8435
+     - 0.8452, 0.8525
+     - 0.8375, 0.8450
      - 0.7902, 0.7976
      - 0.7830, 0.7909
-     - 6.35
-     - 7.20
-     - 12.12
+     - 6.52
+     - 7.37
+     - 11.54
    * - CR, ss
-     - 1.3041, 1.3070
-     - 1.2904, 1.2937
+     - 1.3050, 1.3078
+     - 1.2913, 1.2945
      - 1.1949, 1.1974
      - 1.1824, 1.1860
-     - 8.38
-     - 9.33
-     - 13.57
+     - 8.44
+     - 9.39
+     - 13.37
    * - footer, tt
-     - 0.8437, 0.8511
-     - 0.8359, 0.8435
+     - 0.8452, 0.8525
+     - 0.8374, 0.8449
      - 0.7902, 0.7975
      - 0.7830, 0.7909
-     - 6.35
-     - 7.20
-     - 12.30
+     - 6.51
+     - 7.36
+     - 11.71
    * - footer, ss
-     - 1.3041, 1.3069
-     - 1.2904, 1.2936
+     - 1.3050, 1.3077
+     - 1.2913, 1.2945
      - 1.1949, 1.1974
      - 1.1824, 1.1860
-     - 8.38
-     - 9.33
-     - 13.69
+     - 8.44
+     - 9.39
+     - 13.49
 
-The switch costs the chain 15.2 ps at tt and 24.6 ps at ss on the LLCR
-island, about 1.8% of its delay, and half that on the CR and footer islands,
-whose cells take VPWR from VDD. The gated tables give 15.2 to 15.3 ps and
-23.6 to 23.7 ps for the LLCR chain, and 6.7 to 7.2 ps and 11.5 to 12.5 ps for
-the others. The ideal-rail library misses the island by 10.1% at ss on the
-LLCR chain, where the gated one misses by 8.3%.
+The switch costs the chain 15.1 to 15.2 ps at tt and 24.5 to 24.6 ps at ss
+on the LLCR island, about 1.8% of its delay, and half that on the CR and
+footer islands, whose cells take VPWR from VDD. The gated tables give 15.2 to
+15.3 ps and 23.6 to 23.7 ps for the LLCR chain, and 6.7 to 7.2 ps and 11.5 to
+12.5 ps for the others. The ideal-rail library misses the island by 10.2% at
+ss on the LLCR chain, where the gated one misses by 8.4%. The first CI run
+of this work (commit 55f436c, with a 2 ps step cap and edges 5 ns apart)
+gave every error within 0.6 points of these.
 
 Most of the error that both libraries share is not the switch's. A chain of
 sixteen lone cells' RC netlists with the island's wire loads on ideal rails
@@ -696,12 +705,28 @@ island's own extraction adds 3.5% at both corners (0.8362 against 0.8077 ns
 at tt). Its group of four, on the other hand, came within 2.3% of the tables
 on ideal rails (91.8 ps falling into 10.5 fF, where the table gives 93.9 ps).
 
+In CI
+~~~~~
+
+Against the parts of the plan's two-core budget ("icdrowse architecture",
+Budgets), each measured alone on 2026-12-20: the three gated configurations
+took 29, 15 and 14 s of CPU (LLCR, CR, footer) against the 600 s of the gated
+libraries and their configurations, whose characterisation CI leaves out.
+The six chain runs took 217 s of CPU on one core (43 s for the LLCR chain at
+tt, 27 s for the footer chain at ss) against the 400 s of the chain benches,
+which icdr_chain_kit is still to join. The planted fault's build took 150 s
+of CPU and its two chain runs 85 s, against the 600 s of all the planted
+faults, which the walk's four faults already overran at the end of
+release 1. tests/gated.test and tests/chain.test add 20 s of CPU to make
+test.
+
 The planted fault gated_llcr_ideal_rails (tests/faults) makes the
 characteriser leave the LLCR library's rails ideal, and signoff's faults check
-rebuilds that library with ``make gated-llcr`` and runs gated_cost_llcr. In a
-one-off run of the fault's patch and build on 2026-12-20 the build took 231 s
-of CPU and chain_llcr read cost_error_pct 99.97 at tt and 100.02 at ss,
-against at most 30.
+rebuilds that library at tt with ``make gated-llcr CORNERS=tt_025C_1v80``
+and runs gated_cost_llcr, which the chain then misses at tt. In a one-off run
+of the fault's patch and build on 2026-12-20 chain_llcr read cost_error_pct
+99.97 at tt against at most 30; rebuilt at both corners, as in the CI run of
+commit 55f436c, it also read 100.02 at ss.
 
 tests/chain.test reads the Liberty a second way, with its own parser and
 bilinear interpolation, and sums the chain's first two stages and then all

@@ -149,8 +149,8 @@ the part that will carry it, and the part stands in signoff/pending.
        island's whole rail capacitance, one stage at a time.
      - The chain benches chain_llcr, chain_cr and chain_foot on the RC
        islands met gated_chain_* at tt and ss in ``signoff run`` of the CI
-       run of commit 55f436c (2026-12-20): 6.2 to 6.3% at tt and 8.3 to 8.4%
-       at ss, with the switch's cost 15.2 ps on the LLCR chain at tt
+       run of commit e5ef6f9 (2026-12-20): 6.4 to 6.5% at tt and 8.4% at
+       ss, with the switch's cost 15.1 to 15.2 ps on the LLCR chain at tt
        (doc/characterisation.rst, Gated libraries).
    * - R10
      - A rail strap in the layout alone gives no extracted netlist, so the
@@ -519,11 +519,10 @@ the part that will carry it, and the part stands in signoff/pending.
        the simulated island less ideal-rail delay, which gated_cost_* bound
        at 30%. The planted fault gated_llcr_ideal_rails characterises the
        LLCR library on ideal rails.
-     - In the CI run of commit 55f436c (2026-12-20) gated_cost_* read 0.7%
-       and 3.7% on the LLCR chain and 12.1 to 13.7% on the CR and footer
-       chains. The fault's build and chain_llcr, run one-off on the same
-       day, read 99.97% and 100.02%; signoff's faults check of every CI run
-       plants it.
+     - In the CI run of commit e5ef6f9 (2026-12-20) gated_cost_* read 1.2%
+       and 3.6% on the LLCR chain and 11.5 to 13.5% on the CR and footer
+       chains, and signoff's faults check caught gated_llcr_ideal_rails by
+       gated_cost_llcr, 99.97% at tt against at most 30.
    * - T4
      - signoff never judges the gated libraries, because the corners list
        only the ideal-rail library, so a table 8% off at a grid point would
@@ -552,8 +551,8 @@ the part that will carry it, and the part stands in signoff/pending.
        walkcheck tests that set the walk's reduced netlist, which has no
        wiring resistance, against the Liberty now miss by 9 to 12% and stand
        in tests/misses.
-     - The chain benches in the CI run of commit 55f436c: the ideal-rail
-       library within 6.4% of the chain on ideal rails at tt and 8.4% at ss.
+     - The chain benches in the CI run of commit e5ef6f9: the ideal-rail
+       library within 6.6% of the chain on ideal rails at tt and 8.5% at ss.
 
 Runs
 ----

@@ -164,9 +164,9 @@ proc swapped {timed} {
     }
 }
 
-# By hand, rise then fall: gated 5% and 0%, ideal 8% and 10%, ideal rails
+# Expected, rise then fall: gated 5% and 0%, ideal 8% and 10%, ideal rails
 # 2.2222% and 1%, cost |0.13 - 0.1| / 0.1 = 30% and |0.11 - 0.1| / 0.1 = 10%
-test chain-errors-1 {each figure by hand, worst on the rise edge but ideal_error_pct on the fall} -body {
+test chain-errors-1 {each figure against the arithmetic above, worst on the rise edge but ideal_error_pct on the fall} -body {
     figures {*}$timed
 } -result {5.0000 10.0000 2.2222 30.0000}
 

@@ -151,7 +151,7 @@ test gated-setup-21 {a corner with no name fails, though a [[cell]] table with a
     outcome {char::gated_setup $path}
 } -result {1 {build/tests/gated/cell_name.toml: a corner with no name}}
 
-# Rail capacitance, with the set-up given by hand
+# Rail capacitance, with the set-up written here rather than read from a configuration
 
 set llcr_hand {config hand.toml switch icdr_llcr_sw_4 include sw.spice fixture {} open {VPWR VGND}
     rails {c_vvdd c_vvss} params {tt_025C_1v80 {c_vvdd 87.9e-15 c_vvss 62.3e-15}} steps 2000}
@@ -468,7 +468,7 @@ proc charge_deck {island switch rails} {
         }
         incr start 2
     }
-    lappend lines ".nodeset v(Q)=0 v(QB)=1.8" ".control" "set numdgt=10" "tran 1p ${start}n" {*}$measures \
+    lappend lines ".nodeset v(Q)=0 v(QB)=1.8" ".control" "set numdgt=10" "tran 5p ${start}n 0 5p" {*}$measures \
         "print [join [lmap rail $rails {string cat qi_[string tolower $rail] { } qs_[string tolower $rail]}]]" \
         "echo icdr_deck_done" ".endc" ".end"
     return [join $lines \n]\n

@@ -111,9 +111,9 @@ once in layout and schematic, and the LLCR gated library characterised on
 ideal rails. In the whole `signoff run` of the CI run named in
 doc/release1.rst the first six each failed the row it names (vcr, lvs or
 sleep_ratio_llcr_tt), and the check took 412 s on six cores
-(doc/release1.rst, Planted faults). In the CI run of commit 55f436c all
-seven were caught, the last by gated_cost_llcr (100.02% at ss against at
-most 30), in 505 s on six cores.
+(doc/release1.rst, Planted faults). In the CI run of commit e5ef6f9 all
+seven were caught, the last by gated_cost_llcr (99.97% at tt against at
+most 30), in 501 s on six cores.
 
 The routed block (doc/block.rst) places and routes one island of each
 switch kind, with the cells of the drawn islands, and the drivers of their
@@ -193,8 +193,10 @@ island with the cell-level one. The characteriser
 runs ICDR_JOBS ngspice workers at once (default: `nproc`). `make bench-char`
 times a whole characterisation and runs our cells and the kit's through the
 same decks, and `make compare` writes doc/kit_comparison.rst from that run.
-CI runs `.ci/run`, which installs what it needs and runs `make test`,
-`make`, `make lvtn9` and `make block-look`. On a clean clone with an empty
+CI runs `.ci/run`, which installs what it needs, runs `make test` beside
+`make views lib verilog block`, then `make signoff` (the library's
+configuration and each gated library's), `make lvtn9` and
+`make block-look`. On a clean clone with an empty
 HOME on 2026-12-20, commit b7422c8 took 1405 s on six of this machine's
 cores (`taskset -c 2-7`) and 3106 s on two (`taskset -c 0,1`, so that
 `nproc` says 2): 51.8 minutes, inside the 60 that CI may take but over the
