@@ -197,11 +197,16 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` beside
 `make views lib verilog block`, then `make signoff` (the library's
 configuration and each gated library's), `make lvtn9` and
 `make block-look`. On a clean clone with an empty
-HOME on 2026-12-20, commit b7422c8 took 1405 s on six of this machine's
-cores (`taskset -c 2-7`) and 3106 s on two (`taskset -c 0,1`, so that
-`nproc` says 2): 51.8 minutes, inside the 60 that CI may take but over the
-50 that it is budgeted on two cores, where commit 6873f1d had taken 2952 s.
-doc/release1.rst, CI budget, gives each part's share.
+HOME on 2026-12-20, commit 82d84cb took 1355 s on six of this machine's
+cores (`taskset -c 2-7`) and 3631 s on two (`taskset -c 0,1`, so that
+`nproc` says 2): 60.5 minutes, 31 s over the 60 that CI may take. Its
+faults check took 1684 s of that, where the same faults took 1486 s in the
+two-core run of commit e5ef6f9 (3626 s in all, with the test suite still
+run before the build). The planted faults on short benches are where the
+time is to be won back, and signoff/pending holds the overrun until then.
+Commit b7422c8, before the gated libraries and chains, had taken 3106 s.
+doc/release1.rst, CI budget, gives each part's share at release 1, and
+doc/characterisation.rst (Gated libraries, In CI) what this work adds.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off;
 its last line is the verdict, and only SIGNOFF PASS is signed off), Magic,
