@@ -2,7 +2,7 @@ Design review
 =============
 
 This table keeps the faults found in the plan, by the first review (R1 to R10),
-by our own runs (P1 to P17), by the second review (S1 and S2) and by the review
+by our own runs (P1 to P18), by the second review (S1 and S2) and by the review
 of the release-1 measurements (T1 to T5 and M1 to M4 so far), with the fix and
 the test or run that covers each. Where that test is not built yet, the row names
 the part that will carry it, and the part stands in signoff/pending.
@@ -553,6 +553,13 @@ the part that will carry it, and the part stands in signoff/pending.
        in tests/misses.
      - The chain benches in the CI run of commit e5ef6f9: the ideal-rail
        library within 6.6% of the chain on ideal rails at tt and 8.5% at ss.
+   * - P18
+     - The walk's figures were given without the input state that held
+       them, and V_cr and the wakes move with it.
+     - low
+     - The walk's bench table names the state; Results says its figures
+       hold for it alone.
+     - None: documents only.
 
 Runs
 ----

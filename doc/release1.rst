@@ -52,6 +52,10 @@ active, sleep, active, sleep, active, and it prints no drowsy figure.
        perimeter read from the island's .mag and its cells': 99.54 um2 and
        127.25 um (LLCR), 82.56 um2 and 106.09 um (CR), 81.82 um2 and
        105.17 um (footer-only)
+   * - Island's inputs
+     - CI and GB high, EN and GA low, held by ideal sources, except where
+       the rated load pulses GA and then EN, and where the noise-margin
+       sweeps set their own (Noise margins)
    * - Mode inputs
      - ideal sources with 100 ps edges, 5 ns into each deck
    * - Holds
@@ -244,7 +248,9 @@ signoff/icdrowse.toml`` (signoff 1.6c) that ``make`` ran in ``.ci/run`` on a
 clean clone of commit 6873f1d on 2026-12-20, on six of the machine's cores
 (``taskset -c 2-7``), which ended in SIGNOFF OPEN with every row of the
 specification met at both corners and every planted fault caught. The six
-walks ran at once beside signoff's other checks.
+walks ran at once beside signoff's other checks. The figures hold for the
+island's input state in the bench table alone: V_cr, the sleep rails and
+currents and the wakes change with the state of the island's logic.
 
 .. list-table:: Specification rows
    :header-rows: 1
